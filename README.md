@@ -25,22 +25,24 @@ Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the de
 
 ## 1. Results
 
-The table below holds the figures of the first cut. Every figure is from the schematic with estimated wire loads; nothing is drawn yet.
+The table below holds the figures of one `signoff run signoff/tyrkey.toml` of the first cut, on the schematic with estimated wire loads (nothing is drawn yet). Corners are those of signoff/tyrkey.limits.toml, and every row with samples ran 2 fixed-seed mismatch samples.
 
-| Figure | Limit | Value | Run |
-|---|---|---|---|
-| macro_ends.read_errors | 0 | 0 | signoff sim macro_ends, tt, 2 samples |
-| macro_ends.ones_pct (rows 0 and 15) | none | 37.5 to 50 | same run |
-| row.t_cycle_ns | 250 | 160 | signoff sim row, tt, 2 samples |
-| row.in_order | 1 | 1 | same run |
-| row.replica_unsplit | 0 | 0 | same run |
-| row.vddv_rep_ph2 (V) | none | 1.664 to 1.668 | same run |
-| row.fj_per_bit | 300 | 372 to 378 (missed) | same run |
-| row energy by block: array, replica, read path, drivers (fJ) | none | 40 to 43, 26, 153, 152 to 156 | same run |
-| reset.t_reset_ns | 5 | 0.03 to 0.25 | reset deck at tt, 2 samples, 1 ns step bound |
-| seq.failures, seq.unknown_outputs | 0, 0 | 0, 0 | signoff sim seq |
+| Row | Limit | Worst | Corners | Status |
+|---|---|---|---|---|
+| reset_discharge (reset.t_reset_ns) | 5 ns | 1.97 ns at ss | all five | met |
+| row_cycle (row.t_cycle_ns) | 250 ns | 240 ns at ss (150 at best) | all five | met |
+| phase_order (row.in_order) | 1 | 1 | all five | met |
+| replica_decided (row.replica_unsplit) | 0 | 0 | all five | met |
+| energy_per_bit (row.fj_per_bit) | 300 fJ | 378 fJ | tt | missed, pending |
+| leakage (leak.i_leak_na) | 200 nA | 5.6 nA | ff | met |
+| inrush (inrush.peak_ratio) | 0.5 | 0.528 (54 uA against 102 uA) | tt | missed, pending |
+| ones_fraction (macro.ones_pct) | 35 to 65 % | 52.3 to 53.9 % | tt | met |
+| function_typical (macro.read_errors) | 0 | 0 | tt | met |
+| function_corners (macro_ends.read_errors) | 0 | 0 | all five | met |
+| sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | once | met; the stale_rdy fault is caught (7111 failures) |
+| model, agree and flow rows | | not built | | pending |
 
-The whole-macro run (macro, 16 raw reads), inrush, leak and the other corners had not finished in a recorded run when this table was written; the CI log of `signoff run` carries their figures. Open rows stand in signoff/pending.
+At tt the row bench splits the energy as array 40 to 43 fJ, replica 26 fJ, read path 153 fJ and drivers 152 to 156 fJ a bit. The in-rush bench gives a supn2 fall of 1.55 ns. Idle leakage by path at ff is 3.9 nA in the array and detectors, 0.5 nA in the replica and the rest in the read path. The whole run took 17 minutes of wall time on 8 cores.
 
 ## 2. Set-up and use
 
@@ -56,4 +58,4 @@ cells/tk_array.spice, cells/tk_macro.spice and benches/tk_macro_metered.spice ar
 
 ## 3. Timing of the runs
 
-A 650 ns run of the whole macro (row bench, two evaluations) takes about 3 minutes of one core at tt with KLU and a 1 ns step bound. The 16 raw reads of the macro bench are about 3.4 us of simulated time, so about 15 to 20 minutes a sample. The wall time of CI is printed by .ci/run as its last line; it had not been recorded on a clean clone when this README was written.
+A 650 ns run of the whole macro (row bench, two evaluations) takes about 3 minutes of one core at tt with KLU and a 1 ns step bound. The first timing, with SPARSE and a 10 ps step bound, was 16 minutes for 200 ns, which is why every bench runs with KLU and a 1 ns bound. `signoff run` on 8 cores took 17 minutes of wall time. The wall time of a whole CI run on a clean clone is printed by .ci/run as its last line; it had not been recorded here when this README was written.
