@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 BUILD   := build
 HOST    := $(BUILD)/seq/tk_macro_host.vvp
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES   ?= $(shell nproc)
 MACRO   := $(BUILD)/signoff/tyrkey.sim.macro/spec/macro/tt
 
 .PHONY: all build levels macro test unit seq signoff pending clean
@@ -45,8 +45,19 @@ unit:
 seq:
 	$(PYTHON) tb/seq_bench.py
 
+# Both configurations run side by side. The macro's share of the cores is
+# capped at six, because a whole-macro run holds about 2.7 GB.
+MACRO_CORES := $(shell n=$$(( $(CORES) > 3 ? $(CORES) - 2 : 1 )); echo $$(( n > 6 ? 6 : n )))
+CORE_CORES  := $(shell echo $$(( $(CORES) > 3 ? 2 : 1 )))
+
 signoff: build
-	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@mkdir -p $(BUILD)
+	@$(SIGNOFF) run -j $(CORE_CORES) signoff/tk_core.toml > $(BUILD)/tk_core.signoff.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run -j $(MACRO_CORES) signoff/tyrkey.toml; macro=$$?; \
+	wait $$core; core_status=$$?; \
+	cat $(BUILD)/tk_core.signoff.log; \
+	echo "tyrkey: exit $$macro, tk_core: exit $$core_status"; \
+	test $$macro -eq 0 -a $$core_status -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -51,26 +51,22 @@ xmac vdda_array vdda_replica vdda_read vdd vss row0 row1 row2 row3 p1 pre_in wle
 * ------------------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------------------
-* Currents are averaged over the last microsecond of a 2 us transient.
+* benches/meas_leak.py averages the currents over the last microsecond of a
+* 2 us transient.
 
 .control
-save i(varray) i(vreplica) i(vread) i(vdd) xmac.bl0 xmac.xarr.vddv0 xmac.vrep
+save vdd i(varray) i(vreplica) i(vread) i(vdd) xmac.bl0 xmac.xarr.vddv0 xmac.vrep
 tran 1n 2u
-meas tran i_array avg i(varray) from=1u to=2u
-meas tran i_replica avg i(vreplica) from=1u to=2u
-meas tran i_read avg i(vread) from=1u to=2u
-meas tran i_logic avg i(vdd) from=1u to=2u
-meas tran bl0_end find v(xmac.bl0) at=2u
-let i_array_na = -i_array * 1e9
-let i_replica_na = -i_replica * 1e9
-let i_read_na = -i_read * 1e9
-let i_logic_na = -i_logic * 1e9
-let i_leak_na = i_array_na + i_replica_na + i_read_na
-echo "i_leak_na = $&i_leak_na"
-echo "i_array_na = $&i_array_na"
-echo "i_replica_na = $&i_replica_na"
-echo "i_read_na = $&i_read_na"
-echo "i_logic_na = $&i_logic_na"
+
+* waveforms for benches/meas_leak.py
+let i_array = i(varray)
+let i_replica = i(vreplica)
+let i_read = i(vread)
+let i_logic = i(vdd)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata waves.txt vdd i_array i_replica i_read i_logic
 .endc
 
 .end

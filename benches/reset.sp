@@ -46,48 +46,35 @@ xmac vdda_array vdda_replica vdda_read vdd vss row0 row1 row2 row3 p1 pre_in wle
 * ------------------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------------------
-* t_reset_ns runs from rst0 crossing vdd/2 upwards to the last moment any of
-* the 32 storage nodes of row 0 is above 50 mV. split_min_mv shows that every
-* cell had resolved before the reset.
+* benches/meas_reset.py takes t_reset_ns from rst0 crossing vdd/2 upwards to
+* the last moment any of the 32 storage nodes of row 0 is above 50 mV, and
+* split_min_mv, which shows that every cell had resolved before the reset.
 
 .control
 save vdd xmac.rst0 xmac.xarr.vddv0
-+ xmac.xarr.xcore.xrow.x0.data  xmac.xarr.xcore.xrow.x0.datan  xmac.xarr.xcore.xrow.x1.data  xmac.xarr.xcore.xrow.x1.datan
-+ xmac.xarr.xcore.xrow.x2.data  xmac.xarr.xcore.xrow.x2.datan  xmac.xarr.xcore.xrow.x3.data  xmac.xarr.xcore.xrow.x3.datan
-+ xmac.xarr.xcore.xrow.x4.data  xmac.xarr.xcore.xrow.x4.datan  xmac.xarr.xcore.xrow.x5.data  xmac.xarr.xcore.xrow.x5.datan
-+ xmac.xarr.xcore.xrow.x6.data  xmac.xarr.xcore.xrow.x6.datan  xmac.xarr.xcore.xrow.x7.data  xmac.xarr.xcore.xrow.x7.datan
-+ xmac.xarr.xcore.xrow.x8.data  xmac.xarr.xcore.xrow.x8.datan  xmac.xarr.xcore.xrow.x9.data  xmac.xarr.xcore.xrow.x9.datan
-+ xmac.xarr.xcore.xrow.x10.data xmac.xarr.xcore.xrow.x10.datan xmac.xarr.xcore.xrow.x11.data xmac.xarr.xcore.xrow.x11.datan
-+ xmac.xarr.xcore.xrow.x12.data xmac.xarr.xcore.xrow.x12.datan xmac.xarr.xcore.xrow.x13.data xmac.xarr.xcore.xrow.x13.datan
-+ xmac.xarr.xcore.xrow.x14.data xmac.xarr.xcore.xrow.x14.datan xmac.xarr.xcore.xrow.x15.data xmac.xarr.xcore.xrow.x15.datan
++ xmac.xarr.xcore.x0.data  xmac.xarr.xcore.x0.datan  xmac.xarr.xcore.x1.data  xmac.xarr.xcore.x1.datan
++ xmac.xarr.xcore.x2.data  xmac.xarr.xcore.x2.datan  xmac.xarr.xcore.x3.data  xmac.xarr.xcore.x3.datan
++ xmac.xarr.xcore.x4.data  xmac.xarr.xcore.x4.datan  xmac.xarr.xcore.x5.data  xmac.xarr.xcore.x5.datan
++ xmac.xarr.xcore.x6.data  xmac.xarr.xcore.x6.datan  xmac.xarr.xcore.x7.data  xmac.xarr.xcore.x7.datan
++ xmac.xarr.xcore.x8.data  xmac.xarr.xcore.x8.datan  xmac.xarr.xcore.x9.data  xmac.xarr.xcore.x9.datan
++ xmac.xarr.xcore.x10.data xmac.xarr.xcore.x10.datan xmac.xarr.xcore.x11.data xmac.xarr.xcore.x11.datan
++ xmac.xarr.xcore.x12.data xmac.xarr.xcore.x12.datan xmac.xarr.xcore.x13.data xmac.xarr.xcore.x13.datan
++ xmac.xarr.xcore.x14.data xmac.xarr.xcore.x14.datan xmac.xarr.xcore.x15.data xmac.xarr.xcore.x15.datan
 tran 1n 200n
 
-let half = v(vdd)[0] / 2
-meas tran t_rst when v(xmac.rst0)=$&half rise=1
-meas tran vddv_resolved find v(xmac.xarr.vddv0) at=149n
-
-* last moment above 50 mV, storage node by storage node
-let t_last = 0
-let split_min = 10
+* waveforms for benches/meas_reset.py
+let rst = v(xmac.rst0)
+let vddv = v(xmac.xarr.vddv0)
+set names = "vdd rst vddv"
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let above = (v(xmac.xarr.xcore.xrow.x{$cell}.data) gt 0.05) or (v(xmac.xarr.xcore.xrow.x{$cell}.datan) gt 0.05)
-  let after = time gt t_rst
-  let t_cell = vecmax(time * above * after)
-  if t_cell gt t_last
-    let t_last = t_cell
-  end
-  meas tran high find v(xmac.xarr.xcore.xrow.x{$cell}.data) at=149n
-  meas tran low find v(xmac.xarr.xcore.xrow.x{$cell}.datan) at=149n
-  if abs(high - low) lt split_min
-    let split_min = abs(high - low)
-  end
+  let data{$cell} = v(xmac.xarr.xcore.x{$cell}.data)
+  let datan{$cell} = v(xmac.xarr.xcore.x{$cell}.datan)
+  set names = "$names data{$cell} datan{$cell}"
 end
-
-let t_reset_ns = (t_last - t_rst) * 1e9
-echo "t_reset_ns = $&t_reset_ns"
-let split_min_mv = split_min * 1e3
-echo "vddv_resolved = $&vddv_resolved"
-echo "split_min_mv = $&split_min_mv"
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata waves.txt $names
 .endc
 
 .end

@@ -65,14 +65,16 @@ xmac vdda_array vdda_replica vdda_read vdd vss row0 row1 row2 row3 p1 pre_in wle
 * ------------------------------------------------------------------------------
 * Measurement
 * ------------------------------------------------------------------------------
-* The second evaluation runs from the first fall of p1 (its reset) to the
-* second. Energy is the charge from every metered supply over that span
-* times the supply, over 16 bits. t_cycle_ns ends at the fourth read's sae
-* fall, when the sequencer has taken q.
+* benches/meas_row.py measures the second evaluation, from the first fall of
+* p1 (its reset) to the second. Energy is the charge from every metered
+* supply over that span times the supply, over 16 bits. t_cycle_ns ends at
+* the fourth read's sae fall, when the sequencer has taken q.
 
 .control
-save vdd i(varray) i(vreplica) i(vread) i(vdrivers) p1 sae xmac.supn1_0 xmac.supn2_0 xmac.wl0
-+ xmac.xdrv.ph2 xmac.xdrv.wl_en xmac.vrep xmac.xrep.x0.data xmac.xrep.x0.datan xmac.xrep.x1.data
+save vdd vdda_array i(varray) i(vreplica) i(vread) i(vdrivers) p1 sae xmac.supn1_0 xmac.supn2_0 xmac.wl0
++ xmac.xdrv.ph2 xmac.xdrv.wl_en xmac.vrep
++ xmac.xrp.dl0 xmac.xrp.dlb0 xmac.xrp.dl1 xmac.xrp.dlb1 xmac.xrp.dl2 xmac.xrp.dlb2 xmac.xrp.dl3 xmac.xrp.dlb3
++ xmac.xrep.x0.data xmac.xrep.x0.datan xmac.xrep.x1.data
 + xmac.xrep.x1.datan xmac.xrep.x2.data xmac.xrep.x2.datan xmac.xrep.x3.data xmac.xrep.x3.datan
 + xmac.xrep.x4.data xmac.xrep.x4.datan xmac.xrep.x5.data xmac.xrep.x5.datan xmac.xrep.x6.data
 + xmac.xrep.x6.datan xmac.xrep.x7.data xmac.xrep.x7.datan xmac.xrep.x8.data xmac.xrep.x8.datan
@@ -81,64 +83,33 @@ save vdd i(varray) i(vreplica) i(vread) i(vdrivers) p1 sae xmac.supn1_0 xmac.sup
 + xmac.xrep.x14.data xmac.xrep.x14.datan xmac.xrep.x15.data xmac.xrep.x15.datan
 tran 1n 650n
 
-let vs = v(vdd)[0]
-let half = vs / 2
-meas tran t_start when v(p1)=$&half fall=1
-meas tran t_end when v(p1)=$&half fall=2
-meas tran t_read4 when v(sae)=$&half fall=8
-meas tran t_phase1 when v(xmac.supn1_0)=$&half fall=2
-meas tran t_phase2 when v(xmac.supn2_0)=$&half fall=2
-meas tran t_wl when v(xmac.wl0)=$&half rise=2
-meas tran t_ph2 when v(xmac.xdrv.ph2)=$&half rise=2
-meas tran t_wl_en when v(xmac.xdrv.wl_en)=$&half rise=2
-meas tran vddv_rep_ph2 find v(xmac.vrep) at=$&t_ph2
-meas tran vddv_rep_wl_en find v(xmac.vrep) at=$&t_wl_en
-
-* timing and order
-let t_cycle_ns = (t_read4 - t_start) * 1e9
-let in_order = (t_phase1 gt t_start) * (t_phase2 gt t_phase1) * (t_wl gt t_phase2) * (t_wl_en gt t_ph2)
-echo "t_cycle_ns = $&t_cycle_ns"
-echo "in_order = $&in_order"
-let ph1_to_ph2_ns = (t_ph2 - t_phase1) * 1e9
-let ph2_to_wl_ns = (t_wl - t_ph2) * 1e9
-echo "ph1_to_ph2_ns = $&ph1_to_ph2_ns"
-echo "ph2_to_wl_ns = $&ph2_to_wl_ns"
-echo "vddv_rep_ph2 = $&vddv_rep_ph2"
-echo "vddv_rep_wl_en = $&vddv_rep_wl_en"
-
-* replica cells not yet split when ph2 latches
-let unsplit = 0
-let split_min = 10
-foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran node_a find v(xmac.xrep.x{$cell}.data) at=$&t_ph2
-  meas tran node_b find v(xmac.xrep.x{$cell}.datan) at=$&t_ph2
-  let split = abs(node_a - node_b)
-  if split lt vddv_rep_ph2 / 2
-    let unsplit = unsplit + 1
-  end
-  if split lt split_min
-    let split_min = split
-  end
+* waveforms for benches/meas_row.py
+let vdda = v(vdda_array)
+let i_array = i(varray)
+let i_replica = i(vreplica)
+let i_read = i(vread)
+let i_drivers = i(vdrivers)
+let supn1 = v(xmac.supn1_0)
+let supn2 = v(xmac.supn2_0)
+let wl = v(xmac.wl0)
+let ph2 = v(xmac.xdrv.ph2)
+let wl_en = v(xmac.xdrv.wl_en)
+let vrep = v(xmac.vrep)
+set names = "vdd vdda p1 sae supn1 supn2 wl ph2 wl_en vrep i_array i_replica i_read i_drivers"
+foreach amplifier 0 1 2 3
+  let dl{$amplifier} = v(xmac.xrp.dl{$amplifier})
+  let dlb{$amplifier} = v(xmac.xrp.dlb{$amplifier})
+  set names = "$names dl{$amplifier} dlb{$amplifier}"
 end
-let replica_split_min_mv = split_min * 1e3
-echo "replica_unsplit = $&unsplit"
-echo "replica_split_min_mv = $&replica_split_min_mv"
-
-* energy by block over the second evaluation, fJ a bit
-meas tran q_array integ i(varray) from=t_start to=t_end
-meas tran q_replica integ i(vreplica) from=t_start to=t_end
-meas tran q_read integ i(vread) from=t_start to=t_end
-meas tran q_drivers integ i(vdrivers) from=t_start to=t_end
-let e_array_fj = -q_array * vs * 1e15 / 16
-let e_replica_fj = -q_replica * vs * 1e15 / 16
-let e_read_fj = -q_read * vs * 1e15 / 16
-let e_drivers_fj = -q_drivers * vs * 1e15 / 16
-let fj_per_bit = e_array_fj + e_replica_fj + e_read_fj + e_drivers_fj
-echo "fj_per_bit = $&fj_per_bit"
-echo "e_array_fj = $&e_array_fj"
-echo "e_replica_fj = $&e_replica_fj"
-echo "e_read_fj = $&e_read_fj"
-echo "e_drivers_fj = $&e_drivers_fj"
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let rep_data{$cell} = v(xmac.xrep.x{$cell}.data)
+  let rep_datan{$cell} = v(xmac.xrep.x{$cell}.datan)
+  set names = "$names rep_data{$cell} rep_datan{$cell}"
+end
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata waves.txt $names
 .endc
 
 .end

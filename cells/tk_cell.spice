@@ -18,11 +18,4 @@ xnm4 blb   wl    datan vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xnm2 data  rst   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, clears data in reset
 xnm5 datan rst   vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, clears datan in reset
 
-* estimated wire load, 3.5 um x 4 um cell at 0.2 fF/um
-cwl   wl   vss 0.7f   $ estimated wire load, 3.5 um across
-crst  rst  vss 0.7f   $ estimated wire load, 3.5 um across
-cvddv vddv vss 0.7f   $ estimated wire load, 3.5 um across
-cbl   bl   vss 0.8f   $ estimated wire load, 4 um down
-cblb  blb  vss 0.8f   $ estimated wire load, 4 um down
-
 .ends tk_cell

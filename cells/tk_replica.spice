@@ -25,4 +25,9 @@ x15  vrep vss vdda vdda vss rst tk_cell
 * header
 xhdr vdda vrep supn1 supn2 rst vss tk_header
 
+* estimated wire load, 3.5 um x 4 um cell at 0.2 fF/um, and the replica
+* supply's run across the array to the detectors in row 0
+crst  rst  vss 11.2f   $ estimated wire load, 56 um along the row
+cvrep vrep vss 22.4f   $ estimated wire load, 56 um along the row and 56 um to row 0
+
 .ends tk_replica

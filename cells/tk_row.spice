@@ -26,4 +26,41 @@ x15  vddv vss bl15 blb15 wl rst tk_cell
 * header
 xhdr vdda vddv supn1 supn2 rst vss tk_header
 
+* estimated wire load, 3.5 um x 4 um cell at 0.2 fF/um
+cwl   wl   vss 11.2f   $ estimated wire load, 56 um along the row
+crst  rst  vss 11.2f   $ estimated wire load, 56 um along the row
+cvddv vddv vss 11.2f   $ estimated wire load, 56 um along the row
+cbl0   bl0   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb0  blb0  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl1   bl1   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb1  blb1  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl2   bl2   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb2  blb2  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl3   bl3   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb3  blb3  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl4   bl4   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb4  blb4  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl5   bl5   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb5  blb5  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl6   bl6   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb6  blb6  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl7   bl7   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb7  blb7  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl8   bl8   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb8  blb8  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl9   bl9   vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb9  blb9  vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl10  bl10  vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb10 blb10 vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl11  bl11  vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb11 blb11 vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl12  bl12  vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb12 blb12 vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl13  bl13  vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb13 blb13 vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl14  bl14  vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb14 blb14 vss 0.8f   $ estimated wire load, 4 um down the cell
+cbl15  bl15  vss 0.8f   $ estimated wire load, 4 um down the cell
+cblb15 blb15 vss 0.8f   $ estimated wire load, 4 um down the cell
+
 .ends tk_row

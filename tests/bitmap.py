@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # bitmap.py   Prints the bitmap and figures of a macro run
 # ------------------------------------------------------------------------------
-"""Reads run.log of a macro run and prints its 16 x 16 bitmap and figures.
+"""Reads a macro run's bitmap.txt and post.log and prints its bitmap and figures.
 
 Usage: python3 tests/bitmap.py RUN_FOLDER
 """
@@ -53,9 +53,10 @@ def main(argv):
     if len(argv) != 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    log = Path(argv[1]) / "run.log"
+    folder = Path(argv[1])
     try:
-        rows, figures = read_run(log.read_text())
+        text = (folder / "bitmap.txt").read_text() + (folder / "post.log").read_text()
+        rows, figures = read_run(text)
     except (OSError, ValueError) as error:
         print(f"bitmap: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,9 @@
 # ------------------------------------------------------------------------------
-# conftest.py   Puts the test scripts on the import path
+# conftest.py   Puts the test scripts and measurements on the import path
 # ------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "benches"))

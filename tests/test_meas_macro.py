@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# test_meas_macro.py   Known-answer tests of the macro read measurement
+# ------------------------------------------------------------------------------
+import pytest
+
+import meas_macro
+import waveform
+from pwl import grid, pwl, pulses, waves
+
+PERIOD = 100e-9
+SUPPLY = 1.8
+
+
+def patterns(rows):
+    return {row: format((0x1234 * (row + 1)) & 0xFFFF, "016b") for row in rows}
+
+
+def run(rows, read=None, skip=()):
+    """Raw reads of rows in order, one every 100 ns; read gives the bits the
+    host captured for each row (default: the cells' states). An evaluation
+    listed in skip never raises ready."""
+    truth = patterns(rows)
+    read = read or truth
+    t = grid(PERIOD * (len(rows) + 1), step=0.5e-9)
+    p1_edges, ready_edges = [], []
+    keys = {bit: [(0.0, 0.0)] for bit in range(16)}
+    vectors = {"vdd": SUPPLY}
+    for number, row in enumerate(rows):
+        start = number * PERIOD
+        p1_edges += [start + 10e-9, start + 60e-9]
+        if number not in skip:
+            ready_edges += [start + 70e-9, start + 80e-9]
+        for bit in range(16):
+            level = SUPPLY * int(read[row][bit])
+            keys[bit] += [(start + 64e-9, keys[bit][-1][1]), (start + 65e-9, level)]
+            state = truth[row][bit] == "1"
+            high = pwl(t, [(0, 0), (start + 20e-9, 0), (start + 25e-9, SUPPLY), (start + 62e-9, SUPPLY), (start + 63e-9, 0)])
+            low = 0 * t
+            vectors[f"row{row}_data{bit}"] = high if state else low
+            vectors[f"row{row}_datan{bit}"] = low if state else high
+    vectors["p1"] = pulses(t, 0, SUPPLY, p1_edges)
+    vectors["ready"] = pulses(t, 0, SUPPLY, ready_edges)
+    for bit in range(16):
+        vectors[f"key{bit}"] = pwl(t, keys[bit])
+    return waves(t, **vectors), truth
+
+
+def test_clean_run_of_all_rows():
+    waves_, truth = run(list(range(16)))
+    bitmap = []
+    figures = meas_macro.measure(waves_, bitmap)
+    ones = sum(bits.count("1") for bits in truth.values())
+    assert figures["read_errors"] == 0
+    assert figures["missing_reads"] == 0
+    assert figures["ones_pct"] == pytest.approx(100 * ones / 256)
+    assert figures["split_min_mv"] == pytest.approx(1800, abs=1)
+    assert bitmap == [(row, truth[row]) for row in range(16)]
+
+
+def test_errors_counted_in_first_and_last_row():
+    truth = patterns([0, 15])
+    for row in (0, 15):
+        wrong = dict(truth)
+        wrong[row] = "".join("1" if bit == "0" else "0" for bit in truth[row][:3]) + truth[row][3:]
+        waves_, _ = run([0, 15], read=wrong)
+        assert meas_macro.measure(waves_)["read_errors"] == 3
+
+
+def test_inverted_read_is_all_errors():
+    truth = patterns([0, 15])
+    inverted = {row: "".join("1" if bit == "0" else "0" for bit in bits) for row, bits in truth.items()}
+    waves_, _ = run([0, 15], read=inverted)
+    assert meas_macro.measure(waves_)["read_errors"] == 32
+
+
+def test_missing_evaluation_counts_its_bits():
+    waves_, _ = run([0, 15], skip=(1,))
+    figures = meas_macro.measure(waves_)
+    assert figures["missing_reads"] == 1
+    assert figures["read_errors"] == 16
+
+
+def test_missing_vector_fails():
+    waves_, _ = run([0, 15])
+    del waves_["key9"]
+    with pytest.raises(waveform.MeasureError):
+        meas_macro.measure(waves_)
+
+
+def test_no_row_fails():
+    waves_, _ = run([0])
+    for name in [name for name in waves_ if name.startswith("row")]:
+        del waves_[name]
+    with pytest.raises(waveform.MeasureError):
+        meas_macro.measure(waves_)
