@@ -8,7 +8,7 @@ HOST    := $(BUILD)/seq/tk_macro_host.vvp
 CORES   ?= $(shell nproc)
 MACRO   := $(BUILD)/signoff/tyrkey.sim.macro/spec/macro/tt
 
-.PHONY: all build levels macro test unit seq signoff pending clean
+.PHONY: all build levels layout macro test unit seq signoff crossings row-mismatch pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at typical
@@ -24,10 +24,16 @@ macro: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: levels $(HOST)
+build: levels layout $(HOST)
 
 levels:
 	$(PYTHON) cells/gen_levels.py
+
+# Magic in batch; a script that stops early leaves no GDS
+layout:
+	rm -f $(BUILD)/layout/tk_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tk_core.tcl < /dev/null
+	test -s $(BUILD)/layout/tk_core.gds
 
 $(HOST): tb/tk_macro_host.sv rtl/tk_seq.sv
 	mkdir -p $(dir $@)
@@ -58,6 +64,21 @@ signoff: build
 	cat $(BUILD)/tk_core.signoff.log; \
 	echo "tyrkey: exit $$macro, tk_core: exit $$core_status"; \
 	test $$macro -eq 0 -a $$core_status -eq 0
+
+# ------------------------------------------------------------------------------
+# Records outside CI: each writes a table under doc/tables
+# ------------------------------------------------------------------------------
+
+crossings: build
+	$(PYTHON) sweeps/record.py crossings_reset
+	$(PYTHON) sweeps/record.py crossings_row
+
+row-mismatch: build
+	$(PYTHON) sweeps/record.py row_mismatch
+
+# ------------------------------------------------------------------------------
+# Open items
+# ------------------------------------------------------------------------------
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -146,95 +146,78 @@ save vdd p1 ready err done key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key
 stop when v(done) > 0.8
 tran 1n 4.5u
 
-* waveforms for benches/meas_macro.py, on a 1 ns grid to keep the file small
-linearize
+* waveforms for benches/meas_macro.py, one split a cell to keep the file small
 set names = "vdd p1 ready"
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set names = "$names key{$bit}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row0_data{$cell} = v(xmac.xarr.xcore.x{$cell}.data)
-  let row0_datan{$cell} = v(xmac.xarr.xcore.x{$cell}.datan)
-  set names = "$names row0_data{$cell} row0_datan{$cell}"
+  let row0_split{$cell} = v(xmac.xarr.xcore.x{$cell}.data) - v(xmac.xarr.xcore.x{$cell}.datan)
+  set names = "$names row0_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row1_data{$cell} = v(xmac.xarr.xr1.x{$cell}.data)
-  let row1_datan{$cell} = v(xmac.xarr.xr1.x{$cell}.datan)
-  set names = "$names row1_data{$cell} row1_datan{$cell}"
+  let row1_split{$cell} = v(xmac.xarr.xr1.x{$cell}.data) - v(xmac.xarr.xr1.x{$cell}.datan)
+  set names = "$names row1_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row2_data{$cell} = v(xmac.xarr.xr2.x{$cell}.data)
-  let row2_datan{$cell} = v(xmac.xarr.xr2.x{$cell}.datan)
-  set names = "$names row2_data{$cell} row2_datan{$cell}"
+  let row2_split{$cell} = v(xmac.xarr.xr2.x{$cell}.data) - v(xmac.xarr.xr2.x{$cell}.datan)
+  set names = "$names row2_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row3_data{$cell} = v(xmac.xarr.xr3.x{$cell}.data)
-  let row3_datan{$cell} = v(xmac.xarr.xr3.x{$cell}.datan)
-  set names = "$names row3_data{$cell} row3_datan{$cell}"
+  let row3_split{$cell} = v(xmac.xarr.xr3.x{$cell}.data) - v(xmac.xarr.xr3.x{$cell}.datan)
+  set names = "$names row3_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row4_data{$cell} = v(xmac.xarr.xr4.x{$cell}.data)
-  let row4_datan{$cell} = v(xmac.xarr.xr4.x{$cell}.datan)
-  set names = "$names row4_data{$cell} row4_datan{$cell}"
+  let row4_split{$cell} = v(xmac.xarr.xr4.x{$cell}.data) - v(xmac.xarr.xr4.x{$cell}.datan)
+  set names = "$names row4_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row5_data{$cell} = v(xmac.xarr.xr5.x{$cell}.data)
-  let row5_datan{$cell} = v(xmac.xarr.xr5.x{$cell}.datan)
-  set names = "$names row5_data{$cell} row5_datan{$cell}"
+  let row5_split{$cell} = v(xmac.xarr.xr5.x{$cell}.data) - v(xmac.xarr.xr5.x{$cell}.datan)
+  set names = "$names row5_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row6_data{$cell} = v(xmac.xarr.xr6.x{$cell}.data)
-  let row6_datan{$cell} = v(xmac.xarr.xr6.x{$cell}.datan)
-  set names = "$names row6_data{$cell} row6_datan{$cell}"
+  let row6_split{$cell} = v(xmac.xarr.xr6.x{$cell}.data) - v(xmac.xarr.xr6.x{$cell}.datan)
+  set names = "$names row6_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row7_data{$cell} = v(xmac.xarr.xr7.x{$cell}.data)
-  let row7_datan{$cell} = v(xmac.xarr.xr7.x{$cell}.datan)
-  set names = "$names row7_data{$cell} row7_datan{$cell}"
+  let row7_split{$cell} = v(xmac.xarr.xr7.x{$cell}.data) - v(xmac.xarr.xr7.x{$cell}.datan)
+  set names = "$names row7_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row8_data{$cell} = v(xmac.xarr.xr8.x{$cell}.data)
-  let row8_datan{$cell} = v(xmac.xarr.xr8.x{$cell}.datan)
-  set names = "$names row8_data{$cell} row8_datan{$cell}"
+  let row8_split{$cell} = v(xmac.xarr.xr8.x{$cell}.data) - v(xmac.xarr.xr8.x{$cell}.datan)
+  set names = "$names row8_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row9_data{$cell} = v(xmac.xarr.xr9.x{$cell}.data)
-  let row9_datan{$cell} = v(xmac.xarr.xr9.x{$cell}.datan)
-  set names = "$names row9_data{$cell} row9_datan{$cell}"
+  let row9_split{$cell} = v(xmac.xarr.xr9.x{$cell}.data) - v(xmac.xarr.xr9.x{$cell}.datan)
+  set names = "$names row9_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row10_data{$cell} = v(xmac.xarr.xr10.x{$cell}.data)
-  let row10_datan{$cell} = v(xmac.xarr.xr10.x{$cell}.datan)
-  set names = "$names row10_data{$cell} row10_datan{$cell}"
+  let row10_split{$cell} = v(xmac.xarr.xr10.x{$cell}.data) - v(xmac.xarr.xr10.x{$cell}.datan)
+  set names = "$names row10_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row11_data{$cell} = v(xmac.xarr.xr11.x{$cell}.data)
-  let row11_datan{$cell} = v(xmac.xarr.xr11.x{$cell}.datan)
-  set names = "$names row11_data{$cell} row11_datan{$cell}"
+  let row11_split{$cell} = v(xmac.xarr.xr11.x{$cell}.data) - v(xmac.xarr.xr11.x{$cell}.datan)
+  set names = "$names row11_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row12_data{$cell} = v(xmac.xarr.xr12.x{$cell}.data)
-  let row12_datan{$cell} = v(xmac.xarr.xr12.x{$cell}.datan)
-  set names = "$names row12_data{$cell} row12_datan{$cell}"
+  let row12_split{$cell} = v(xmac.xarr.xr12.x{$cell}.data) - v(xmac.xarr.xr12.x{$cell}.datan)
+  set names = "$names row12_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row13_data{$cell} = v(xmac.xarr.xr13.x{$cell}.data)
-  let row13_datan{$cell} = v(xmac.xarr.xr13.x{$cell}.datan)
-  set names = "$names row13_data{$cell} row13_datan{$cell}"
+  let row13_split{$cell} = v(xmac.xarr.xr13.x{$cell}.data) - v(xmac.xarr.xr13.x{$cell}.datan)
+  set names = "$names row13_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row14_data{$cell} = v(xmac.xarr.xr14.x{$cell}.data)
-  let row14_datan{$cell} = v(xmac.xarr.xr14.x{$cell}.datan)
-  set names = "$names row14_data{$cell} row14_datan{$cell}"
+  let row14_split{$cell} = v(xmac.xarr.xr14.x{$cell}.data) - v(xmac.xarr.xr14.x{$cell}.datan)
+  set names = "$names row14_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row15_data{$cell} = v(xmac.xarr.xr15.x{$cell}.data)
-  let row15_datan{$cell} = v(xmac.xarr.xr15.x{$cell}.datan)
-  set names = "$names row15_data{$cell} row15_datan{$cell}"
+  let row15_split{$cell} = v(xmac.xarr.xr15.x{$cell}.data) - v(xmac.xarr.xr15.x{$cell}.datan)
+  set names = "$names row15_split{$cell}"
 end
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=5
 wrdata waves.txt $names
 .endc
 

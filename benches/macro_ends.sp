@@ -34,25 +34,22 @@ save vdd p1 ready err done key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key
 stop when v(done) > 0.8
 tran 1n 800n
 
-* waveforms for benches/meas_macro.py, on a 1 ns grid to keep the file small
-linearize
+* waveforms for benches/meas_macro.py, one split a cell to keep the file small
 set names = "vdd p1 ready"
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set names = "$names key{$bit}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row0_data{$cell} = v(xmac.xarr.xcore.x{$cell}.data)
-  let row0_datan{$cell} = v(xmac.xarr.xcore.x{$cell}.datan)
-  set names = "$names row0_data{$cell} row0_datan{$cell}"
+  let row0_split{$cell} = v(xmac.xarr.xcore.x{$cell}.data) - v(xmac.xarr.xcore.x{$cell}.datan)
+  set names = "$names row0_split{$cell}"
 end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let row15_data{$cell} = v(xmac.xarr.xr15.x{$cell}.data)
-  let row15_datan{$cell} = v(xmac.xarr.xr15.x{$cell}.datan)
-  set names = "$names row15_data{$cell} row15_datan{$cell}"
+  let row15_split{$cell} = v(xmac.xarr.xr15.x{$cell}.data) - v(xmac.xarr.xr15.x{$cell}.datan)
+  set names = "$names row15_split{$cell}"
 end
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=5
 wrdata waves.txt $names
 .endc
 

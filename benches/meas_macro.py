@@ -8,7 +8,7 @@ import waveform
 
 COLUMNS = 16
 KEY_DELAY = 15e-9
-ROW_NAME = re.compile(r"^row(\d+)_data0$")
+ROW_NAME = re.compile(r"^row(\d+)_split0$")
 
 
 def rows_read(waves):
@@ -38,14 +38,13 @@ def measure(waves, bitmap=None):
             continue
         bits = ""
         for column in range(COLUMNS):
-            data = waveform.at(t, waves[f"row{row}_data{column}"], t_settled)
-            datan = waveform.at(t, waves[f"row{row}_datan{column}"], t_settled)
-            state = data > datan
+            split = waveform.at(t, waves[f"row{row}_split{column}"], t_settled)
+            state = split > 0
             read = waveform.at(t, waves[f"key{column}"], t_key) > half
             read_errors += state != read
             ones += state
             cells += 1
-            split_min = min(split_min, abs(data - datan))
+            split_min = min(split_min, abs(split))
             bits += "1" if state else "0"
         if bitmap is not None:
             bitmap.append((row, bits))

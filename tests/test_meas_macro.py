@@ -36,8 +36,7 @@ def run(rows, read=None, skip=()):
             state = truth[row][bit] == "1"
             high = pwl(t, [(0, 0), (start + 20e-9, 0), (start + 25e-9, SUPPLY), (start + 62e-9, SUPPLY), (start + 63e-9, 0)])
             low = 0 * t
-            vectors[f"row{row}_data{bit}"] = high if state else low
-            vectors[f"row{row}_datan{bit}"] = low if state else high
+            vectors[f"row{row}_split{bit}"] = high - low if state else low - high
     vectors["p1"] = pulses(t, 0, SUPPLY, p1_edges)
     vectors["ready"] = pulses(t, 0, SUPPLY, ready_edges)
     for bit in range(16):

@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# sweeps.py   Runs made outside CI and the tables they fill
+# ------------------------------------------------------------------------------
+
+# corners that the supply and temperature ranges allow beyond the five
+CROSSINGS = [
+    ("ss_1v98_m20", "ss", 1.98, -20),
+    ("ss_1v62_85", "ss", 1.62, 85),
+    ("ff_1v62_85", "ff", 1.62, 85),
+    ("ff_1v98_m20", "ff", 1.98, -20),
+]
+
+
+def crossing_cases(samples=2):
+    return [{"name": name,
+             "args": ["--corner", process, "--samples", str(samples), "--at", f"vdd={supply}",
+                      "--at", f"vdda={supply}", "--at", f"temp={temp}"]}
+            for name, process, supply, temp in CROSSINGS]
+
+
+def crossing_sweep(bench, figures, about):
+    return {
+        "name": f"crossings_{bench}",
+        "make": "crossings",
+        "bench": bench,
+        "title": f"Crossings of the {bench} bench",
+        "about": about + " Each case sets the process, supply and temperature named in its first column, "
+                 "on the schematic with two mismatch samples.",
+        "table": f"doc/tables/crossings_{bench}.md",
+        "cases": crossing_cases(),
+        "figures": figures,
+    }
+
+
+SWEEPS = {
+    "row_mismatch": {
+        "name": "row_mismatch",
+        "make": "row-mismatch",
+        "bench": "row",
+        "title": "Row bench over 20 mismatch samples",
+        "about": "The row bench (second evaluation of a boot on row 0, whole macro on the schematic) "
+                 "ran 20 fixed-seed mismatch samples at tt and at ss.",
+        "table": "doc/tables/row_mismatch.md",
+        "cores": 6,
+        "cases": [{"name": corner, "args": ["--corner", corner, "--samples", "20"]} for corner in ("tt", "ss")],
+        "figures": ["t_cycle_ns", "in_order", "ph1_to_ph2_ns", "decision_to_ph2_ns", "headroom_mv",
+                    "replica_unsplit", "split_dl_min_mv", "fj_per_bit"],
+    },
+    "crossings_reset": crossing_sweep("reset", ["t_reset_ns", "split_min_mv"],
+                                      "The reset bench resets row 0 from resolved cells."),
+    "crossings_row": crossing_sweep("row", ["t_cycle_ns", "in_order", "decision_to_ph2_ns", "headroom_mv",
+                                            "replica_unsplit", "split_dl_min_mv", "fj_per_bit"],
+                                    "The row bench runs the second evaluation of a boot on row 0."),
+}
