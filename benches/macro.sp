@@ -146,79 +146,112 @@ save vdd p1 ready err done key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key
 stop when v(done) > 0.8
 tran 1n 4.5u
 
-* waveforms for benches/meas_macro.py, one split a cell to keep the file small
+* waveforms for benches/meas_macro.py, one split a cell and one file a row,
+* because a single wrdata line for 256 vectors overruns ngspice's buffers
+set wr_singlescale
+set wr_vecnames
+option numdgt=5
 set names = "vdd p1 ready"
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set names = "$names key{$bit}"
 end
+wrdata waves.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row0_split{$cell} = v(xmac.xarr.xcore.x{$cell}.data) - v(xmac.xarr.xcore.x{$cell}.datan)
   set names = "$names row0_split{$cell}"
 end
+wrdata row0.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row1_split{$cell} = v(xmac.xarr.xr1.x{$cell}.data) - v(xmac.xarr.xr1.x{$cell}.datan)
   set names = "$names row1_split{$cell}"
 end
+wrdata row1.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row2_split{$cell} = v(xmac.xarr.xr2.x{$cell}.data) - v(xmac.xarr.xr2.x{$cell}.datan)
   set names = "$names row2_split{$cell}"
 end
+wrdata row2.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row3_split{$cell} = v(xmac.xarr.xr3.x{$cell}.data) - v(xmac.xarr.xr3.x{$cell}.datan)
   set names = "$names row3_split{$cell}"
 end
+wrdata row3.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row4_split{$cell} = v(xmac.xarr.xr4.x{$cell}.data) - v(xmac.xarr.xr4.x{$cell}.datan)
   set names = "$names row4_split{$cell}"
 end
+wrdata row4.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row5_split{$cell} = v(xmac.xarr.xr5.x{$cell}.data) - v(xmac.xarr.xr5.x{$cell}.datan)
   set names = "$names row5_split{$cell}"
 end
+wrdata row5.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row6_split{$cell} = v(xmac.xarr.xr6.x{$cell}.data) - v(xmac.xarr.xr6.x{$cell}.datan)
   set names = "$names row6_split{$cell}"
 end
+wrdata row6.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row7_split{$cell} = v(xmac.xarr.xr7.x{$cell}.data) - v(xmac.xarr.xr7.x{$cell}.datan)
   set names = "$names row7_split{$cell}"
 end
+wrdata row7.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row8_split{$cell} = v(xmac.xarr.xr8.x{$cell}.data) - v(xmac.xarr.xr8.x{$cell}.datan)
   set names = "$names row8_split{$cell}"
 end
+wrdata row8.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row9_split{$cell} = v(xmac.xarr.xr9.x{$cell}.data) - v(xmac.xarr.xr9.x{$cell}.datan)
   set names = "$names row9_split{$cell}"
 end
+wrdata row9.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row10_split{$cell} = v(xmac.xarr.xr10.x{$cell}.data) - v(xmac.xarr.xr10.x{$cell}.datan)
   set names = "$names row10_split{$cell}"
 end
+wrdata row10.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row11_split{$cell} = v(xmac.xarr.xr11.x{$cell}.data) - v(xmac.xarr.xr11.x{$cell}.datan)
   set names = "$names row11_split{$cell}"
 end
+wrdata row11.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row12_split{$cell} = v(xmac.xarr.xr12.x{$cell}.data) - v(xmac.xarr.xr12.x{$cell}.datan)
   set names = "$names row12_split{$cell}"
 end
+wrdata row12.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row13_split{$cell} = v(xmac.xarr.xr13.x{$cell}.data) - v(xmac.xarr.xr13.x{$cell}.datan)
   set names = "$names row13_split{$cell}"
 end
+wrdata row13.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row14_split{$cell} = v(xmac.xarr.xr14.x{$cell}.data) - v(xmac.xarr.xr14.x{$cell}.datan)
   set names = "$names row14_split{$cell}"
 end
+wrdata row14.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row15_split{$cell} = v(xmac.xarr.xr15.x{$cell}.data) - v(xmac.xarr.xr15.x{$cell}.datan)
   set names = "$names row15_split{$cell}"
 end
-set wr_singlescale
-set wr_vecnames
-option numdgt=5
-wrdata waves.txt $names
+wrdata row15.txt $names
 .endc
 
 .end

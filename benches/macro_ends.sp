@@ -34,23 +34,28 @@ save vdd p1 ready err done key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key
 stop when v(done) > 0.8
 tran 1n 800n
 
-* waveforms for benches/meas_macro.py, one split a cell to keep the file small
+* waveforms for benches/meas_macro.py, one split a cell and one file a row,
+* because a single wrdata line for 256 vectors overruns ngspice's buffers
+set wr_singlescale
+set wr_vecnames
+option numdgt=5
 set names = "vdd p1 ready"
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set names = "$names key{$bit}"
 end
+wrdata waves.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row0_split{$cell} = v(xmac.xarr.xcore.x{$cell}.data) - v(xmac.xarr.xcore.x{$cell}.datan)
   set names = "$names row0_split{$cell}"
 end
+wrdata row0.txt $names
+set names = ""
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let row15_split{$cell} = v(xmac.xarr.xr15.x{$cell}.data) - v(xmac.xarr.xr15.x{$cell}.datan)
   set names = "$names row15_split{$cell}"
 end
-set wr_singlescale
-set wr_vecnames
-option numdgt=5
-wrdata waves.txt $names
+wrdata row15.txt $names
 .endc
 
 .end

@@ -3,6 +3,7 @@
 # meas_macro.py   Read errors and ones of raw reads of whole rows
 # ------------------------------------------------------------------------------
 import re
+import sys
 
 import waveform
 
@@ -24,10 +25,14 @@ def measure(waves, bitmap=None):
     half = waves["vdd"][0] / 2
     read_errors = ones = cells = missing = 0
     split_min = float("inf")
+    rows = rows_read(waves)
+    evaluations = len(waveform.crossings(t, waves["p1"], half, "fall"))
+    if evaluations > len(rows):
+        raise waveform.MeasureError(f"{evaluations} evaluations but {len(rows)} rows written")
 
     # The cells' states are taken as p1 falls, while the row is still at full
     # supply, and the key bits 15 ns after the host saw ready.
-    for number, row in enumerate(rows_read(waves), start=1):
+    for number, row in enumerate(rows, start=1):
         try:
             t_settled = waveform.cross(t, waves["p1"], half, "fall", number)
             t_key = waveform.cross(t, waves["ready"], half, "rise", number) + KEY_DELAY
@@ -63,14 +68,17 @@ def measure(waves, bitmap=None):
 def main():
     bitmap = []
 
-    def measure_and_map(waves):
-        figures = measure(waves, bitmap)
-        with open(waveform.run_folder() / "bitmap.txt", "w") as stream:
-            for row, bits in bitmap:
-                print(f"bitmap row{row} {bits}", file=stream)
-        return figures
-
-    waveform.main(measure_and_map)
+    folder = waveform.run_folder()
+    try:
+        row_files = sorted(folder.glob("row*.txt"))
+        waves = waveform.merge([waveform.read(folder / "waves.txt")] + [waveform.read(path) for path in row_files])
+        waveform.report(measure(waves, bitmap))
+    except waveform.MeasureError as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    with open(folder / "bitmap.txt", "w") as stream:
+        for row, bits in bitmap:
+            print(f"bitmap row{row} {bits}", file=stream)
 
 
 if __name__ == "__main__":

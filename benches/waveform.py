@@ -58,6 +58,19 @@ def read(path):
     return Waves({name: data[:, index] for index, name in enumerate(names)})
 
 
+def merge(parts):
+    """One Waves from files written at the same time points."""
+    merged = Waves(parts[0])
+    for part in parts[1:]:
+        if len(part.time) != len(merged.time) or not np.array_equal(part.time, merged.time):
+            raise MeasureError("waveform files differ in their time points")
+        for name, value in part.items():
+            if name != "time" and name in merged:
+                raise MeasureError(f"vector {name} written twice")
+            merged[name] = value
+    return merged
+
+
 class Waves(dict):
     """Vectors by name; a missing one raises MeasureError."""
 

@@ -92,3 +92,23 @@ def test_no_row_fails():
         del waves_[name]
     with pytest.raises(waveform.MeasureError):
         meas_macro.measure(waves_)
+
+
+def test_main_reads_one_file_a_row(tmp_path, monkeypatch, capsys):
+    from pwl import write
+
+    waves_, truth = run([0, 15])
+    common = {name: waves_[name] for name in ("time", "vdd", "p1", "ready")}
+    common.update({f"key{bit}": waves_[f"key{bit}"] for bit in range(16)})
+    write(tmp_path / "waves.txt", common)
+    for row in (0, 15):
+        part = {"time": waves_.time}
+        part.update({f"row{row}_split{bit}": waves_[f"row{row}_split{bit}"] for bit in range(16)})
+        write(tmp_path / f"row{row}.txt", part)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    meas_macro.main()
+    assert "read_errors = 0" in capsys.readouterr().out
+    assert (tmp_path / "bitmap.txt").read_text() == f"bitmap row0 {truth[0]}\nbitmap row15 {truth[15]}\n"
+    (tmp_path / "row15.txt").unlink()
+    with pytest.raises(SystemExit):
+        meas_macro.main()

@@ -93,3 +93,15 @@ def test_report_refuses_non_finite(capsys):
     assert capsys.readouterr().out == "a = 1.5\n"
     with pytest.raises(waveform.MeasureError):
         waveform.report({"a": float("nan")})
+
+
+def test_merge_checks_time_points():
+    t, v = ramp()
+    first = waves(t, a=v)
+    second = waves(t, b=-v)
+    merged = waveform.merge([first, second])
+    assert np.allclose(merged["b"], -v)
+    with pytest.raises(waveform.MeasureError):
+        waveform.merge([first, waves(t[:-1], b=-v[:-1])])
+    with pytest.raises(waveform.MeasureError):
+        waveform.merge([first, waves(t, a=v)])

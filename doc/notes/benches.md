@@ -4,7 +4,7 @@
 
 Every deck writes the vectors that it measures, under short names, with wrdata into its run folder, and a post script (benches/meas_NAME.py) prints the figures. The scripts share benches/waveform.py, whose primitives (crossing, value at a time, integral, average, extremes, last time above a level) raise an error instead of returning a default, so a run that cannot be measured fails. Each script has known-answer tests under tests/ on piecewise-linear waveforms, without the PDK or ngspice. The tests catch a factor of 2, a swapped edge and a sign, feed a worst-of figure its extreme in both orders, and check that a missing vector or a garbled file fails.
 
-The macro decks write one vector a cell (Data minus DataN) rather than both storage nodes, which halves a file of about 19,000 time points in the 4.5 us run.
+The macro decks write one vector a cell (Data minus DataN) rather than both storage nodes, and one file a row. A single wrdata line naming all 256 split vectors aborted ngspice on the whole macro ("corrupted size vs. prev_size"), while 32 vectors in one line ran clean.
 
 ## 2. Solver and step
 
