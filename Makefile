@@ -6,9 +6,9 @@ SIGNOFF ?= signoff
 BUILD   := build
 HOST    := $(BUILD)/seq/tk_macro_host.vvp
 CORES   ?= $(shell nproc)
-MACRO   := $(BUILD)/signoff/tyrkey.sim.macro/spec/macro/tt
+MACRO   := $(BUILD)/signoff/tyrkey.sim.macro/spec/macro/tt_sample_1
 
-.PHONY: all build levels layout macro test unit seq signoff crossings row-mismatch pending clean
+.PHONY: all build levels layout macro test unit seq signoff crossings row-mismatch offset-table detector-table pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at typical
@@ -17,7 +17,7 @@ MACRO   := $(BUILD)/signoff/tyrkey.sim.macro/spec/macro/tt
 all: macro
 
 macro: build
-	$(SIGNOFF) sim signoff/tyrkey.toml macro --corner tt --samples 1
+	$(SIGNOFF) sim signoff/tyrkey.toml macro --corner tt
 	$(PYTHON) tests/bitmap.py $(MACRO)
 
 # ------------------------------------------------------------------------------
@@ -70,8 +70,15 @@ signoff: build
 # ------------------------------------------------------------------------------
 
 crossings: build
+	$(PYTHON) sweeps/record.py crossings_powerup
 	$(PYTHON) sweeps/record.py crossings_reset
 	$(PYTHON) sweeps/record.py crossings_row
+
+offset-table: build
+	$(PYTHON) sweeps/record.py offset
+
+detector-table: build
+	$(PYTHON) benches/detector_table.py
 
 row-mismatch: build
 	$(PYTHON) sweeps/record.py row_mismatch

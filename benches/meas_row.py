@@ -2,11 +2,13 @@
 # ------------------------------------------------------------------------------
 # meas_row.py   Cycle, order, replica split and energy of one row
 # ------------------------------------------------------------------------------
+import meas_read
 import waveform
 
 CELLS = 16
 AMPLIFIERS = 4
 READS = 4
+DECIDED = 0.1
 BLOCKS = ("array", "replica", "read", "drivers")
 
 
@@ -29,17 +31,18 @@ def measure(waves):
     t_ph2 = waveform.cross(t, waves["ph2"], supply / 2, "rise", after=t_start)
     t_wl_en = waveform.cross(t, waves["wl_en"], supply / 2, "rise", after=t_start)
     t_wl = waveform.cross(t, waves["wl"], supply / 2, "rise", after=t_start)
-    in_order = t_start < t_phase1 < t_phase2 < t_wl and t_ph2 < t_wl_en
+    in_order = t_start < t_phase1 < t_ph2 and t_phase1 < t_phase2 < t_wl and t_ph2 < t_wl_en
     vrep_ph2 = waveform.at(t, waves["vrep"], t_ph2)
 
-    # replica cells at ph2, and the moment the last of them split
+    # Replica cells at ph2, and the moment the last of them split. A split
+    # under 0.1 V counts as undecided even while vrep is still near 0 V.
     unsplit = 0
     split_min = float("inf")
     t_decided = t_phase1
     for cell in range(CELLS):
         split = abs(waves[f"rep_data{cell}"] - waves[f"rep_datan{cell}"])
         split_ph2 = waveform.at(t, split, t_ph2)
-        unsplit += split_ph2 < vrep_ph2 / 2
+        unsplit += split_ph2 < max(vrep_ph2 / 2, DECIDED)
         split_min = min(split_min, split_ph2)
         decided = split - waves["vrep"] / 2
         try:
@@ -57,6 +60,8 @@ def measure(waves):
             dlb = waveform.at(t, waves[f"dlb{amplifier}"], t_sense)
             split_dl = min(split_dl, abs(dl - dlb))
 
+    pair_overlap, dl_overlap = meas_read.overlaps(waves)
+
     figures = {
         "t_cycle_ns": (t_read4 - t_start) * 1e9,
         "in_order": float(in_order),
@@ -69,6 +74,7 @@ def measure(waves):
         "replica_unsplit": float(unsplit),
         "replica_split_min_mv": split_min * 1e3,
         "split_dl_min_mv": split_dl * 1e3,
+        "select_overlap_ns": max(pair_overlap, dl_overlap) * 1e9,
     }
 
     # energy by block over the second evaluation, fJ a bit

@@ -51,6 +51,16 @@ def array_netlist():
     out.append(wrap(["xcore", "vdda", "vss", "supn1_0", "supn2_0", "rst0", "wl0", "vddv0",
                      "vrep", "det_lo", "det_st"] + bitlines() + ["tk_core"]))
     out.append("")
+    out.append("* estimated wire load of row 0, as in tk_row")
+    out.append("* The macro simulates tk_core's schematic, which carries no wire load of its")
+    out.append("* own because it is the drawn block (signoff/pending, tk_core_extracted_in_macro).")
+    out.append("ccore_wl   wl0   vss 11.2f   $ estimated wire load, 56 um along the row")
+    out.append("ccore_rst  rst0  vss 11.2f   $ estimated wire load, 56 um along the row")
+    out.append("ccore_vddv vddv0 vss 11.2f   $ estimated wire load, 56 um along the row")
+    out.append("ccore_vrep vrep  vss 11.2f   $ estimated wire load, 56 um across the detectors")
+    for net in bitlines():
+        out.append(f"ccore_{net:<5} {net:<5} vss 0.8f    $ estimated wire load, 4 um down the cell")
+    out.append("")
     out.append("* rows 1 to 15")
     for row in range(1, ROWS):
         out.append(wrap([f"xr{row}", "vdda", "vss", f"supn1_{row}", f"supn2_{row}", f"rst{row}",
@@ -64,16 +74,17 @@ def macro_netlist(name="tk_macro", rails=("vdda", "vdda", "vdda"), title="Analog
     array_rail, replica_rail, read_rail = rails
     supplies = list(dict.fromkeys(rails)) + ["vdd", "vss"]
     ports = supplies + ["row0", "row1", "row2", "row3", "p1", "pre_in", "wle",
-                        "col0", "col1", "sae_in", "q0", "q1", "q2", "q3", "rdy"]
+                        "col0", "col1", "col_en", "dlpre_in", "sae_in", "q0", "q1", "q2", "q3", "rdy"]
     selects = series("sel_n", 4)
     out = [banner(f"{name}.spice", title), ""]
     out.append(wrap([".subckt", name] + ports))
     out.append("")
     out.append("* decode, latches and row drivers")
     out.append(wrap(["xdrv", "vdd", "vss", "row0", "row1", "row2", "row3", "p1", "wle", "col0", "col1",
-                     "sae_in", "pre_in", "det_lo", "det_st"]
+                     "col_en", "sae_in", "pre_in", "dlpre_in", "det_lo", "det_st"]
                     + series("supn1_") + series("supn2_") + series("rst") + series("wl")
-                    + ["supn1_rep", "supn2_rep", "rst_rep", "pre_n", "sae"] + selects + ["rdy", "tk_drivers"]))
+                    + ["supn1_rep", "supn2_rep", "rst_rep", "pre_n", "dlpre_n", "sae"] + selects
+                    + ["rdy", "tk_drivers"]))
     out.append("")
     out.append("* array and replica")
     out.append(wrap(["xarr", array_rail, "vss"] + series("supn1_") + series("supn2_") + series("rst")
@@ -81,7 +92,7 @@ def macro_netlist(name="tk_macro", rails=("vdda", "vdda", "vdda"), title="Analog
     out.append(f"xrep {replica_rail} vss supn1_rep supn2_rep rst_rep vrep tk_replica")
     out.append("")
     out.append("* read path")
-    out.append(wrap(["xrp", read_rail, "vss", "pre_n"] + selects + ["sae"] + bitlines()
+    out.append(wrap(["xrp", read_rail, "vss", "pre_n", "dlpre_n"] + selects + ["sae"] + bitlines()
                     + ["q0", "q1", "q2", "q3", "tk_readpath"]))
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"

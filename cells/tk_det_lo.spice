@@ -4,22 +4,40 @@
 
 .subckt tk_det_lo vdda vss in out
 
-* half cell at its metastable point, fed from the replica supply
-xcut   top    out    in     in     sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ cuts the half cell once tripped
-xpa    mid    mid    top    in     sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cell pull-up copy
-xna    mid    mid    vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ cell pulldown copy
+* enable, low while the replica is in reset
+xpi    idle   in     vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, so idle falls near the nfet threshold
+xni    idle   in     vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ strong, so idle falls near the nfet threshold
 
-* comparison of the mirrored cell current with the reference
-xnm    sense  mid    vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ mirror, equal to the copy
-xpe    ref    out    vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ cuts the reference once tripped, long to weaken it
-xps    sense  mid    ref    vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ reference, falls with the headroom vdda - Vtn - Vtp
+* bias
+* The enable switch sits on the drain side of the long source. Switched on
+* its source side, the channel charge of the long device pulled nm below ground.
+xpbs   bias   vss    vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, sets the master near 0.4 uA at ss
+xpen   nm     idle   bias   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ enable
+xnm    nm     nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ mirror master, half the reference to save bias
+xna    g      nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=2    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference leg, twice the master
+xnb    sense  nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a quarter of the reference, short to keep nm fast
 
-* hold and re-arm
-xnk    sense  out    vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, loses to the re-arm device
-xpr    sense  in     vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ re-arms while the replica is in reset
+* VDDA against the replica supply
+* xpb has its well on vdda. With the well on in, the gate-to-well capacitance
+* lifted g above vdda as the replica supply rose. xpsw keeps xngr from
+* drawing current through xpa while the replica is in reset.
+xpsw   top    idle   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ opens the reference in reset, drop about 2 mV
+xpa    g      g      top    vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference diode, area for matching
+xpb    sense  g      in     vdda   sky130_fd_pr__pfet_01v8 w=6.72 l=1    ad=1.949 as=1.949 pd=14.02 ps=14.02   $ eight times xpa, trips about 0.1 V under vdda
+xngr   g      idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds g low in reset, so g settles from below
+xnfb   g      sense  cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ positive feedback once sense rises
 
-* output inverter
-xpo    out    sense  vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ fast edge, sense snaps so crowbar is brief
-xno    out    sense  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ fast edge, sense snaps so crowbar is brief
+* latch, cut and re-arm
+xcut   cut    outb   vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ removes every bias current once tripped
+xpk    sense  outb   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeper, weaker than the re-arm device
+xnr    sense  idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ re-arms while the replica is in reset
+
+* output
+* The first inverter sees a slow sense edge. At minimum length its crowbar
+* reached 66 uA at the trip, the largest peak of the two-phase power-up.
+xp1    outb   sense  vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, limits crowbar on the slow sense edge
+xn1    outb   sense  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, limits crowbar on the slow sense edge
+xp2    out    outb   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ limits crowbar, drives one kit input
+xn2    out    outb   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ limits crowbar, drives one kit input
 
 .ends tk_det_lo

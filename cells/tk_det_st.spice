@@ -1,21 +1,44 @@
 * ------------------------------------------------------------------------------
-* tk_det_st.spice   Schmitt trigger on the replica supply
+* tk_det_st.spice   Upper threshold detector that enables the wordline
 * ------------------------------------------------------------------------------
 
 .subckt tk_det_st vdda vss in out
 
-* pull-up stack with feedback
-xp1    top    in     vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small input load
-xp2    trig   in     top    vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small input load
-xp3    top    trig   vss    vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ feedback, sets the falling threshold
+* enable, low while the replica is in reset
+xpi    idle   in     vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak, so idle falls near the nfet threshold
+xni    idle   in     vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ strong, so idle falls near the nfet threshold
 
-* pull-down stack with feedback
-xn2    trig   in     bot    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ small input load
-xn1    bot    in     vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ weak so the rising threshold sits high
-xn3    bot    trig   vdda   vss    sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58   $ strong feedback lifts the rising threshold
+* bias
+* The enable switch sits on the drain side of the long source. Switched on
+* its source side, the channel charge of the long device pulled nm below ground.
+xpbs1  mid    vss    vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long pair, sets the master near 0.2 uA at ss
+xpbs2  bias   vss    mid    vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long pair, sets the master near 0.2 uA at ss
+xpen   nm     idle   bias   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ enable
+xnm    nm     nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ mirror master
+xna    g      nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ reference leg, equal to the master
+xnb    sense  nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ half the reference, trip above tk_det_lo
 
-* output inverter
-xpo    out    trig   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long to limit crowbar
-xno    out    trig   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long to limit crowbar
+* VDDA against the replica supply
+* xpb has its well on vdda. With the well on in, the gate-to-well capacitance
+* lifted g above vdda as the replica supply rose. xpsw keeps xngr from
+* drawing current through xpa while the replica is in reset.
+xpsw   top    idle   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ opens the reference in reset, drop about 2 mV
+xpa    g      g      top    vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference diode, area for matching
+xpb    sense  g      in     vdda   sky130_fd_pr__pfet_01v8 w=3.36 l=1    ad=0.9744 as=0.9744 pd=7.3 ps=7.3   $ four times xpa, trips closer to vdda than tk_det_lo
+xngr   g      idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds g low in reset, so g settles from below
+xnfb   g      sense  cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ positive feedback once sense rises
+
+* latch, cut and re-arm
+xcut   cut    outb   vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ removes every bias current once tripped
+xpk    sense  outb   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeper, weaker than the re-arm device
+xnr    sense  idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ re-arms while the replica is in reset
+
+* output
+* The first inverter sees a slow sense edge. At minimum length its crowbar
+* reached 66 uA at the trip, the largest peak of the two-phase power-up.
+xp1    outb   sense  vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, limits crowbar on the slow sense edge
+xn1    outb   sense  vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, limits crowbar on the slow sense edge
+xp2    out    outb   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ limits crowbar, drives one kit input
+xn2    out    outb   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ limits crowbar, drives one kit input
 
 .ends tk_det_st

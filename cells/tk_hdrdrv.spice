@@ -13,6 +13,6 @@ xgo1   rst selb                  vss vss vdd vdd go1    sky130_fd_sc_hd__nor2_1
 xsupn1 go1                       vss vss vdd vdd supn1  sky130_fd_sc_hd__inv_2    $ fast rise for break-before-make
 xgo2   go1 ph2                   vss vss vdd vdd go2    sky130_fd_sc_hd__and2_1
 xsupn2 go2                       foot vss vdd vdd supn2 sky130_fd_sc_hd__inv_2    $ fast rise; fall set by the foot
-xfoot  foot vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slew-limited foot, about 2 ns supn2 fall at tt
+xfoot  foot vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ slew-limited foot, supn2 falls over about 1.3 ns at tt
 
 .ends tk_hdrdrv

@@ -20,6 +20,8 @@ module tk_seq (
   output logic         pre_n,
   output logic         wle,
   output logic [1:0]   col,
+  output logic         col_en,
+  output logic         dlpre_n,
   output logic         sae,
   input  logic [3:0]   q,
   input  logic         rdy
@@ -94,6 +96,8 @@ module tk_seq (
   logic [3:0] evaluation;
   logic [4:0] wait_count;
   logic [2:0] step;
+  logic [1:0] read_col;
+  logic       dl_cycle;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -112,8 +116,9 @@ module tk_seq (
       p1         <= 1'b0;
       pre_n      <= 1'b1;
       wle        <= 1'b0;
-      col        <= '0;
-      sae        <= 1'b0;
+      read_col   <= '0;
+      col_en     <= 1'b0;
+      dl_cycle   <= 1'b0;
     end else begin
       case (state)
 
@@ -143,16 +148,21 @@ module tk_seq (
             p1         <= 1'b1;
             pre_n      <= 1'b1;
             wle        <= 1'b1;
-            col        <= '0;
+            read_col   <= '0;
             wait_count <= '0;
             state      <= WAIT_RDY;
           end
 
         // power-up, watchdog
+        // The wordline closes as the reads begin. The bit lines then hold
+        // their full split, and neither the precharge at the end nor a dl
+        // share during the reads draws through an open cell.
         WAIT_RDY:
           if (rdy_sync) begin
-            step  <= '0;
-            state <= READ;
+            step     <= '0;
+            wle      <= 1'b0;
+            dl_cycle <= 1'b1;
+            state    <= READ;
           end else if (wait_count == WATCHDOG) begin
             key_o  <= '0;
             mask_o <= '0;
@@ -166,19 +176,20 @@ module tk_seq (
             wait_count <= wait_count + 5'd1;
           end
 
-        // four reads, sae on even steps, q taken on odd steps
+        // four reads: select on even steps, q taken and dl precharged on odd ones
         READ: begin
           step <= step + 3'd1;
           if (!step[0]) begin
-            sae <= 1'b1;
+            col_en   <= 1'b1;
+            dl_cycle <= 1'b0;
           end else begin
-            sae <= 1'b0;
-            col <= col + 2'd1;
+            col_en   <= 1'b0;
+            dl_cycle <= step != 3'd7;
+            read_col <= read_col + 2'd1;
             for (int j = 0; j < 4; j++)
-              ones[16*j + 4*col +: 4] <= ones[16*j + 4*col +: 4] + {3'd0, q[j]};
+              ones[16*j + 4*read_col +: 4] <= ones[16*j + 4*read_col +: 4] + {3'd0, q[j]};
             if (step == 3'd7) begin
               p1    <= 1'b0;
-              wle   <= 1'b0;
               pre_n <= 1'b0;
               if (run_mode == MODE_RAW || evaluation == LAST_EVAL) begin
                 state <= VOTE;
@@ -215,5 +226,29 @@ module tk_seq (
 
       endcase
     end
+
+  // ----------------------------------------------------------------------------
+  // Half-cycle read controls
+  // ----------------------------------------------------------------------------
+
+  // Each read runs deselect with dl precharge, select, sense. The falling-edge
+  // copies cut sae and the dl precharge to the second and first half of their
+  // cycles, and col moves only in the middle of a deselected cycle, so a
+  // column is never selected while dl is precharged or while col moves.
+  logic col_en_late, dl_cycle_late;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      col           <= '0;
+      col_en_late   <= 1'b0;
+      dl_cycle_late <= 1'b0;
+    end else begin
+      col           <= read_col;
+      col_en_late   <= col_en;
+      dl_cycle_late <= dl_cycle;
+    end
+
+  assign sae     = col_en & col_en_late;
+  assign dlpre_n = ~(dl_cycle & ~dl_cycle_late);
 
 endmodule

@@ -46,6 +46,23 @@ SWEEPS = {
         "figures": ["t_cycle_ns", "in_order", "ph1_to_ph2_ns", "decision_to_ph2_ns", "headroom_mv",
                     "replica_unsplit", "split_dl_min_mv", "fj_per_bit"],
     },
+    "offset": {
+        "name": "offset",
+        "make": "offset-table",
+        "bench": "offset",
+        "title": "Sense amplifier offset by corner",
+        "about": "The offset bench (benches/offset.sp) ramps the input of 32 sense amplifiers behind their "
+                 "multiplexers and takes each offset at the first flip of q, on the schematic with two "
+                 "mismatch samples at each corner.",
+        "table": "doc/tables/sense_offset.md",
+        "cores": 6,
+        "cases": [{"name": corner, "args": ["--corner", corner, "--samples", "2"]}
+                  for corner in ("tt", "ss", "ff", "sf", "fs")],
+        "figures": ["offset_sigma_mv", "offset_mean_mv", "offset_max_mv", "offset_outside"],
+    },
+    "crossings_powerup": crossing_sweep("powerup", ["headroom_mv", "decision_to_ph2_ns", "trip_margin_mv",
+                                                    "st_margin_mv", "replica_unsplit"],
+                                        "The powerup bench powers up the replica with both detectors and the drivers."),
     "crossings_reset": crossing_sweep("reset", ["t_reset_ns", "split_min_mv"],
                                       "The reset bench resets row 0 from resolved cells."),
     "crossings_row": crossing_sweep("row", ["t_cycle_ns", "in_order", "decision_to_ph2_ns", "headroom_mv",

@@ -20,16 +20,17 @@ module tk_seq_reset_tb;
   logic [3:0]   row;
   logic         p1, pre_n, wle, sae;
   logic [1:0]   col;
+  logic         col_en, dlpre_n;
 
   tk_seq dut (.*);
 
-  // every output bit, 525 in all
-  wire [524:0] outputs = {key_o, mask_o, ready, busy, err, row, p1, pre_n, wle, col, sae};
+  // every output bit, 527 in all
+  wire [526:0] outputs = {key_o, mask_o, ready, busy, err, row, p1, pre_n, wle, col, col_en, dlpre_n, sae};
 
-  function automatic int unknowns(input logic [524:0] value);
+  function automatic int unknowns(input logic [526:0] value);
     int n;
     n = 0;
-    for (int i = 0; i < 525; i++)
+    for (int i = 0; i < 527; i++)
       if (value[i] === 1'bx || value[i] === 1'bz)
         n++;
     return n;

@@ -13,6 +13,8 @@ module tk_seq_stub #(
   input  logic       sae,
   input  logic [3:0] row,
   input  logic [1:0] col,
+  input  logic       col_en,
+  input  logic       dlpre_n,
   output logic       rdy,
   output logic [3:0] q
 );
@@ -26,6 +28,7 @@ module tk_seq_stub #(
   localparam realtime RDY_SPAN    = 60.0;
   localparam realtime Q_DELAY     = 1.0;
   localparam realtime CYCLE_MAX   = 250.0;
+  localparam realtime SETTLE_MIN  = 2.0;
   localparam realtime EPSILON     = 0.01;
 
   real     prob [256];
@@ -52,8 +55,17 @@ module tk_seq_stub #(
   realtime     reset_start   = 0.0;
   realtime     last_delay    = 0.0;
   realtime     worst_cycle   = 0.0;
+  realtime     selected_at   = -1.0e6;
+  realtime     dl_on_at      = -1.0e6;
+  realtime     dl_off_at     = -1.0e6;
+  bit          dl_fresh      = 1'b0;
+  bit          opened        = 1'b0;
 
+  // the bit lines hold their split from the wordline's opening to p1 falling
   assign wordline = rdy & wle;
+
+  always @(posedge wordline)
+    opened = 1'b1;
 
   initial begin
     rdy = 1'b0;
@@ -147,6 +159,7 @@ module tk_seq_stub #(
 
   always @(negedge p1) begin
     token++;
+    opened      = 1'b0;
     p1_fell     = $realtime;
     reset_start = $realtime;
     if (powered) begin
@@ -174,12 +187,22 @@ module tk_seq_stub #(
   // Sense amplifiers
   // ----------------------------------------------------------------------------
 
+  // the checks wait a moment so that a select on the same edge is seen
   always @(posedge sae) begin
-    int index;
-    if (wordline !== 1'b1)
-      fail("sae with the wordline low");
+    int      index;
+    realtime sae_at;
+    sae_at = $realtime;
+    #(EPSILON);
+    if (!opened)
+      fail("sae before the wordline opened");
     if (pre_n !== 1'b1)
       fail("sae with precharge on");
+    if (col_en !== 1'b1)
+      fail("sae with no column selected");
+    if (dlpre_n !== 1'b1)
+      fail("sae with dl precharge on");
+    if (sae_at - selected_at < SETTLE_MIN)
+      fail($sformatf("sae %0.1f ns after the select", sae_at - selected_at));
     if (col !== read_count[1:0] || read_count > 3)
       fail($sformatf("read %0d on column group %0d", read_count, col));
     q = 4'bx;
@@ -209,6 +232,46 @@ module tk_seq_stub #(
     #(EPSILON);
     if (sae === 1'b1)
       fail("col moved during sae");
+    if (col_en === 1'b1)
+      fail("col moved with a column selected");
+  end
+
+  // ----------------------------------------------------------------------------
+  // Column select and dl precharge
+  // ----------------------------------------------------------------------------
+
+  // every select must follow its own dl precharge, which must end before it
+  always @(posedge col_en) begin
+    selected_at = $realtime;
+    #(EPSILON);
+    if (dlpre_n !== 1'b1)
+      fail("column selected with dl precharge on");
+    if (!dl_fresh)
+      fail("column selected without a dl precharge since the last select");
+    if (selected_at - dl_off_at < SETTLE_MIN)
+      fail($sformatf("select %0.1f ns after the dl precharge", selected_at - dl_off_at));
+    dl_fresh = 1'b0;
+  end
+
+  always @(negedge dlpre_n) begin
+    dl_on_at = $realtime;
+    #(EPSILON);
+    if (col_en === 1'b1)
+      fail("dl precharge with a column selected");
+  end
+
+  always @(posedge dlpre_n) begin
+    dl_off_at = $realtime;
+    if (dl_off_at - dl_on_at < SETTLE_MIN)
+      fail($sformatf("dl precharge on for %0.1f ns only", dl_off_at - dl_on_at));
+    else
+      dl_fresh = 1'b1;
+  end
+
+  always @(p1 or col_en or dlpre_n) begin
+    #(EPSILON);
+    if (p1 !== 1'b1 && (col_en !== 1'b0 || dlpre_n !== 1'b1))
+      fail("column select or dl precharge with p1 low");
   end
 
   always @(row) begin

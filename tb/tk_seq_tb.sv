@@ -28,6 +28,7 @@ module tk_seq_tb;
   logic [3:0]   row;
   logic         p1, pre_n, wle, sae;
   logic [1:0]   col;
+  logic         col_en, dlpre_n;
   logic [3:0]   q;
   logic         rdy;
 
@@ -39,8 +40,10 @@ module tk_seq_tb;
     .wle   (wle),
     .sae   (sae),
     .row   (row),
-    .col   (col),
-    .rdy   (rdy),
+    .col     (col),
+    .col_en  (col_en),
+    .dlpre_n (dlpre_n),
+    .rdy     (rdy),
     .q     (q)
   );
 
@@ -83,9 +86,9 @@ module tk_seq_tb;
   endtask
 
   task automatic expect_idle(input string when);
-    if ({p1, pre_n, wle, sae, busy} !== 5'b01000)
-      fail($sformatf("%s: p1 %b pre_n %b wle %b sae %b busy %b, not idle",
-                     when, p1, pre_n, wle, sae, busy));
+    if ({p1, pre_n, wle, sae, col_en, dlpre_n, busy} !== 7'b0100010)
+      fail($sformatf("%s: p1 %b pre_n %b wle %b sae %b col_en %b dlpre_n %b busy %b, not idle",
+                     when, p1, pre_n, wle, sae, col_en, dlpre_n, busy));
   endtask
 
   function automatic logic [255:0] random_mask();

@@ -14,7 +14,7 @@ def grid(stop, step=STEP):
 
 def pwl(time, points):
     """Waveform through (t, v) points, held flat outside them."""
-    times, values = zip(*points)
+    times, values = zip(*sorted(points, key=lambda point: point[0]))
     return np.interp(time, times, values)
 
 

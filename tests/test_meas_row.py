@@ -18,7 +18,23 @@ TIMES = {"start": 200, "phase1": 236, "ph2": 262, "phase2": 263, "wl_en": 263.5,
 SAE_RISES = [80, 90, 100, 110, 310, 320, 330, 340]
 
 
-def row(times=TIMES, currents=(-10e-6, -5e-6, -20e-6, -30e-6), decided=250, dl_split=0.3, split_cell=None):
+def selects(t, overlap=0.0):
+    """Active-low selects, one before each sae rise, with the dl precharge
+    between them; overlap stretches select 2 into select 3 by that many ns."""
+    vectors = {f"sel{select}": SUPPLY + 0 * t for select in range(4)}
+    precharge = []
+    for rise in SAE_RISES:
+        select = (SAE_RISES.index(rise)) % 4
+        on, off = (rise - 3) * NS, (rise + 3) * NS
+        if select == 2:
+            off += overlap * NS
+        vectors[f"sel{select}"] = np.minimum(vectors[f"sel{select}"], pulses(t, SUPPLY, 0, [on, off]))
+        precharge += [(rise - 6) * NS, (rise - 4) * NS]
+    vectors["dlpre"] = pulses(t, SUPPLY, 0, precharge)
+    return vectors
+
+
+def row(times=TIMES, currents=(-10e-6, -5e-6, -20e-6, -30e-6), decided=250, dl_split=0.3, split_cell=None, overlap=0.0):
     t = grid(400 * NS, step=0.1 * NS)
     at = {name: value * NS for name, value in times.items()}
     vectors = {"vdd": SUPPLY, "vdda": SUPPLY}
@@ -43,6 +59,7 @@ def row(times=TIMES, currents=(-10e-6, -5e-6, -20e-6, -30e-6), decided=250, dl_s
     for amplifier in range(4):
         vectors[f"dl{amplifier}"] = SUPPLY + 0 * t
         vectors[f"dlb{amplifier}"] = SUPPLY - dl_split * (1 + amplifier) + 0 * t
+    vectors.update(selects(t, overlap))
     for block, current in zip(meas_row.BLOCKS, currents):
         vectors[f"i_{block}"] = current
     return waves(t, **vectors)
@@ -58,6 +75,7 @@ def test_known_timing_and_order():
     assert figures["headroom_mv"] == pytest.approx(95, abs=1)
     assert figures["decision_to_ph2_ns"] == pytest.approx(12.05, abs=0.01)
     assert figures["replica_unsplit"] == 0
+    assert figures["select_overlap_ns"] == 0
 
 
 def test_swapped_phases_are_out_of_order():
@@ -101,3 +119,20 @@ def test_missing_vector_or_read_fails():
     waves_["sae"] = pulses(waves_.time, 0, SUPPLY, [80 * NS, 85 * NS])
     with pytest.raises(waveform.MeasureError):
         meas_row.measure(waves_)
+
+
+def test_select_overlap():
+    # select 2 held 7 ns longer overlaps select 3 by 3 ns in each evaluation
+    assert meas_row.measure(row(overlap=7.0))["select_overlap_ns"] == pytest.approx(6.0, abs=0.02)
+    # 1 ns longer ends as the next dl precharge starts; 2 ns longer overlaps it
+    # by 1 ns in each evaluation
+    assert meas_row.measure(row(overlap=1.0))["select_overlap_ns"] == pytest.approx(0.0, abs=0.02)
+    assert meas_row.measure(row(overlap=2.0))["select_overlap_ns"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_ph2_at_phase1_start_is_out_of_order_and_unsplit():
+    # ph2 latched 1 ns before phase I, with the replica still at 0 V
+    early = dict(TIMES, ph2=235, phase2=237, wl_en=237.5, wl=238)
+    figures = meas_row.measure(row(early))
+    assert figures["in_order"] == 0
+    assert figures["replica_unsplit"] == 16
