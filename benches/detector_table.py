@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # detector_table.py   Mismatch table of the power-up detectors
 # ------------------------------------------------------------------------------
+import os
 import re
 import subprocess
 import sys
@@ -29,7 +30,7 @@ COLUMNS = [
 
 def command(corner):
     return ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", str(SAMPLES),
-            "-j", "2", "--out", str(OUT / corner)]
+            "-j", os.environ.get("CORES", "2"), "--out", str(OUT / corner)]
 
 
 def figures(post_log):

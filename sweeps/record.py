@@ -47,7 +47,7 @@ def statuses_of(out):
 def run_case(sweep, case):
     out = ROOT / "build" / "sweeps" / sweep["name"] / case["name"]
     command = ["signoff", "sim", "signoff/tyrkey.toml", sweep["bench"], "--out", str(out.relative_to(ROOT)),
-               "-j", str(sweep.get("cores", 4))] + case["args"]
+               "-j", str(sweep.get("cores", 2))] + case["args"]
     print(" ".join(command), flush=True)
     finished = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out.parent / f"{case['name']}.log").write_text(finished.stdout + finished.stderr)

@@ -19,3 +19,5 @@ A loop variable written as `$cell.data` is read as a variable named cell.data. T
 signoff needs every listed cell's schematic to be complete, so tk_row, which tk_core held, was listed as a cell rather than included by the decks. tk_core now holds its cells directly, without estimated wire loads, because it is the drawn block; tk_row keeps them for rows 1 to 15.
 
 linearize, first used to put the macro waveforms on a 1 ns grid, aborted ngspice on the whole macro ("realloc(): invalid next size"), after a transient halted by `stop when` and after a full one alike. On a small deck halted by `stop when` it filled the grid up to the stop time with zeros. The macro decks write the simulator's own time points instead.
+
+Storage nodes inside a drawn block are flat nets in its extracted netlist (x0_data where the schematic has x0.data). signoff maps the dotted names for the drawn block at the top of a deck (the core bench of signoff/tk_core.toml probes v(xdut.x0.data)), but not for one nested in the macro (v(xmac.xarr.xcore.x0.data) was not found, while v(xmac.xarr.xcore.x0_data) was). The macro decks probe the dotted names, which hold while the macro simulates tk_core's schematic.

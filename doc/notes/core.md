@@ -75,3 +75,7 @@ A long xnb (0.42/16 um) put 60 fF on the mirror gate, which then settled over 40
 ## 6. Open items
 
 The headroom at ss and sf falls under 60 mV in part of the mismatch samples (section 4). The detector needs either more bias current, which costs energy at tt where it is not needed, or a sense node much smaller than the drain of xpb, for example a mirror of xpb's current into a small comparison node. The detectors' bias, estimated from the mirror ratios at about 2.5 uA for tk_det_lo and 1 uA for tk_det_st at tt while armed and not yet measured on its own, is a visible part of the energy per bit.
+
+## 7. Extracted core in the macro
+
+With tk_core's layout key in signoff/tyrkey.toml, the row bench ran on the extracted core (capacitance only) with the replica, read path and drivers as schematic. At ss and sf, in both samples, ph2 latched 0.7 to 0.9 ns before phase I began, while the replica supply was still at 0 V, so the wordline opened on undecided cells. At tt, phase I to ph2 took 51 to 52 ns against 34 ns on the schematic, the replica supply sagged by about 0.15 V as det_lo tripped (xpb, sourced from vrep, turns fully on), and the row drew 380 fJ a bit with a 220 to 230 ns cycle. The extracted detectors carry 5 to 7 fF of wiring coupling between g, sense and outb, which the schematic does not have, and the core draws a 44 uA pulse about 12 ns into reset as the detectors re-arm while idle rises slowly. The likely cause of the false trip is g's rise coupling into the sense node when idle releases it at p1 rise. The fix (for example a delayed release of xnr, and routing g apart from sense) is not made, so the macro benches simulate the schematic core with row 0's estimated wire loads in tk_array, and the case is listed in signoff/pending as tk_core_extracted_in_macro.
