@@ -50,7 +50,7 @@ The table below holds the figures of the CI run recorded in section 4 (`signoff 
 | core_reset (tk_core.toml) | 5 ns | 0.26 ns | ss | extracted | met |
 | model, agree and flow rows | | | | | not built, pending |
 
-The planted faults are all caught in that run: stale_rdy by sequencer_bench, reset_gates_on_vss by reset_discharge, and tk_core_missing_contact by the LVS of tk_core. The in-rush peak (62 to 63 uA) falls in phase I, 31 to 32 ns before ph2, against 199 to 216 uA for phase II alone. The sense amplifier's offset sigma is 21 to 28 mV over tt, ss and ff (offset bench, 32 amplifiers in each of 2 samples, doc/notes/readdrv.md), so the smallest split at dl (643 mV at sf) is more than 20 sigmas. The crossings are recorded in doc/tables/crossings_*.md and the detectors over 30 mismatch samples in doc/tables/detector_mismatch.md.
+The planted faults are all caught in that run: stale_rdy by sequencer_bench, reset_gates_on_vss by reset_discharge, and tk_core_missing_contact by the LVS of tk_core. The in-rush peak (62 to 63 uA) falls in phase I, 31 to 32 ns before ph2, against 199 to 216 uA for phase II alone. The sense amplifier's offset sigma is 21 to 28 mV over tt, ss and ff (offset bench, 32 amplifiers in each of 2 samples, doc/notes/readdrv.md), so the smallest split at dl (643 mV at sf) is more than 20 sigmas. The crossings (ss at 1.98 V and -20 C, ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.98 V and -20 C) of the powerup, reset and row benches are all met and recorded in doc/tables/crossings_*.md; the row bench draws 364 to 369 fJ a bit at 1.98 V and the detectors over 30 mismatch samples in doc/tables/detector_mismatch.md.
 
 The energy is budgeted and measured by block as follows (fJ a bit at tt). The budget is the plan's allocation, and the measured split is the row bench at tt with 2 samples.
 
@@ -74,7 +74,7 @@ tk_core is 183.2 um x 9.6 um (1755 um²); the cell is 2.32 um x 5.06 um, mirror-
 signoff/pending lists every item not met or not built, each with its figure or reason. Beyond the error model, agree bench, flow and datasheet (the next issue), these are open:
 
 - Energy misses 300 fJ by 2.4 to 5.1 fJ at tt with row 0's estimated wire loads (280 to 286 fJ without them), after two of three recorded attempts.
-- det_lo's headroom falls to 55 mV at ss in one sample of two, under the 60 mV project row, because its trip lags the replica's ramp.
+- det_lo's headroom falls to 55 mV at ss in one sample of two, under the 60 mV project row, because its trip lags the replica's ramp. Over 30 samples it is met in 14 at ss and 27 at sf, and one sf sample takes 43 ns from decision to ph2 against 40.
 - With the extracted core in the macro, the detectors latch ph2 at p1 rise at ss and sf, and trip late at tt (220 to 230 ns cycle, 380 fJ). The macro benches therefore run the schematic core.
 - tk_det_st is a latched comparator, not the Schmitt trigger that the specification names.
 - Row cycle is 220 to 230 ns at ss and 210 to 220 ns at sf against the 200 ns aim.

@@ -35,14 +35,12 @@ The table below summarises the mismatch samples of doc/tables/detector_mismatch.
 
 | Figure | ss | sf | tt |
 |---|---|---|---|
-| Headroom, VDDA minus vrep at ph2 (mV) | 39 to 86 | 40 to 139 | see the table |
-| Samples with headroom of 60 mV or more | 17 of 30 | 28 of 30 | see the table |
-| Decision to ph2 (ns) | 22 to 37 | 24 to 39 | see the table |
-| Decision voltage (V) | 1.20 to 1.46 | 1.33 to 1.46 | see the table |
-| tk_det_st trip above tk_det_lo (mV) | 39 to 85 | 20 to 134 | see the table |
-| Replica cells unsplit at ph2 | 0 | 0 | see the table |
+| Headroom, VDDA minus vrep at ph2 (mV) | 38 to 105 | 51 to 150 | 87 to 195 |
+| Samples with headroom of 60 mV or more | 14 of 30 | 27 of 30 | 30 of 30 |
+| Decision to ph2 (ns) | 21 to 36 | 22 to 43 | 17 to 23 |
+| Replica cells unsplit at ph2 | 0 | 0 | 0 |
 
-The ss and sf columns above were run before tk_drivers gained its column enable and dl precharge ports, partly on the old drivers. The table file is regenerated on the present drivers by the same script.
+One sf sample (11) takes 43.2 ns from decision to ph2, over the 40 ns project row, which the two CI samples meet. The table file gives the decision voltage and the det_st margin of every sample.
 
 The wlgate bench drives det_st 20 ns before det_lo through the drivers with row 0 and the replica as loads. The wordline rises 1.2 ns (ff) to 2.4 ns (ss) after ph2 at every corner, and stays under 1.3 mV before ph2 (wlgate, all five corners, 1 sample).
 
