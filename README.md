@@ -50,7 +50,7 @@ The table below holds the figures of the CI run recorded in section 4 (`signoff 
 | core_reset (tk_core.toml) | 5 ns | 0.26 ns | ss | extracted | met |
 | model, agree and flow rows | | | | | not built, pending |
 
-The planted faults are all caught in that run: stale_rdy by sequencer_bench, reset_gates_on_vss by reset_discharge, and tk_core_missing_contact by the LVS of tk_core. The in-rush peak (62 to 63 uA) falls in phase I, 31 to 32 ns before ph2, against 199 to 216 uA for phase II alone. The sense amplifier's offset sigma is 21 to 28 mV over tt, ss and ff (offset bench, 32 amplifiers in each of 2 samples, doc/notes/readdrv.md), so the smallest split at dl (643 mV at sf) is more than 20 sigmas. The crossings (ss at 1.98 V and -20 C, ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.98 V and -20 C) of the powerup, reset and row benches are all met and recorded in doc/tables/crossings_*.md; the row bench draws 364 to 369 fJ a bit at 1.98 V and the detectors over 30 mismatch samples in doc/tables/detector_mismatch.md.
+The planted faults are all caught in that run: stale_rdy by sequencer_bench, reset_gates_on_vss by reset_discharge, and tk_core_missing_contact by the LVS of tk_core. The in-rush peak (62 to 63 uA) falls in phase I, 31 to 32 ns before ph2, against 199 to 216 uA for phase II alone. The sense amplifier's offset sigma is 21 to 28 mV over tt, ss and ff (offset bench, 32 amplifiers in each of 2 samples, doc/notes/readdrv.md), so the smallest split at dl (643 mV at sf) is more than 20 sigmas. The crossings (ss at 1.98 V and -20 C, ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.98 V and -20 C) of the powerup, reset and row benches are all met and recorded in doc/tables/crossings_*.md; the row bench draws 364 to 369 fJ a bit at 1.98 V. The detectors over 30 mismatch samples at ss, sf and tt are in doc/tables/detector_mismatch.md.
 
 The energy is budgeted and measured by block as follows (fJ a bit at tt). The budget is the plan's allocation, and the measured split is the row bench at tt with 2 samples.
 
