@@ -3,7 +3,6 @@
 # meas_macro.py   Read errors and ones of raw reads of whole rows
 # ------------------------------------------------------------------------------
 import re
-import sys
 
 import waveform
 
@@ -68,18 +67,14 @@ def measure(waves, bitmap=None):
 def main():
     bitmap = []
 
-    folder = waveform.run_folder()
-    try:
-        row_files = sorted(folder.glob("row*.txt"))
-        waves = waveform.merge([waveform.read(folder / "waves.txt")] + [waveform.read(path) for path in row_files])
-        waveform.report(measure(waves, bitmap))
-    except waveform.MeasureError as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
-    with open(folder / "bitmap.txt", "w") as stream:
-        for row, bits in bitmap:
-            print(f"bitmap row{row} {bits}", file=stream)
+    def measure_and_map(waves):
+        figures = measure(waves, bitmap)
+        with open(waveform.run_folder() / "bitmap.txt", "w") as stream:
+            for row, bits in bitmap:
+                print(f"bitmap row{row} {bits}", file=stream)
+        return figures
 
+    waveform.main(measure_and_map, load=waveform.read_run)
 
 if __name__ == "__main__":
     main()

@@ -186,10 +186,15 @@ def report(figures, stream=None):
         print(f"{name} = {value:.6g}", file=stream)
 
 
-def main(measure, filename="waves.txt"):
+def read_run(folder, extra="row*.txt"):
+    """waves.txt of a run, merged with any further files written beside it."""
+    return merge([read(folder / "waves.txt")] + [read(path) for path in sorted(folder.glob(extra))])
+
+
+def main(measure, load=None):
     """Reads the run's waveforms, measures and prints; exits 1 on any failure."""
     try:
-        waves = read(run_folder() / filename)
+        waves = load(run_folder()) if load else read(run_folder() / "waves.txt")
         report(measure(waves))
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
