@@ -51,16 +51,8 @@ def array_netlist():
     out.append(wrap(["xcore", "vdda", "vss", "supn1_0", "supn2_0", "rst0", "wl0", "vddv0",
                      "vrep", "det_lo", "det_st"] + bitlines() + ["tk_core"]))
     out.append("")
-    out.append("* estimated wire load of row 0, as in tk_row")
-    out.append("* The macro simulates tk_core's schematic, which carries no wire load of its")
-    out.append("* own because it is the drawn block (signoff/pending, tk_core_extracted_in_macro).")
-    out.append("ccore_wl   wl0   vss 11.2f   $ estimated wire load, 56 um along the row")
-    out.append("ccore_rst  rst0  vss 11.2f   $ estimated wire load, 56 um along the row")
-    out.append("ccore_vddv vddv0 vss 11.2f   $ estimated wire load, 56 um along the row")
-    out.append("ccore_vrep vrep  vss 11.2f   $ estimated wire load, 56 um across the detectors")
-    for net in bitlines():
-        out.append(f"ccore_{net:<5} {net:<5} vss 0.8f    $ estimated wire load, 4 um down the cell")
-    out.append("")
+    # Row 0 carries no estimated wire load: tk_core is drawn, and the benches
+    # simulate its extracted netlist, which holds its own wiring.
     out.append("* rows 1 to 15")
     for row in range(1, ROWS):
         out.append(wrap([f"xr{row}", "vdda", "vss", f"supn1_{row}", f"supn2_{row}", f"rst{row}",
