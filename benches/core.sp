@@ -83,47 +83,47 @@ xpc15 vdda bl15 blb15 pre_n tk_precharge
 
 .control
 save vdd rst vddv vrep
-+ xdut.x0.data  xdut.x0.datan  xdut.x1.data  xdut.x1.datan  xdut.x2.data  xdut.x2.datan
-+ xdut.x3.data  xdut.x3.datan  xdut.x4.data  xdut.x4.datan  xdut.x5.data  xdut.x5.datan
-+ xdut.x6.data  xdut.x6.datan  xdut.x7.data  xdut.x7.datan  xdut.x8.data  xdut.x8.datan
-+ xdut.x9.data  xdut.x9.datan  xdut.x10.data xdut.x10.datan xdut.x11.data xdut.x11.datan
-+ xdut.x12.data xdut.x12.datan xdut.x13.data xdut.x13.datan xdut.x14.data xdut.x14.datan
-+ xdut.x15.data xdut.x15.datan
++ xdut.x0_data  xdut.x0_datan  xdut.x1_data  xdut.x1_datan  xdut.x2_data  xdut.x2_datan
++ xdut.x3_data  xdut.x3_datan  xdut.x4_data  xdut.x4_datan  xdut.x5_data  xdut.x5_datan
++ xdut.x6_data  xdut.x6_datan  xdut.x7_data  xdut.x7_datan  xdut.x8_data  xdut.x8_datan
++ xdut.x9_data  xdut.x9_datan  xdut.x10_data xdut.x10_datan xdut.x11_data xdut.x11_datan
++ xdut.x12_data xdut.x12_datan xdut.x13_data xdut.x13_datan xdut.x14_data xdut.x14_datan
++ xdut.x15_data xdut.x15_datan
 tran 0.1n 200n
 
-* storage nodes by literal name, which the extracted netlist renames
-let data0  = v(xdut.x0.data)
-let datan0  = v(xdut.x0.datan)
-let data1  = v(xdut.x1.data)
-let datan1  = v(xdut.x1.datan)
-let data2  = v(xdut.x2.data)
-let datan2  = v(xdut.x2.datan)
-let data3  = v(xdut.x3.data)
-let datan3  = v(xdut.x3.datan)
-let data4  = v(xdut.x4.data)
-let datan4  = v(xdut.x4.datan)
-let data5  = v(xdut.x5.data)
-let datan5  = v(xdut.x5.datan)
-let data6  = v(xdut.x6.data)
-let datan6  = v(xdut.x6.datan)
-let data7  = v(xdut.x7.data)
-let datan7  = v(xdut.x7.datan)
-let data8  = v(xdut.x8.data)
-let datan8  = v(xdut.x8.datan)
-let data9  = v(xdut.x9.data)
-let datan9  = v(xdut.x9.datan)
-let data10 = v(xdut.x10.data)
-let datan10 = v(xdut.x10.datan)
-let data11 = v(xdut.x11.data)
-let datan11 = v(xdut.x11.datan)
-let data12 = v(xdut.x12.data)
-let datan12 = v(xdut.x12.datan)
-let data13 = v(xdut.x13.data)
-let datan13 = v(xdut.x13.datan)
-let data14 = v(xdut.x14.data)
-let datan14 = v(xdut.x14.datan)
-let data15 = v(xdut.x15.data)
-let datan15 = v(xdut.x15.datan)
+* storage nodes by their flat names in the extracted netlist
+let data0  = v(xdut.x0_data)
+let datan0  = v(xdut.x0_datan)
+let data1  = v(xdut.x1_data)
+let datan1  = v(xdut.x1_datan)
+let data2  = v(xdut.x2_data)
+let datan2  = v(xdut.x2_datan)
+let data3  = v(xdut.x3_data)
+let datan3  = v(xdut.x3_datan)
+let data4  = v(xdut.x4_data)
+let datan4  = v(xdut.x4_datan)
+let data5  = v(xdut.x5_data)
+let datan5  = v(xdut.x5_datan)
+let data6  = v(xdut.x6_data)
+let datan6  = v(xdut.x6_datan)
+let data7  = v(xdut.x7_data)
+let datan7  = v(xdut.x7_datan)
+let data8  = v(xdut.x8_data)
+let datan8  = v(xdut.x8_datan)
+let data9  = v(xdut.x9_data)
+let datan9  = v(xdut.x9_datan)
+let data10 = v(xdut.x10_data)
+let datan10 = v(xdut.x10_datan)
+let data11 = v(xdut.x11_data)
+let datan11 = v(xdut.x11_datan)
+let data12 = v(xdut.x12_data)
+let datan12 = v(xdut.x12_datan)
+let data13 = v(xdut.x13_data)
+let datan13 = v(xdut.x13_datan)
+let data14 = v(xdut.x14_data)
+let datan14 = v(xdut.x14_datan)
+let data15 = v(xdut.x15_data)
+let datan15 = v(xdut.x15_datan)
 set names = "vdd rst vddv vrep"
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set names = "$names data{$cell} datan{$cell}"

@@ -54,14 +54,14 @@ xmac vdda_array vdda_replica vdda_read vdd vss row0 row1 row2 row3 p1 pre_in wle
 
 .control
 save vdd xmac.rst0 xmac.xarr.vddv0
-+ xmac.xarr.xcore.x0.data  xmac.xarr.xcore.x0.datan  xmac.xarr.xcore.x1.data  xmac.xarr.xcore.x1.datan
-+ xmac.xarr.xcore.x2.data  xmac.xarr.xcore.x2.datan  xmac.xarr.xcore.x3.data  xmac.xarr.xcore.x3.datan
-+ xmac.xarr.xcore.x4.data  xmac.xarr.xcore.x4.datan  xmac.xarr.xcore.x5.data  xmac.xarr.xcore.x5.datan
-+ xmac.xarr.xcore.x6.data  xmac.xarr.xcore.x6.datan  xmac.xarr.xcore.x7.data  xmac.xarr.xcore.x7.datan
-+ xmac.xarr.xcore.x8.data  xmac.xarr.xcore.x8.datan  xmac.xarr.xcore.x9.data  xmac.xarr.xcore.x9.datan
-+ xmac.xarr.xcore.x10.data xmac.xarr.xcore.x10.datan xmac.xarr.xcore.x11.data xmac.xarr.xcore.x11.datan
-+ xmac.xarr.xcore.x12.data xmac.xarr.xcore.x12.datan xmac.xarr.xcore.x13.data xmac.xarr.xcore.x13.datan
-+ xmac.xarr.xcore.x14.data xmac.xarr.xcore.x14.datan xmac.xarr.xcore.x15.data xmac.xarr.xcore.x15.datan
++ xmac.xarr.xcore.x0_data  xmac.xarr.xcore.x0_datan  xmac.xarr.xcore.x1_data  xmac.xarr.xcore.x1_datan
++ xmac.xarr.xcore.x2_data  xmac.xarr.xcore.x2_datan  xmac.xarr.xcore.x3_data  xmac.xarr.xcore.x3_datan
++ xmac.xarr.xcore.x4_data  xmac.xarr.xcore.x4_datan  xmac.xarr.xcore.x5_data  xmac.xarr.xcore.x5_datan
++ xmac.xarr.xcore.x6_data  xmac.xarr.xcore.x6_datan  xmac.xarr.xcore.x7_data  xmac.xarr.xcore.x7_datan
++ xmac.xarr.xcore.x8_data  xmac.xarr.xcore.x8_datan  xmac.xarr.xcore.x9_data  xmac.xarr.xcore.x9_datan
++ xmac.xarr.xcore.x10_data xmac.xarr.xcore.x10_datan xmac.xarr.xcore.x11_data xmac.xarr.xcore.x11_datan
++ xmac.xarr.xcore.x12_data xmac.xarr.xcore.x12_datan xmac.xarr.xcore.x13_data xmac.xarr.xcore.x13_datan
++ xmac.xarr.xcore.x14_data xmac.xarr.xcore.x14_datan xmac.xarr.xcore.x15_data xmac.xarr.xcore.x15_datan
 tran 1n 200n
 
 * waveforms for benches/meas_reset.py
@@ -69,8 +69,8 @@ let rst = v(xmac.rst0)
 let vddv = v(xmac.xarr.vddv0)
 set names = "vdd rst vddv"
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let data{$cell} = v(xmac.xarr.xcore.x{$cell}.data)
-  let datan{$cell} = v(xmac.xarr.xcore.x{$cell}.datan)
+  let data{$cell} = v(xmac.xarr.xcore.x{$cell}_data)
+  let datan{$cell} = v(xmac.xarr.xcore.x{$cell}_datan)
   set names = "$names data{$cell} datan{$cell}"
 end
 set wr_singlescale
