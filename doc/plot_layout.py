@@ -3,8 +3,8 @@
 # plot_layout.py   Generates doc/tk_core_layout.png from the core GDS
 # ------------------------------------------------------------------------------
 # Run with $PYTHON_EXE (it has the klayout module) from the project root, after
-# make layout. The upper view is the whole core, the lower one its right end:
-# the last three cells, the end cap and the first header and detector devices.
+# make layout. The upper view is the whole core, the lower one its right end
+# at full height: the last cell, the end cap, the header and tk_det_lo.
 import os
 import sys
 
@@ -16,7 +16,7 @@ PNG = "doc/tk_core_layout.png"
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH = 1400
 UPPER = 130
-LOWER = 520
+LOWER = 400
 
 # layers shown: well, diffusion, tap, poly, local interconnect, metal 1 and 2
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20)}
@@ -46,10 +46,10 @@ def main():
     top = layout.top_cell()
     whole = top.dbbox()
 
-    # the right end, cropped to the row: the last three cells onwards
+    # the right end at full height: the last cell onwards
     cells = sorted(inst.dbbox() for inst in top.each_inst() if inst.cell.name == "tk_cell")
-    bottom, height = cells[0].bottom - 0.3, cells[0].height() + 0.6
-    left = cells[-3].left - 0.5
+    bottom, height = whole.bottom - 0.3, whole.height() + 0.6
+    left = cells[-1].left - 0.5
     right = db.DBox(left, bottom, left + height * WIDTH / LOWER, bottom + height)
 
     upper = view_of(whole).get_pixels_with_options(WIDTH, UPPER)

@@ -6,61 +6,67 @@
 # Header and detector devices
 # ------------------------------------------------------------------------------
 # One line a device, in placement order from the row end outwards: the
-# header's nfet, tk_det_lo, the header's pfets, then tk_det_st. Nets are those
-# of tk_core; inner nets of the detectors carry a lo_ or st_ prefix.
+# header, the pfets and nfets of tk_det_lo, then the nfets and pfets of
+# tk_det_st, so that the two detectors meet at their bias mirrors. Nets are
+# those of tk_core; inner nets of the detectors carry a lo_ or st_ prefix.
+# The source column is drawn on the left and the drain on the right. They are
+# swapped where needed, so that g, sense, outb and idle face the middle of
+# their detector and stay short.
 # Keep each group of one type and body together; a change of group opens a
-# well gap, and a tap stands at least every 12 um. A device wider than
-# 1.68 um is drawn as parallel copies of 1.68 um (suffixes _a, _b, ...), which
-# LVS merges.
+# well gap, and a tap stands at least every 12 um. A device of long_gate or
+# longer is drawn in a second row above the tracks, wherever it stands here.
+# A device wider than 1.68 um is drawn as parallel copies of 1.68 um
+# (suffixes _a, _b, ...), which LVS merges. Every other copy is turned round,
+# so that neighbouring copies face each other with the same net.
 #   name        type  w     l     drain     gate      source    body
 
 set periphery {
     hdr_xn0     nfet  1     0.15  vddv      rst       vss       vss
-    lo_xni      nfet  0.84  0.5   lo_idle   vrep      vss       vss
-    lo_xnm      nfet  0.42  2     lo_nm     lo_nm     lo_cut    vss
-    lo_xna      nfet  0.84  2     lo_g      lo_nm     lo_cut    vss
-    lo_xnb      nfet  0.42  4     lo_sense  lo_nm     lo_cut    vss
-    lo_xngr     nfet  0.42  0.15  lo_g      lo_idle   vss       vss
-    lo_xnfb     nfet  0.42  0.15  lo_g      lo_sense  lo_cut    vss
-    lo_xcut     nfet  0.84  0.15  lo_cut    lo_outb   vss       vss
-    lo_xnr      nfet  0.42  0.15  lo_sense  lo_idle   vss       vss
-    lo_xn1      nfet  0.42  1     lo_outb   lo_sense  vss       vss
-    lo_xn2      nfet  0.42  0.5   det_lo    lo_outb   vss       vss
-    lo_xpi      pfet  0.42  4     lo_idle   vrep      vdda      vdda
+    hdr_xp1     pfet  0.42  1     vddv      supn1     vdda      vdda
+    hdr_xp2     pfet  1.68  0.3   vddv      supn2     vdda      vdda
     lo_xpbs     pfet  0.42  16    lo_bias   vss       vdda      vdda
+    lo_xpi      pfet  0.42  4     lo_idle   vrep      vdda      vdda
     lo_xpen     pfet  0.42  0.15  lo_nm     lo_idle   lo_bias   vdda
     lo_xpsw     pfet  0.84  0.15  lo_top    lo_idle   vdda      vdda
     lo_xpa      pfet  0.84  1     lo_g      lo_g      lo_top    vdda
     lo_xpb_a    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
-    lo_xpb_b    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
+    lo_xpb_b    pfet  1.68  1     vrep      lo_g      lo_sense  vdda
     lo_xpb_c    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
-    lo_xpb_d    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
+    lo_xpb_d    pfet  1.68  1     vrep      lo_g      lo_sense  vdda
     lo_xpk      pfet  0.42  1     lo_sense  lo_outb   vdda      vdda
     lo_xp1      pfet  0.42  1     lo_outb   lo_sense  vdda      vdda
     lo_xp2      pfet  0.42  0.5   det_lo    lo_outb   vdda      vdda
-    hdr_xp1     pfet  0.42  1     vddv      supn1     vdda      vdda
-    hdr_xp2     pfet  1.68  0.3   vddv      supn2     vdda      vdda
-    st_xpi      pfet  0.42  4     st_idle   vrep      vdda      vdda
-    st_xpbs1    pfet  0.42  16    st_mid    vss       vdda      vdda
-    st_xpbs2    pfet  0.42  16    st_bias   vss       st_mid    vdda
-    st_xpen     pfet  0.42  0.15  st_nm     st_idle   st_bias   vdda
-    st_xpsw     pfet  0.84  0.15  st_top    st_idle   vdda      vdda
-    st_xpa      pfet  0.84  1     st_g      st_g      st_top    vdda
-    st_xpb_a    pfet  1.68  1     st_sense  st_g      vrep      vdda
-    st_xpb_b    pfet  1.68  1     st_sense  st_g      vrep      vdda
-    st_xpk      pfet  0.42  1     st_sense  st_outb   vdda      vdda
-    st_xp1      pfet  0.42  1     st_outb   st_sense  vdda      vdda
-    st_xp2      pfet  0.42  0.5   det_st    st_outb   vdda      vdda
-    st_xni      nfet  0.84  0.5   st_idle   vrep      vss       vss
+    lo_xn2      nfet  0.42  0.5   vss       lo_outb   det_lo    vss
+    lo_xn1      nfet  0.42  1     vss       lo_sense  lo_outb   vss
+    lo_xcut     nfet  0.84  0.15  lo_cut    lo_outb   vss       vss
+    lo_xnfb     nfet  0.42  0.15  lo_cut    lo_sense  lo_g      vss
+    lo_xngr     nfet  0.42  0.15  vss       lo_idle   lo_g      vss
+    lo_xnr      nfet  0.42  0.15  vss       lo_idle   lo_sense  vss
+    lo_xni      nfet  0.84  0.5   vss       vrep      lo_idle   vss
+    lo_xna      nfet  0.84  2     lo_cut    lo_nm     lo_g      vss
+    lo_xnb      nfet  0.42  4     lo_cut    lo_nm     lo_sense  vss
+    lo_xnm      nfet  0.42  2     lo_nm     lo_nm     lo_cut    vss
     st_xnm      nfet  0.42  2     st_nm     st_nm     st_cut    vss
-    st_xna      nfet  0.42  2     st_g      st_nm     st_cut    vss
     st_xnb      nfet  0.42  4     st_sense  st_nm     st_cut    vss
+    st_xna      nfet  0.42  2     st_g      st_nm     st_cut    vss
+    st_xni      nfet  0.84  0.5   st_idle   vrep      vss       vss
+    st_xnr      nfet  0.42  0.15  st_sense  st_idle   vss       vss
     st_xngr     nfet  0.42  0.15  st_g      st_idle   vss       vss
     st_xnfb     nfet  0.42  0.15  st_g      st_sense  st_cut    vss
     st_xcut     nfet  0.84  0.15  st_cut    st_outb   vss       vss
-    st_xnr      nfet  0.42  0.15  st_sense  st_idle   vss       vss
     st_xn1      nfet  0.42  1     st_outb   st_sense  vss       vss
     st_xn2      nfet  0.42  0.5   det_st    st_outb   vss       vss
+    st_xp2      pfet  0.42  0.5   vdda      st_outb   det_st    vdda
+    st_xp1      pfet  0.42  1     vdda      st_sense  st_outb   vdda
+    st_xpk      pfet  0.42  1     vdda      st_outb   st_sense  vdda
+    st_xpb_a    pfet  1.68  1     vrep      st_g      st_sense  vdda
+    st_xpb_b    pfet  1.68  1     st_sense  st_g      vrep      vdda
+    st_xpa      pfet  0.84  1     st_top    st_g      st_g      vdda
+    st_xpsw     pfet  0.84  0.15  vdda      st_idle   st_top    vdda
+    st_xpen     pfet  0.42  0.15  st_bias   st_idle   st_nm     vdda
+    st_xpi      pfet  0.42  4     vdda      vrep      st_idle   vdda
+    st_xpbs1    pfet  0.42  16    st_mid    vss       vdda      vdda
+    st_xpbs2    pfet  0.42  16    st_bias   vss       st_mid    vdda
 }
 
 # ------------------------------------------------------------------------------
@@ -335,12 +341,30 @@ for {set k 0} {$k < $cells} {incr k} {
 # Header and detectors at the right end
 # ------------------------------------------------------------------------------
 # The devices stand in one row with their gate contacts below. Each source,
-# drain and well tap rises on metal1 to its net's metal2 track above the row,
-# and each gate drops to its net's track below it. A net with tracks on both
-# sides is joined beyond the last device.
+# drain and well tap rises on metal1 to its net's metal2 track above the row
+# (upper), and each gate drops to its net's track below it (lower). A device
+# of long_gate or more stands in a second row above the upper tracks, with
+# its gate contact on top and all its pins on tracks above it (far), so that
+# the 16 um bias devices do not stretch the row.
 
 set track_pitch 0.46
 set y_dev       1.5
+set long_gate   8
+
+# A detector net named in sensitive never takes a track beside another one
+# or beside a fast net over the same stretch: the track between is left to a
+# quiet net or left empty. Sensitive nets take the tracks nearest the row.
+# In the macro, the wiring of these nets slowed the detectors' trip and
+# re-arm, and their coupling added to it.
+set sensitive {g sense outb idle nm}
+set fast      {vddv rst supn1 supn2 det_lo det_st vrep}
+
+proc kind_of {net} {
+    global sensitive fast
+    if {[lsearch -exact $fast $net] >= 0} { return fast }
+    if {[regexp {^[a-z]+_(.+)$} $net -> tail] && [lsearch -exact $sensitive $tail] >= 0} { return sensitive }
+    return quiet
+}
 
 # rst drops on metal2 to the first lower track; vddv and vss rise on metal1
 set x_rst  [expr {$row_end + $cap_width + 0.4}]
@@ -360,122 +384,203 @@ proc tap {type x y} {
     mcon $x $y
 }
 
-set upper {vddv vss}
-set lower {rst}
-set pins  {}
-set wells {}
-set x_next [expr {$x_vss + 0.7}]
-set group ""
-set w_max 0
-foreach {name type w l drain gate source body} $periphery {
-    if {"$type $body" ne $group} {
-        if {$group ne ""} {
-            set x_next [expr {$x_next + ([lindex $group 0] eq "pfet" && $type eq "pfet" ? 1.4 : 0.3)}]
-            if {[lindex $group 0] eq "pfet"} { lset wells end 1 [expr {$x_last + 0.18}] }
+# Places a row of devices in table order from x_start, bottom edge at y, with
+# a tap at the start of each group of one type and body, at least every
+# 12 um and at the row's end. Sources, drains and taps go to the tracks of
+# sd_side, gates to those of gate_side; pins keep their height above y. With
+# draw 0 only the pins are recorded. Returns the row's end and widest device.
+proc place_row {devices y x_start contact sd_side gate_side draw} {
+    global pins
+    set x_next $x_start
+    set group  ""
+    set w_max  0
+    set wells  {}
+    set taps   {}
+    foreach {name type w l drain gate source body} $devices {
+        if {"$type $body" ne $group} {
+            if {$group ne ""} {
+                if {[lindex $group 0] eq "pfet"} { lset wells end 1 [expr {$x_last + 0.18}] }
+                set x_next [expr {$x_next + ([lindex $group 0] eq "pfet" && $type eq "pfet" ? 1.4 : 0.3)}]
+            }
+            if {$type eq "pfet"} { lappend wells [list [expr {$x_next - 0.18}] 0] }
+            set group "$type $body"
+            set x_tap [expr {$x_next + 0.205}]
+            lappend taps $type $body $x_tap
+            set x_next [expr {$x_next + 0.68}]
         }
-        set x_tap [expr {$x_next + 0.205}]
-        tap $type $x_tap [expr {$y_dev + 0.21}]
-        lappend pins upper $body $x_tap [expr {$y_dev + 0.21}]
-        if {$type eq "pfet"} { lappend wells [list [expr {$x_next - 0.18}] 0] }
-        set x_next [expr {$x_next + 0.41 + 0.27}]
-        set group "$type $body"
+        set half [expr {$l / 2.0 + 0.29}]
+        if {$x_next + 2 * $half - $x_tap > 12} {
+            set x_tap [expr {$x_next + 0.205}]
+            lappend taps $type $body $x_tap
+            set x_next [expr {$x_next + 0.68}]
+        }
+        set x [expr {$x_next + $half}]
+        if {$draw} { mos $name $type $w $l $x $y $contact }
+        set w_max [expr {max($w_max, $w)}]
+        lappend pins $sd_side $source [sd_left $x $l] [expr {$w / 2.0}] $sd_side $drain [sd_right $x $l] [expr {$w / 2.0}]
+        lappend pins $gate_side $gate $x [expr {[gate_y $type $y $w $contact] - $y}]
+        set x_last [expr {$x + $half}]
+        set x_next [expr {$x_last + 0.27}]
     }
-    set half [expr {$l / 2.0 + 0.29}]
-    if {$x_next + 2 * $half - $x_tap > 12} {
-        set x_tap [expr {$x_next + 0.205}]
-        tap $type $x_tap [expr {$y_dev + 0.21}]
-        lappend pins upper $body $x_tap [expr {$y_dev + 0.21}]
-        set x_next [expr {$x_next + 0.41 + 0.27}]
+    lappend taps [lindex $group 0] [lindex $group 1] [expr {$x_next + 0.205}]
+    set x_next [expr {$x_next + 0.68}]
+    if {[lindex $group 0] eq "pfet"} { lset wells end 1 [expr {$x_next - 0.27 + 0.18}] }
+    foreach {type body x_tap} $taps {
+        if {$draw} { tap $type $x_tap [expr {$y + 0.21}] }
+        lappend pins $sd_side $body $x_tap 0.21
     }
-    set x [expr {$x_next + $half}]
-    mos $name $type $w $l $x $y_dev bottom
-    set w_max [expr {max($w_max, $w)}]
-    set y_sd [expr {$y_dev + $w / 2.0}]
-    lappend pins upper $source [sd_left $x $l] $y_sd upper $drain [sd_right $x $l] $y_sd
-    lappend pins lower $gate $x [gate_y $type $y_dev $w bottom]
-    set x_last [expr {$x + $half}]
-    set x_next [expr {$x_last + 0.27}]
-}
-if {[lindex $group 0] eq "pfet"} { lset wells end 1 [expr {$x_last + 0.18}] }
-foreach well $wells {
-    rect nwell [lindex $well 0] [expr {$y_dev - 0.55}] [lindex $well 1] [expr {$y_dev + $w_max + 0.35}]
+    if {$draw} {
+        set low  [expr {$contact eq "bottom" ? 0.55 : 0.35}]
+        set high [expr {$contact eq "bottom" ? 0.35 : 0.55}]
+        foreach well $wells {
+            rect nwell [lindex $well 0] [expr {$y - $low}] [lindex $well 1] [expr {$y + $w_max + $high}]
+        }
+    }
+    return [list $x_next $w_max]
 }
 
-# A net with pins on both sides rises once, on metal1, where no other riser
-# is near: over a long device or in a gap between groups.
-set risers [list $x_vddv $x_vss]
-foreach {side net x y} $pins { lappend risers $x }
-set x_end [expr {$x_next + 2.0}]
+set main {}
+set long {}
+foreach {name type w l drain gate source body} $periphery {
+    set device [list $name $type $w $l $drain $gate $source $body]
+    if {$l >= $long_gate} { lappend long {*}$device } else { lappend main {*}$device }
+}
+set x_start [expr {$x_vss + 0.7}]
+set pins {}
+lassign [place_row $main $y_dev $x_start bottom upper lower 1] x_main w_max
+lassign [place_row $long 0 $x_start top far far 0] x_long w_long
+
+# A net on more than one side rises once, on metal1, where no riser of
+# another net is near: down from one of its own source or drain contacts
+# through the row, over a long device, or in a gap between groups. Risers of
+# sensitive and fast nets keep apart from each other.
+set risers [list $x_vddv vddv $x_vss vss]
+foreach {side net x dy} $pins { lappend risers $x $net }
+set x_end [expr {max($x_main, $x_long) + 2.0}]
+set sides_of {}
+foreach {side net x dy} $pins { dict lappend sides_of $net $side }
 set joins {}
-foreach {side net x y} $pins {
-    if {$side ne "lower" || [lsearch -exact $joins $net] >= 0} { continue }
-    set both 0
-    foreach {side2 net2 x2 y2} $pins {
-        if {$side2 eq "upper" && $net2 eq $net} { set both 1 }
+set loud_risers {}
+foreach net [dict keys $sides_of] {
+    set sides {}
+    foreach side {lower upper far} {
+        if {$side in [dict get $sides_of $net]} { lappend sides $side }
     }
-    if {!$both} { continue }
+    if {[llength $sides] < 2} { continue }
     set low 1e9; set high -1e9
-    foreach {side2 net2 x2 y2} $pins {
-        if {$net2 eq $net} { set low [expr {min($low, $x2)}]; set high [expr {max($high, $x2)}] }
+    set candidates {}
+    foreach {side2 net2 x2 dy2} $pins {
+        if {$net2 ne $net} { continue }
+        set low [expr {min($low, $x2)}]; set high [expr {max($high, $x2)}]
+        if {$side2 eq "upper" && $dy2 ne ""} { lappend candidates $x2 }
     }
+    for {set x $x_start} {$x < $x_end} {set x [expr {$x + 0.05}]} { lappend candidates $x }
     set centre [expr {($low + $high) / 2.0}]
+    set loud [expr {[kind_of $net] ne "quiet"}]
     set best {}
-    for {set x [expr {$x_vss + 0.7}]} {$x < $x_end} {set x [expr {$x + 0.05}]} {
+    foreach x $candidates {
         set clear 1
-        foreach r $risers { if {abs($x - $r) < 0.5} { set clear 0; break } }
+        foreach {r owner} $risers {
+            set gap [expr {abs($x - $r)}]
+            if {$gap < 0.5 && ($owner ne $net || $gap > 0.001)} { set clear 0; break }
+        }
+        if {$loud} {
+            foreach r $loud_risers { if {abs($x - $r) < 1.0} { set clear 0; break } }
+        }
         if {$clear && ($best eq "" || abs($x - $centre) < abs($best - $centre))} { set best $x }
     }
-    lappend risers $best
-    lappend joins $net
-    lappend pins upper $net $best {} lower $net $best {}
+    lappend risers $best $net
+    if {$loud} { lappend loud_risers $best }
+    lappend joins $net $best $sides
+    foreach side $sides { lappend pins $side $net $best {} }
 }
 lappend pins upper vddv $x_vddv {} upper vss $x_vss {} lower rst $x_rst -
 
-# tracks: left-edge packing, each side apart
+# tracks: left-edge packing, each side apart, with sensitive nets kept off
+# the tracks beside each other and beside fast nets
 array set span {}
-foreach {side net x y} $pins {
+foreach {side net x dy} $pins {
     set key "$side $net"
     if {![info exists span($key)]} { set span($key) [list $x $x] }
     set span($key) [list [expr {min([lindex $span($key) 0], $x)}] [expr {max([lindex $span($key) 1], $x)}]]
 }
+
+proc track_free {used index left right kind} {
+    if {$index < [llength $used]} {
+        foreach segment [lindex $used $index] {
+            lassign $segment x1 x2
+            if {$x1 < $right + 0.5 && $x2 > $left - 0.5} { return 0 }
+        }
+    }
+    if {$kind eq "quiet"} { return 1 }
+    foreach near [list [expr {$index - 1}] [expr {$index + 1}]] {
+        if {$near < 0 || $near >= [llength $used]} { continue }
+        foreach segment [lindex $used $near] {
+            lassign $segment x1 x2 other
+            if {$other eq "quiet" || ($other eq "fast" && $kind eq "fast")} { continue }
+            if {$x1 < $right + 1.0 && $x2 > $left - 1.0} { return 0 }
+        }
+    }
+    return 1
+}
+
 array set track {}
-foreach side {upper lower} {
+array set tracks {}
+foreach side {upper lower far} {
     set order {}
-    foreach key [array names span "$side *"] { lappend order [list [lindex $span($key) 0] $key] }
-    set ends {}
-    foreach item [lsort -real -index 0 $order] {
-        lassign $item left key
+    foreach key [array names span "$side *"] {
+        set rank [lsearch -exact {sensitive fast quiet} [kind_of [lindex $key 1]]]
+        lappend order [list $rank [lindex $span($key) 0] $key]
+    }
+    set used {}
+    foreach item [lsort -integer -index 0 [lsort -real -index 1 $order]] {
+        lassign $item rank left key
+        set right [lindex $span($key) 1]
+        set kind  [kind_of [lindex $key 1]]
         set index 0
-        while {$index < [llength $ends] && [lindex $ends $index] > $left - 0.5} { incr index }
-        if {$index == [llength $ends]} { lappend ends 0 }
-        lset ends $index [lindex $span($key) 1]
+        while {![track_free $used $index $left $right $kind]} { incr index }
+        while {[llength $used] <= $index} { lappend used {} }
+        lset used $index [concat [lindex $used $index] [list [list $left $right $kind]]]
         set track($key) $index
     }
+    set tracks($side) [llength $used]
 }
+
 set y_upper [expr {$y_dev + $w_max + 0.6}]
 set y_lower [expr {$y_dev - 1.0}]
+set y_long  [expr {$y_upper + ($tracks(upper) - 1) * $track_pitch + 0.9}]
+set y_far   [expr {$y_long + $w_long + 0.75}]
+set row_y(upper) $y_dev
+set row_y(lower) $y_dev
+set row_y(far)   $y_long
 proc track_y {side net} {
-    global track y_upper y_lower track_pitch
+    global track y_upper y_lower y_far track_pitch
     set index $track($side $net)
     if {$side eq "upper"} { return [expr {$y_upper + $index * $track_pitch}] }
+    if {$side eq "far"}   { return [expr {$y_far + $index * $track_pitch}] }
     return [expr {$y_lower - $index * $track_pitch}]
 }
 
-foreach {side net x y} $pins {
-    if {$side eq "upper" && $y eq "" && [lsearch -exact $joins $net] >= 0} {
-        rect m1 [expr {$x - 0.115}] [track_y lower $net] [expr {$x + 0.115}] [track_y upper $net]
-    }
+# the long devices, now that the upper tracks are known
+set pins_kept $pins
+place_row $long $y_long $x_start top far far 1
+set pins $pins_kept
+
+foreach {net x sides} $joins {
+    set ys {}
+    foreach side $sides { lappend ys [track_y $side $net] }
+    rect m1 [expr {$x - 0.115}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.115}] [tcl::mathfunc::max {*}$ys]
 }
 rect m1 [expr {$x_vddv - 0.115}] [expr {min($y_ntap, [track_y upper vddv])}] [expr {$x_vddv + 0.115}] [expr {max($y_ntap + 0.37, [track_y upper vddv])}]
 rect m1 [expr {$x_vss - 0.115}] $y_ptap [expr {$x_vss + 0.115}] [track_y upper vss]
 rect m2 [expr {$x_rst - 0.16}] [track_y lower rst] [expr {$x_rst + 0.16}] $y_rst
 
 # stubs and track extents
-array set span {}
-foreach {side net x y} $pins {
+foreach {side net x dy} $pins {
     set yt [track_y $side $net]
-    if {$y eq "-"} { continue }
-    if {$y ne ""} {
+    if {$dy eq "-"} { continue }
+    if {$dy ne ""} {
+        set y [expr {$row_y($side) + $dy}]
         mcon $x $y
         rect m1 [expr {$x - 0.115}] [expr {min($y, $yt)}] [expr {$x + 0.115}] [expr {max($y, $yt)}]
     }
@@ -485,7 +590,7 @@ foreach key [array names span] {
     lassign $key side net
     lassign $span($key) x1 x2
     set yt [track_y $side $net]
-    rect m2 [expr {$x1 - 0.16}] [expr {$yt - 0.16}] [expr {$x2 + 0.16}] [expr {$yt + 0.16}]
+    rect m2 [expr {$x1 - 0.1}] [expr {$yt - 0.1}] [expr {$x2 + 0.1}] [expr {$yt + 0.1}]
 }
 
 # ports on the tracks
