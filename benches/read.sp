@@ -20,14 +20,14 @@ save vdd p1 sae q0 q1 q2 q3 xmac.sel_n0 xmac.sel_n1 xmac.sel_n2 xmac.sel_n3 xmac
 + xmac.bl4 xmac.blb4 xmac.bl5 xmac.blb5 xmac.bl6 xmac.blb6 xmac.bl7 xmac.blb7
 + xmac.bl8 xmac.blb8 xmac.bl9 xmac.blb9 xmac.bl10 xmac.blb10 xmac.bl11 xmac.blb11
 + xmac.bl12 xmac.blb12 xmac.bl13 xmac.blb13 xmac.bl14 xmac.blb14 xmac.bl15 xmac.blb15
-+ xmac.xarr.xcore.x0.data xmac.xarr.xcore.x0.datan xmac.xarr.xcore.x1.data xmac.xarr.xcore.x1.datan
-+ xmac.xarr.xcore.x2.data xmac.xarr.xcore.x2.datan xmac.xarr.xcore.x3.data xmac.xarr.xcore.x3.datan
-+ xmac.xarr.xcore.x4.data xmac.xarr.xcore.x4.datan xmac.xarr.xcore.x5.data xmac.xarr.xcore.x5.datan
-+ xmac.xarr.xcore.x6.data xmac.xarr.xcore.x6.datan xmac.xarr.xcore.x7.data xmac.xarr.xcore.x7.datan
-+ xmac.xarr.xcore.x8.data xmac.xarr.xcore.x8.datan xmac.xarr.xcore.x9.data xmac.xarr.xcore.x9.datan
-+ xmac.xarr.xcore.x10.data xmac.xarr.xcore.x10.datan xmac.xarr.xcore.x11.data xmac.xarr.xcore.x11.datan
-+ xmac.xarr.xcore.x12.data xmac.xarr.xcore.x12.datan xmac.xarr.xcore.x13.data xmac.xarr.xcore.x13.datan
-+ xmac.xarr.xcore.x14.data xmac.xarr.xcore.x14.datan xmac.xarr.xcore.x15.data xmac.xarr.xcore.x15.datan
++ xmac.xarr.xcore.x0_data xmac.xarr.xcore.x0_datan xmac.xarr.xcore.x1_data xmac.xarr.xcore.x1_datan
++ xmac.xarr.xcore.x2_data xmac.xarr.xcore.x2_datan xmac.xarr.xcore.x3_data xmac.xarr.xcore.x3_datan
++ xmac.xarr.xcore.x4_data xmac.xarr.xcore.x4_datan xmac.xarr.xcore.x5_data xmac.xarr.xcore.x5_datan
++ xmac.xarr.xcore.x6_data xmac.xarr.xcore.x6_datan xmac.xarr.xcore.x7_data xmac.xarr.xcore.x7_datan
++ xmac.xarr.xcore.x8_data xmac.xarr.xcore.x8_datan xmac.xarr.xcore.x9_data xmac.xarr.xcore.x9_datan
++ xmac.xarr.xcore.x10_data xmac.xarr.xcore.x10_datan xmac.xarr.xcore.x11_data xmac.xarr.xcore.x11_datan
++ xmac.xarr.xcore.x12_data xmac.xarr.xcore.x12_datan xmac.xarr.xcore.x13_data xmac.xarr.xcore.x13_datan
++ xmac.xarr.xcore.x14_data xmac.xarr.xcore.x14_datan xmac.xarr.xcore.x15_data xmac.xarr.xcore.x15_datan
 tran 1n 650n
 
 * waveforms for benches/meas_read.py
@@ -46,8 +46,8 @@ end
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bl{$cell} = v(xmac.bl{$cell})
   let blb{$cell} = v(xmac.blb{$cell})
-  let data{$cell} = v(xmac.xarr.xcore.x{$cell}.data)
-  let datan{$cell} = v(xmac.xarr.xcore.x{$cell}.datan)
+  let data{$cell} = v(xmac.xarr.xcore.x{$cell}_data)
+  let datan{$cell} = v(xmac.xarr.xcore.x{$cell}_datan)
   set names = "$names bl{$cell} blb{$cell} data{$cell} datan{$cell}"
 end
 set wr_singlescale
