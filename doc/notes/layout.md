@@ -121,6 +121,8 @@ signoff/tyrkey.toml gives tk_core its layout key (capacitance only), and tk_arra
 
 With this layout, phase order holds at ss, because tk_det_lo re-arms 16.7 ns into the 30 ns reset. The row cycle at ss misses by up to 20 ns. Both detectors trip late there because the trip current is small. At ss, sense of tk_det_st rose at about 12 mV/ns after ph2, which is about 0.18 uA into some 15 fF (11 fF of it wiring), so the wordline came 53 ns to 64 ns after ph2 (25 ns to 34 ns on the schematic with estimated loads, row ss, 2 samples). At sf (row bench, 2 samples) phase order held, phase I to ph2 took 68.4 ns to 69.1 ns, and the cycle was 250.0 ns in both samples, at the limit (250.002 ns in sample 2 counts as a miss). The powerup bench at ss on the extracted core gave det_lo_headroom 69.9 mV to 126.7 mV (met) and decision_to_ph2 36.3 ns to 40.2 ns (missed by 0.2 ns in sample 1).
 
+The re-arm still draws a pulse from the array supply: 57 uA at its peak, 8.2 ns into reset at tt (row tt sample 1, rerun with probes), against 51 uA 14 ns into reset with the first layout. It is sharper because the re-arm is faster, and it falls in reset, outside the in-rush figure.
+
 The phase-order miss at tt (sample 1, ph2_to_wl -0.48 ns) is a solver step, not the circuit. The wl_en latch output stepped from 0 V to 1.38 V within one 0.27 ns time step, while det_st, ph2 and so every input of its set path were low. The same deck, rerun by hand with a 0.2 ns largest time step, gave in_order 1, ph2_to_wl 24.3 ns and a 200 ns cycle.
 
 ## 9. Failures met
