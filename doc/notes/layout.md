@@ -121,7 +121,7 @@ signoff/tyrkey.toml gives tk_core its layout key (capacitance only), and tk_arra
 
 With this layout, phase order holds at ss, because tk_det_lo re-arms 16.7 ns into the 30 ns reset. The row cycle at ss misses by up to 20 ns. Both detectors trip late there because the trip current is small. At ss, sense of tk_det_st rose at about 12 mV/ns after ph2, which is about 0.18 uA into some 15 fF (11 fF of it wiring), so the wordline came 53 ns to 64 ns after ph2 (25 ns to 34 ns on the schematic with estimated loads, row ss, 2 samples). At sf (row bench, 2 samples) phase order held, phase I to ph2 took 68.4 ns to 69.1 ns, and the cycle was 250.0 ns in both samples, at the limit (250.002 ns in sample 2 counts as a miss). The powerup bench at ss on the extracted core gave det_lo_headroom 69.9 mV to 126.7 mV (met) and decision_to_ph2 36.3 ns to 40.2 ns (missed by 0.2 ns in sample 1).
 
-The re-arm still draws a pulse from the array supply: 57 uA at its peak, 8.2 ns into reset at tt (row tt sample 1, rerun with probes), against 51 uA 14 ns into reset with the first layout. It is sharper because the re-arm is faster, and it falls in reset, outside the in-rush figure.
+The re-arm still draws a pulse from the array supply: 57 uA at its peak, 8.2 ns into reset at tt (row tt sample 1, rerun by hand with probes and a 0.2 ns largest step), against 51 uA 14 ns into reset with the first layout. It is sharper because the re-arm is faster, and it falls in reset, outside the in-rush figure.
 
 The phase-order miss at tt (sample 1, ph2_to_wl -0.48 ns) is a solver step, not the circuit. The wl_en latch output stepped from 0 V to 1.38 V within one 0.27 ns time step, while det_st, ph2 and so every input of its set path were low. The same deck, rerun by hand with a 0.2 ns largest time step, gave in_order 1, ph2_to_wl 24.3 ns and a 200 ns cycle.
 
@@ -145,7 +145,7 @@ The bench's probes of the storage nodes, written in a loop as `v(xdut.x{$cell}.d
 
 When the detectors were redesigned, the drawn periphery no longer matched the schematic, and the simulated netlist lost the names data and datan as well (the run stopped with "no such vector data0"). Those names come from the LVS match, so a bench on tk_core runs only on a layout that matches. The device table was brought up to date.
 
-With the first layout in the macro, the row bench at ss latched ph2 0.9 ns before phase I began, in both samples. The waveforms (row ss sample 1, probes of the extracted detectors) show that tk_det_lo never re-armed in the 30 ns reset. Its idle node, pulled up by xpi (0.42/4) through 18 fF of wiring, reached 0.93 V only 20 ns into reset. xnr then took sense down against the keeper by 28 ns, and xp1 (0.42/1) raised outb, with 23 fF of wiring, past 0.9 V at 32 ns. det_lo fell 33 ns into reset, 3 ns after p1 rose, and the ph2 latch had already taken the old det_lo. The 44 uA pulse 12 ns into reset at tt is the same re-arm, while xnr fights the keeper and outb's inverter passes through its crowbar. At tt the re-arm ended 19 ns into reset, and phase I to ph2 took 51 to 52 ns because sense, with 30 fF of wiring, rose for about 22 ns before the trip. The routing of sections 2 and 3 halved the wiring of idle, sense and outb, and det_lo now falls 16.7 ns into reset at ss (sample 2).
+With the first layout in the macro, the row bench at ss latched ph2 0.9 ns before phase I began, in both samples. The waveforms (row ss sample 1, probes of the extracted detectors) show that tk_det_lo did not re-arm within the 30 ns reset. Its idle node, pulled up by xpi (0.42/4) through 18 fF of wiring, reached 0.93 V only 20 ns into reset. xnr then took sense down against the keeper by 28 ns, and xp1 (0.42/1) raised outb, with 23 fF of wiring, past 0.9 V at 32 ns. det_lo fell 33 ns into reset, 3 ns after p1 rose, and the ph2 latch had already taken the old det_lo. The pulse of about 50 uA 12 ns to 14 ns into reset at tt is the same re-arm, while xnr fights the keeper and outb's inverter passes through its crowbar. At tt the re-arm ended 19 ns into reset, and phase I to ph2 took 51 to 52 ns because sense, with 30 fF of wiring, rose for about 22 ns before the trip. The routing of sections 2 and 3 halved the wiring of idle, sense and outb, and det_lo now falls 16.7 ns into reset at ss (sample 2).
 
 vrep was first treated as a quiet net, and the sense track of tk_det_lo ran beside it for 30 um (4.6 fF to 5.9 fF). vrep is now a fast net.
 
