@@ -15,15 +15,15 @@ xpbs   bias   vss    vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.12
 xpen   nm     idle   bias   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ enable
 xnm    nm     nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ mirror master, half the reference to save bias
 xna    g      nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=2    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference leg, twice the master
-xnb    sense  nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a quarter of the reference, short to keep nm fast
+xnb    sense  nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ an eighth of the reference, little load on the replica
 
 * VDDA against the replica supply
 * xpb has its well on vdda. With the well on in, the gate-to-well capacitance
 * lifted g above vdda as the replica supply rose. xpsw keeps xngr from
 * drawing current through xpa while the replica is in reset.
 xpsw   top    idle   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ opens the reference in reset, drop about 2 mV
-xpa    g      g      top    vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference diode, area for matching
-xpb    sense  g      in     vdda   sky130_fd_pr__pfet_01v8 w=6.72 l=1    ad=1.949 as=1.949 pd=14.02 ps=14.02   $ eight times xpa, trips about 0.1 V under vdda
+xpa    g      g      top    vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference diode, long for area and a ratio of 16 to xpb
+xpb    sense  g      in     vdda   sky130_fd_pr__pfet_01v8 w=6.72 l=1    ad=1.949 as=1.949 pd=14.02 ps=14.02   $ sixteen times xpa in W/L, trips about 0.1 V under vdda at ss
 xngr   g      idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds g low in reset, so g settles from below
 xnfb   g      sense  cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ positive feedback once sense rises
 
@@ -31,6 +31,13 @@ xnfb   g      sense  cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xcut   cut    outb   vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ removes every bias current once tripped
 xpk    sense  outb   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeper, weaker than the re-arm device
 xnr    sense  idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ re-arms while the replica is in reset
+
+* re-arm pull-up
+* Only a tripped detector can pull idle up hard, so the stack draws no crowbar
+* while the replica supply ramps. The weak xpi alone left idle rising for
+* about 10 ns in reset, longer with wiring.
+xpr1   rearm  in     vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on once the replica supply falls
+xpr2   idle   outb   rearm  vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on only while tripped
 
 * output
 * The first inverter sees a slow sense edge. At minimum length its crowbar

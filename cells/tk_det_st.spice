@@ -15,8 +15,8 @@ xpbs1  mid    vss    vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.12
 xpbs2  bias   vss    mid    vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long pair, sets the master near 0.2 uA at ss
 xpen   nm     idle   bias   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ enable
 xnm    nm     nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ mirror master
-xna    g      nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ reference leg, equal to the master
-xnb    sense  nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ half the reference, trip above tk_det_lo
+xna    g      nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=2    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference leg, twice the master
+xnb    sense  nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=4    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a quarter of the reference, trip above tk_det_lo
 
 * VDDA against the replica supply
 * xpb has its well on vdda. With the well on in, the gate-to-well capacitance
@@ -32,6 +32,12 @@ xnfb   g      sense  cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xcut   cut    outb   vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ removes every bias current once tripped
 xpk    sense  outb   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeper, weaker than the re-arm device
 xnr    sense  idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ re-arms while the replica is in reset
+
+* re-arm pull-up
+* Only a tripped detector can pull idle up hard, so the stack draws no crowbar
+* while the replica supply ramps.
+xpr1   rearm  in     vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on once the replica supply falls
+xpr2   idle   outb   rearm  vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on only while tripped
 
 * output
 * The first inverter sees a slow sense edge. At minimum length its crowbar
