@@ -16,35 +16,78 @@ A phase I device of 0.42/2 um was tried first to cut its peak. It slowed the rep
 
 ## 3. Detectors
 
-Both detectors compare the replica supply with VDDA. A reference PMOS diode (xpa) runs from VDDA at a bias current set by a long PMOS and an NMOS mirror. A wider copy (xpb) shares its gate and runs from the replica supply into a smaller mirror leg (xnb). The sense node rises once vrep comes within about nVt ln(k m) of VDDA, where k is the width ratio of xpb to xpa and m the current ratio of the reference leg to xnb. The trip therefore follows VDDA rather than the cells' thresholds, and the same circuit sits about 0.1 V under VDDA at every corner. Once the output rises, xcut removes every bias current and xpk holds the sense node, so the detector draws nothing between its trip and the next reset. While the replica is in reset, idle is high: it opens xpsw, holds g at ground, disables the bias and clears the sense node, and no current flows.
+Both detectors compare the replica supply with VDDA. A reference PMOS diode (xpa) runs from VDDA at a bias current set by a long PMOS and an NMOS mirror. A wider copy (xpb) shares its gate and runs from the replica supply into a smaller mirror leg (xnb). The sense node rises once vrep comes within about nVt ln(k m) of VDDA, where k is the W/L ratio of xpb to xpa and m the current ratio of the reference leg to xnb. The trip therefore follows VDDA rather than the cells' thresholds. Once the sense node passes the first inverter, xcut removes every bias current and xpk holds the sense node, so the detector draws nothing between its trip and the next reset. While the replica is in reset, idle is high: it opens xpsw, holds g at ground, disables the bias and clears the sense node, and no current flows.
 
-The two detectors differ in their ratios only, as the table below shows.
+The two detectors differ in their ratios and bias, as the table below shows. The static thresholds are from the hyst bench (section 4).
 
-| Cell | xpb | xnb | k m | Bias master |
-|---|---|---|---|---|
-| tk_det_lo | 6.72/1 um | 0.42/4 um | 32 | 0.42/16 um |
-| tk_det_st | 3.36/1 um | 0.42/4 um | 8 | two 0.42/16 um in series |
+| Cell | xpa | xpb | xna | xnb | k m | Bias master | Static trip at ss |
+|---|---|---|---|---|---|---|---|
+| tk_det_lo | 0.84/2 um | 6.72/1 um | 0.84/2 um | 0.42/8 um | 128 | 0.42/16 um | 145 mV under VDDA |
+| tk_det_st | 0.84/1 um | 3.36/1 um | 0.84/2 um | 0.42/4 um | 16 | two 0.42/16 um in series | 31 mV under VDDA |
 
-The trip under a real replica ramp lies 50 to 80 mV above the static trip at ss. The lag is set by the charge that xpb must put on the sense node at the rate at which vrep rises, so it shrinks only with more bias current or with a smaller sense node. Changing the ratios alone moves the static trip and the lag by the same amount.
+The sizes follow from the way the replica supply approaches VDDA. The detectors' sense legs draw their current from vrep, and at ss phase I feeds only about 1 uA with vrep 50 mV under VDDA (the current both xpb devices drew there, read through a 0 V source in series with each). With both detectors loaded, vrep stalled about 50 mV under VDDA at ss, where the former tk_det_lo sat, so that detector crept instead of tripping (without their load vrep reaches VDDA minus 10 mV within 40 ns of phase I). tk_det_lo now trips statically about 145 mV under VDDA at ss, where vrep still climbs at about 10 mV/ns, and its sense leg runs at an eighth of the reference to load vrep less. xpa is 2 um long for matching at the larger ratio. A larger bias current would shorten the lag further, but it pulled the trip to 1.44 to 1.47 V at ss, too close to the highest decision voltage seen (1.444 V).
+
+tk_det_st only enables the wordline, and the drivers' wl_en latch also waits for ph2 and for the replica's supn2 to fall, so its threshold need not hug VDDA. Its reference leg is doubled (k m = 16, from 8), so it trips 31 mV under VDDA at ss rather than 3 mV, and phase II, which lifts vrep to within a few millivolts of VDDA, overdrives it at once. Its static threshold stays 114 mV above tk_det_lo's at ss and 161 mV above at tt.
+
+Both detectors re-arm when vrep falls. The enable inverter (xpi, xni) is weak on purpose, so it crowbars little during phase I, and idle alone rose about 6 ns after vrep fell (ss, no wiring), with the keeper xpk fighting xnr meanwhile. A stack of two short PMOS devices (xpr1 gated by vrep, xpr2 by outb) now pulls idle up hard, but only while the detector is tripped and vrep is low, so it draws no current during phase I or after the trip.
+
+Measured on the hyst bench, each detector latches on its rising threshold and releases only when idle rises again, where vrep falls through the enable inverter's threshold (0.6 to 1.0 V). The hysteresis is therefore 0.7 to 1 V, far larger than any noise on vrep.
 
 ## 4. Figures
 
-The figures below are from the powerup bench (replica, tk_core with both detectors, tk_drivers) on the schematic. The decision is the moment the last replica cell's abs(Data - DataN) exceeds vrep/2.
+The figures below are from the schematic with estimated wire loads. The decision is the moment the last replica cell's abs(Data - DataN) exceeds vrep/2, and the decision voltage is vrep at that moment.
 
-The table below summarises the mismatch samples of doc/tables/detector_mismatch.md (powerup, 30 samples at each corner), which benches/detector_table.py writes. The decision voltage is the replica supply at the decision.
+The table below gives the powerup bench (replica, tk_core with both detectors, tk_drivers) with 2 mismatch samples at each corner (`signoff sim signoff/tyrkey.toml powerup --corner C --samples 2`). Phase I to ph2 and ph2 to wl_en are read from the same runs' waveforms. The former detectors gave 55 to 80 mV of headroom, 52 to 55 ns from phase I to ph2 and 30 ns from ph2 to wl_en at ss.
+
+| Corner | Headroom (mV) | Decision to ph2 (ns) | Phase I to ph2 (ns) | ph2 to wl_en (ns) | Trip margin (mV) | det_st margin (mV) | Unsplit |
+|---|---|---|---|---|---|---|---|
+| ss | 102 to 130 | 20.9 to 21.5 | 45.2 to 45.8 | 10.9 to 15.9 | 163 to 235 | 96 to 112 | 0 |
+| sf | 138 to 165 | 22.9 to 23.1 | 46.7 to 48.8 | 12.4 to 21.0 | 121 to 172 | 131 to 136 | 0 |
+| tt | 195 to 224 | 15.1 to 16.1 | 26.6 to 27.6 | 6.7 to 8.7 | 375 to 488 | 175 to 188 | 0 |
+| ff | 302 to 320 | 11.0 to 11.9 | 18.4 to 18.6 | 4.8 to 5.8 | 505 to 646 | 256 to 270 | 0 |
+| fs | 281 to 304 | 11.6 to 12.5 | 19.1 to 19.3 | 4.9 to 5.5 | 621 to 767 | 242 to 258 | 0 |
+
+The hyst bench (benches/hyst.sp) ramps vrep from 0 V to VDDA and back at 0.5 mV/ns with VDDA fixed, and benches/meas_hyst.py reads the input at each output edge. The table below gives its thresholds (hyst, one run at each corner, no mismatch).
+
+| Corner | VDDA (V) | det_lo rise (V) | det_st rise (V) | Both fall (V) | det_lo hysteresis (mV) | det_st hysteresis (mV) |
+|---|---|---|---|---|---|---|
+| ss | 1.62 | 1.475 | 1.589 | 0.690 | 784 | 898 |
+| sf | 1.62 | 1.493 | 1.595 | 0.617 | 876 | 977 |
+| tt | 1.80 | 1.578 | 1.739 | 0.804 | 774 | 935 |
+| ff | 1.98 | 1.676 | 1.888 | 0.916 | 758 | 972 |
+| fs | 1.98 | 1.656 | 1.882 | 0.970 | 687 | 910 |
+
+The row bench (`signoff sim signoff/tyrkey.toml row --corner tt,ss --samples 2`) gives a cycle of 200.0 ns at ss (230 ns before) and 170.0 ns at tt, in_order 1 and no unsplit replica cell in all four runs, and 301.1 to 303.3 fJ a bit at tt (302.4 to 305.1 before), of which the replica and detectors take 28.3 to 29.0 fJ. The energy falls because both detectors now trip sooner and draw their bias for less time.
+
+The in-rush ratio is 0.266 to 0.289 at tt (inrush, tt, 2 samples), with vrep at ph2 of 1.576 to 1.605 V. The two-phase peak (50 to 57 uA) falls in phase I, about 27 ns before ph2, phase II adds 34 to 44 uA, and phase II alone draws 189 to 197 uA. The leakage is 26.8 nA at ff (leak, ff). The wlgate bench does not contain the detectors, and the wordline rises 1.16 ns (ff) to 2.37 ns (ss) after ph2 at every corner.
+
+The table below summarises the mismatch samples of doc/tables/detector_mismatch.md (powerup, 30 samples at each corner), which benches/detector_table.py writes.
 
 | Figure | ss | sf | tt |
 |---|---|---|---|
-| Headroom, VDDA minus vrep at ph2 (mV) | 38 to 105 | 51 to 150 | 87 to 195 |
-| Samples with headroom of 60 mV or more | 14 of 30 | 27 of 30 | 30 of 30 |
-| Decision to ph2 (ns) | 21 to 36 | 22 to 43 | 17 to 23 |
+| Headroom, VDDA minus vrep at ph2 (mV) | 80.7 to 148.8 | 91.7 to 171.9 | 157.6 to 233.6 |
+| Decision to ph2 (ns) | 14.2 to 26.2 | 17.7 to 26.2 | 12.9 to 16.4 |
+| Decision voltage (V) | 1.261 to 1.455 | 1.281 to 1.461 | 1.087 to 1.341 |
+| Trip margin, det_lo trip minus decision voltage (mV) | 12.5 to 262 | 14.9 to 229 | 226 to 515 |
+| det_st margin (mV) | 60.4 to 139.8 | 52.9 to 156.8 | 108.0 to 203.3 |
 | Replica cells unsplit at ph2 | 0 | 0 | 0 |
+| Samples met | 28 of 30 | 24 of 30 | 30 of 30 |
 
-One sf sample (11) takes 43.2 ns from decision to ph2, over the 40 ns project row, which the two CI samples meet. The table file gives the decision voltage and the det_st margin of every sample.
+The headroom, the time from decision to ph2, the det_st order and the replica's split are met in every sample at all three corners (14 of 30 and 27 of 30 samples met the headroom before, at ss and sf). Every miss is the 40 mV trip margin: samples 7 and 28 at ss (12.5 and 35.9 mV) and six samples at sf (14.9 to 39.9 mV), all with decision voltages of 1.41 to 1.46 V. det_lo still trips after the last cell has split in each of them, but without the margin. Over mismatch the dynamic trip spans about 70 mV at ss, wider than the window of about 60 mV between the highest decision voltage plus 40 mV and VDDA minus 60 mV, so no single ratio meets both bounds in all samples. The spread of the trip, not its centre, must shrink.
 
-The wlgate bench drives det_st 20 ns before det_lo through the drivers with row 0 and the replica as loads. The wordline rises 1.2 ns (ff) to 2.4 ns (ss) after ph2 at every corner, and stays under 1.3 mV before ph2 (wlgate, all five corners, 1 sample).
+### 4.1 Pessimistic wiring
 
-The in-rush ratio is 0.29 to 0.32 at tt (inrush, tt, 2 samples). The two-phase peak (62 to 63 uA) falls in phase I, 31 to 32 ns before ph2. Phase II adds 38 to 42 uA, phase II alone draws 199 to 216 uA, and supn2 falls in 1.25 to 1.28 ns.
+The wiring test is a scratch copy of the powerup deck with 10 fF to ground on every inner net of both detectors and 7 fF between each pair of g, sense and outb, run at each corner (sample 1) with p1 falling at 130 ns, 30 ns of reset and a second power-up. A milder case has 5 fF to ground and 2 fF between the pairs. The table below gives what the two power-ups showed, in each cell the first and then the second.
+
+| Corner | Phase I to ph2, 10 and 7 fF (ns) | ph2 to wl_en, 10 and 7 fF (ns) | Phase I to ph2, 5 and 2 fF (ns) | ph2 to wl_en, 5 and 2 fF (ns) | Re-arm after vrep falls, 10 and 7 fF (ns) |
+|---|---|---|---|---|---|
+| ss | 68.2, 63.1 | never | 54.0, 50.7 | 40.4, 50.9 | 9.3 |
+| sf | 70.4, 66.1 | never | 56.8, 53.9 | 50.7, 61.1 | 8.8 |
+| tt | 35.6, 32.2 | 36.6, 45.2 | 30.7, 28.6 | 17.4, 19.9 | 5.5 |
+| ff | 21.0, 20.0 | 16.3, 18.5 | 19.5, 18.6 | 9.5, 10.2 | 3.8 |
+| fs | 22.1, 21.0 | 16.0, 18.1 | 20.1, 19.1 | 9.1, 9.8 | 4.4 |
+
+The re-arm works at every corner: det_lo falls 3.8 to 9.3 ns after vrep falls with the pessimistic wiring (2.1 to 5.1 ns with the milder one), idle reaches VDDA within about 2 ns, and the second power-up is never latched early. The time that remains is outb rising through the long xp1 against its wiring. The trip is not yet insensitive to wiring. The coupling between sense and outb acts as Miller capacitance on the sense node, and the coupling from g, which falls as xnfb regenerates, also pulls sense down, so the sense node must be charged two or three times over by a current of a few hundred nanoamperes. With the pessimistic wiring det_lo trips 20 ns later at ss, and its regeneration through xnfb and xpb then sags vrep by up to 0.12 V, which raises the measured headroom. tk_det_st, overdriven by only about 30 mV after phase II, did not trip in either power-up at ss and sf. Ground capacitance alone (10 fF, no coupling) slowed ph2 to wl_en to 34.5 ns at ss but left both detectors working.
 
 ## 5. Failures met
 
@@ -68,12 +111,28 @@ With g left to settle from near VDDA, 40 fF of gate on g took about 50 ns to com
 
 The output inverters were first at minimum size. The first one sees a slow sense edge, and its crowbar at the trip reached 66 uA, above the phase I peak of the in-rush bench. Both inverters are now long.
 
-A long xnb (0.42/16 um) put 60 fF on the mirror gate, which then settled over 40 ns after enable and left the sense node floating near 0.4 V. xnb is now 0.42/4 um.
+A long xnb (0.42/16 um) put 60 fF on the mirror gate, which then settled over 40 ns after enable and left the sense node floating near 0.4 V. xnb is now 0.42/8 um in tk_det_lo and 0.42/4 um in tk_det_st.
+
+The tk_det_lo trip lagged the replica's ramp by 50 to 80 mV at ss, and its headroom fell to 38 mV over 30 samples. Raising k m from 32 to 64 or 128 with a narrower xpa moved the trip only 5 to 25 mV, because the detectors' own sense-leg current (0.3 to 0.9 uA at ss, read through a 0 V source in series with xpb) stalled vrep about 50 mV under VDDA, just where the detector sat. k m is now 128 with xnb at an eighth of the reference, and xpa is lengthened to 2 um instead of narrowed, for matching.
+
+Doubling tk_det_lo's bias (xpbs 0.42/8 um, or xna 1.68/2 um) cut the lag and gave 145 to 170 mV of headroom at ss, but the trip fell to 1.44 to 1.47 V, within 30 mV of the highest decision voltage of the mismatch table. The bias stays at 0.42/16 um.
+
+tk_det_st tripped 3 to 17 mV under VDDA, where vrep creeps even after phase II, and took 30 ns from ph2 to wl_en at ss. Its reference leg is doubled (k m 16), which gives 11 to 16 ns at ss.
+
+The re-arm through idle relied on the weak xpi alone. Idle rose about 6 ns after vrep fell at ss without wiring, with xnr fighting the keeper xpk meanwhile, and extra capacitance on idle slows it in proportion. The xpr1 and xpr2 stack now pulls idle up only while the detector is tripped and vrep is low.
+
+A minimum-length keeper xpk (0.42/0.15 um, to regenerate sooner) was as strong as xnr, so a detector that started tripped could not be cleared in reset, and tk_det_st came out of the operating point latched high. xpk stays at 0.42/1 um.
+
+A current-mirror comparator was tried for tk_det_lo: xpb into an NMOS diode, mirrored sixteen times against a PMOS copy of the reference on VDDA, with a latch on the output. Its trip no longer depends on g having settled, but the diode node starts from 0 V in reset and must charge to its Vgs (about 0.7 V at ss) on tens of nanoamperes, so phase I to ph2 took 55 ns at ss without wiring and 87 ns with the pessimistic wiring. It was dropped.
+
+Doubling tk_det_st's bias (its two long PMOS devices at 0.42/8 um) with a minimum-length xn1, and a PMOS on outb gated by vrep in both detectors, let tk_det_st trip under the pessimistic wiring at ss and sf, but only 180 ns after ph2. It was not kept.
 
 ## 6. Open items
 
-The headroom at ss and sf falls under 60 mV in part of the mismatch samples (section 4). The detector needs either more bias current, which costs energy at tt where it is not needed, or a sense node much smaller than the drain of xpb, for example a mirror of xpb's current into a small comparison node. The detectors' bias, estimated from the mirror ratios at about 2.5 uA for tk_det_lo and 1 uA for tk_det_st at tt while armed and not yet measured on its own, is a visible part of the energy per bit.
+tk_det_st does not trip at ss and sf with the pessimistic wiring of section 4.1, and tk_det_lo slows by about 20 ns there. Both detectors carry only a few hundred nanoamperes into a sense node that the couplings to g and outb load two or three times over, and the sense-leg current cannot grow much because it comes from vrep, which phase I feeds with about 1 uA near VDDA at ss. A robust detector needs its high-swing node driven from VDDA, for example an output stage whose current is set by the reference rather than by vrep, with the node that vrep drives kept small and with little swing, and its layout must keep outb and g away from the sense node. outb would also rise sooner in reset with a PMOS from VDDA gated by vrep, which is off near every trip point.
 
 ## 7. Extracted core in the macro
 
-With tk_core's layout key in signoff/tyrkey.toml, the row bench ran on the extracted core (capacitance only) with the replica, read path and drivers as schematic. At ss and sf, in both samples, ph2 latched 0.7 to 0.9 ns before phase I began, while the replica supply was still at 0 V, so the wordline opened on undecided cells. At tt, phase I to ph2 took 51 to 52 ns against 34 ns on the schematic, the replica supply sagged by about 0.15 V as det_lo tripped (xpb, sourced from vrep, turns fully on), and the row drew 380 fJ a bit with a 220 to 230 ns cycle. The extracted detectors carry 5 to 7 fF of wiring coupling between g, sense and outb, which the schematic does not have, and the core draws a 44 uA pulse about 12 ns into reset as the detectors re-arm while idle rises slowly. The likely cause of the false trip is g's rise coupling into the sense node when idle releases it at p1 rise. The fix (for example a delayed release of xnr, and routing g apart from sense) is not made, so the macro benches simulate the schematic core with row 0's estimated wire loads in tk_array, and the case is listed in signoff/pending as tk_core_extracted_in_macro.
+With tk_core's layout key in signoff/tyrkey.toml and the former detectors, the row bench ran on the extracted core (capacitance only) with the replica, read path and drivers as schematic. At ss and sf, in both samples, ph2 latched 0.7 to 0.9 ns before phase I began, while the replica supply was still at 0 V, so the wordline opened on undecided cells. At tt, phase I to ph2 took 51 to 52 ns against 34 ns on the schematic, the replica supply sagged by about 0.15 V as det_lo tripped (xpb, sourced from vrep, turns fully on), and the row drew 380 fJ a bit with a 220 to 230 ns cycle. The extracted detectors carried 5 to 7 fF of wiring coupling between g, sense and outb, and the core drew a 44 uA pulse about 12 ns into reset as the detectors re-armed while idle rose slowly.
+
+An early ph2 at p1 rise means det_lo was still high when p1 rose, which the slow re-arm explains. The re-arm stack of section 3 now clears both detectors within 9.3 ns of vrep falling at every corner even with the pessimistic wiring, and no early ph2 appeared in the second power-up of section 4.1. The sag and the slow trip at tt match the coupling mechanism of section 4.1, which the present detectors do not yet tolerate at ss and sf, so the drawn core must keep those couplings small until the detectors are made robust. The extracted core has not been rerun in the macro with the new detectors.
