@@ -25,7 +25,7 @@ The two detectors differ in their ratios and bias, as the table below shows. The
 | tk_det_lo | 0.84/2 um | 6.72/1 um | 0.84/2 um | 0.42/8 um | 128 | 0.42/16 um | 145 mV under VDDA |
 | tk_det_st | 0.84/1 um | 3.36/1 um | 0.84/2 um | 0.42/4 um | 16 | two 0.42/16 um in series | 31 mV under VDDA |
 
-The sizes follow from the way the replica supply approaches VDDA. The detectors' sense legs draw their current from vrep, and at ss phase I feeds only about 1 uA with vrep 50 mV under VDDA (the current both xpb devices drew there, read through a 0 V source in series with each). With both detectors loaded, vrep stalled about 50 mV under VDDA at ss, where the former tk_det_lo sat, so that detector crept instead of tripping (without their load vrep reaches VDDA minus 10 mV within 40 ns of phase I). tk_det_lo now trips statically about 145 mV under VDDA at ss, where vrep still climbs at about 10 mV/ns, and its sense leg runs at an eighth of the reference to load vrep less. xpa is 2 um long for matching at the larger ratio. A larger bias current would shorten the lag further, but it pulled the trip to 1.44 to 1.47 V at ss, too close to the highest decision voltage seen (1.444 V).
+The sizes follow from the way the replica supply approaches VDDA. The detectors' sense legs draw their current from vrep, and at ss phase I feeds only about 1 uA with vrep 50 mV under VDDA (the current both xpb devices drew there, read through a 0 V source in series with each). With both detectors loaded, vrep stalled about 50 mV under VDDA at ss, where the former tk_det_lo sat, so that detector crept instead of tripping (without their load vrep reaches VDDA minus 10 mV within 40 ns of phase I). tk_det_lo now trips statically about 145 mV under VDDA at ss, where vrep still climbs at about 10 mV/ns, and its sense leg runs at an eighth of the reference to load vrep less. xpa is 2 um long for matching at the larger ratio. A larger bias current would shorten the lag further, but it pulled the trip to 1.44 to 1.47 V at ss, too close to the highest decision voltages over mismatch (1.444 V in the former table, 1.455 V at ss and 1.461 V at sf in the present one).
 
 tk_det_st only enables the wordline, and the drivers' wl_en latch also waits for ph2 and for the replica's supn2 to fall, so its threshold need not hug VDDA. Its reference leg is doubled (k m = 16, from 8), so it trips 31 mV under VDDA at ss rather than 3 mV, and phase II, which lifts vrep to within a few millivolts of VDDA, overdrives it at once. Its static threshold stays 114 mV above tk_det_lo's at ss and 161 mV above at tt.
 
@@ -128,6 +128,8 @@ A current-mirror comparator was tried for tk_det_lo: xpb into an NMOS diode, mir
 Doubling tk_det_st's bias (its two long PMOS devices at 0.42/8 um) with a minimum-length xn1, and a PMOS on outb gated by vrep in both detectors, let tk_det_st trip under the pessimistic wiring at ss and sf, but only 180 ns after ph2. It was not kept.
 
 ## 6. Open items
+
+tk_det_lo misses the 40 mV trip margin in 2 of 30 samples at ss and 6 of 30 at sf (section 4), while its headroom is 81 mV or more. Its dynamic trip spans about 70 mV over mismatch, against a window of about 60 mV. The spread must shrink, for example with larger mirror devices (xna, xnb) and a larger xpa, whose mismatch has not yet been separated from that of the lag.
 
 tk_det_st does not trip at ss and sf with the pessimistic wiring of section 4.1, and tk_det_lo slows by about 20 ns there. Both detectors carry only a few hundred nanoamperes into a sense node that the couplings to g and outb load two or three times over, and the sense-leg current cannot grow much because it comes from vrep, which phase I feeds with about 1 uA near VDDA at ss. A robust detector needs its high-swing node driven from VDDA, for example an output stage whose current is set by the reference rather than by vrep, with the node that vrep drives kept small and with little swing, and its layout must keep outb and g away from the sense node. outb would also rise sooner in reset with a PMOS from VDDA gated by vrep, which is off near every trip point.
 
