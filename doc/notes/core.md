@@ -29,7 +29,7 @@ The sizes follow from the way the replica supply approaches VDDA. The detectors'
 
 tk_det_st only enables the wordline, and the drivers' wl_en latch also waits for ph2 and for the replica's supn2 to fall, so its threshold need not hug VDDA. Its reference leg is doubled (k m = 16, from 8), so it trips 31 mV under VDDA at ss rather than 3 mV, and phase II, which lifts vrep to within a few millivolts of VDDA, overdrives it at once. Its static threshold stays 114 mV above tk_det_lo's at ss and 161 mV above at tt.
 
-Both detectors re-arm when vrep falls. The enable inverter (xpi, xni) is weak on purpose, so it crowbars little during phase I, and idle alone rose about 6 ns after vrep fell (ss, no wiring), with the keeper xpk fighting xnr meanwhile. A stack of two short PMOS devices (xpr1 gated by vrep, xpr2 by outb) now pulls idle up hard, but only while the detector is tripped and vrep is low, so it draws no current during phase I or after the trip.
+Both detectors re-arm when vrep falls. The enable inverter (xpi, xni) is weak on purpose, so it crowbars little during phase I, and with idle pulled up by xpi alone the former detectors released about 6 ns after vrep fell (ss, no wiring), with the keeper xpk fighting xnr meanwhile. A stack of two short PMOS devices (xpr1 gated by vrep, xpr2 by outb) now pulls idle up hard, but only while the detector is tripped and vrep is low, so it draws no current during phase I or after the trip.
 
 Measured on the hyst bench, each detector latches on its rising threshold and releases only when idle rises again, where vrep falls through the enable inverter's threshold (0.6 to 1.0 V). The hysteresis is therefore 0.7 to 1 V, far larger than any noise on vrep.
 
