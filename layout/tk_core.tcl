@@ -24,11 +24,14 @@ set periphery {
     hdr_xn0     nfet  1     0.15  vddv      rst       vss       vss
     hdr_xp1     pfet  0.42  1     vddv      supn1     vdda      vdda
     hdr_xp2     pfet  1.68  0.3   vddv      supn2     vdda      vdda
+    lo_xnb      nfet  0.42  8     lo_cut    lo_nm     lo_sense  vss
     lo_xpbs     pfet  0.42  16    lo_bias   vss       vdda      vdda
     lo_xpi      pfet  0.42  4     lo_idle   vrep      vdda      vdda
+    lo_xpr1     pfet  0.42  0.15  vdda      vrep      lo_rearm  vdda
+    lo_xpr2     pfet  0.42  0.15  lo_rearm  lo_outb   lo_idle   vdda
     lo_xpen     pfet  0.42  0.15  lo_nm     lo_idle   lo_bias   vdda
     lo_xpsw     pfet  0.84  0.15  lo_top    lo_idle   vdda      vdda
-    lo_xpa      pfet  0.84  1     lo_g      lo_g      lo_top    vdda
+    lo_xpa      pfet  0.84  2     lo_g      lo_g      lo_top    vdda
     lo_xpb_a    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
     lo_xpb_b    pfet  1.68  1     vrep      lo_g      lo_sense  vdda
     lo_xpb_c    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
@@ -44,11 +47,10 @@ set periphery {
     lo_xnr      nfet  0.42  0.15  vss       lo_idle   lo_sense  vss
     lo_xni      nfet  0.84  0.5   vss       vrep      lo_idle   vss
     lo_xna      nfet  0.84  2     lo_cut    lo_nm     lo_g      vss
-    lo_xnb      nfet  0.42  4     lo_cut    lo_nm     lo_sense  vss
     lo_xnm      nfet  0.42  2     lo_nm     lo_nm     lo_cut    vss
     st_xnm      nfet  0.42  2     st_nm     st_nm     st_cut    vss
     st_xnb      nfet  0.42  4     st_sense  st_nm     st_cut    vss
-    st_xna      nfet  0.42  2     st_g      st_nm     st_cut    vss
+    st_xna      nfet  0.84  2     st_g      st_nm     st_cut    vss
     st_xni      nfet  0.84  0.5   st_idle   vrep      vss       vss
     st_xnr      nfet  0.42  0.15  st_sense  st_idle   vss       vss
     st_xngr     nfet  0.42  0.15  st_g      st_idle   vss       vss
@@ -64,6 +66,8 @@ set periphery {
     st_xpa      pfet  0.84  1     st_top    st_g      st_g      vdda
     st_xpsw     pfet  0.84  0.15  vdda      st_idle   st_top    vdda
     st_xpen     pfet  0.42  0.15  st_bias   st_idle   st_nm     vdda
+    st_xpr2     pfet  0.42  0.15  st_idle   st_outb   st_rearm  vdda
+    st_xpr1     pfet  0.42  0.15  st_rearm  vrep      vdda      vdda
     st_xpi      pfet  0.42  4     vdda      vrep      st_idle   vdda
     st_xpbs1    pfet  0.42  16    st_mid    vss       vdda      vdda
     st_xpbs2    pfet  0.42  16    st_bias   vss       st_mid    vdda
