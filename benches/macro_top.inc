@@ -31,12 +31,12 @@ aadc [clk_src rstn_src prg1_src prg0_src q3 q2 q1 q0 rdy]
 .model to_logic adc_bridge in_low=0.8 in_high=0.8 rise_delay=10p fall_delay=10p
 
 ahost [d_clk d_rstn d_prg1 d_prg0 d_q3 d_q2 d_q1 d_q0 d_rdy]
-+ [d_row3 d_row2 d_row1 d_row0 d_p1 d_pre d_wle d_col1 d_col0 d_colen d_dlpre d_sae d_ready d_busy d_err d_done
++ [d_row3 d_row2 d_row1 d_row0 d_p1 d_pre d_wle d_col1 d_col0 d_colen d_sae d_ready d_busy d_err d_done
 + d_k15 d_k14 d_k13 d_k12 d_k11 d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0] host
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/tk_macro_host.vvp"] delay=10p
 
-adac [d_row3 d_row2 d_row1 d_row0 d_p1 d_pre d_wle d_col1 d_col0 d_colen d_dlpre d_sae]
-+ [s_row3 s_row2 s_row1 s_row0 s_p1 s_pre s_wle s_col1 s_col0 s_colen s_dlpre s_sae] to_analog
+adac [d_row3 d_row2 d_row1 d_row0 d_p1 d_pre d_wle d_col1 d_col0 d_colen d_sae]
++ [s_row3 s_row2 s_row1 s_row0 s_p1 s_pre s_wle s_col1 s_col0 s_colen s_sae] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * host status and key bits, for the measurement only
@@ -56,12 +56,11 @@ xowle s_wle  vss vss vdd_seq vdd_seq wle    sky130_fd_sc_hd__buf_2
 xoc1  s_col1 vss vss vdd_seq vdd_seq col1   sky130_fd_sc_hd__buf_2
 xoc0  s_col0 vss vss vdd_seq vdd_seq col0   sky130_fd_sc_hd__buf_2
 xocen s_colen vss vss vdd_seq vdd_seq col_en sky130_fd_sc_hd__buf_2
-xodlp s_dlpre vss vss vdd_seq vdd_seq dlpre  sky130_fd_sc_hd__buf_2
 xosae s_sae  vss vss vdd_seq vdd_seq sae    sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Macro
 * ------------------------------------------------------------------------------
 
-xmac vdda vdd vss row0 row1 row2 row3 p1 pre_in wle col0 col1 col_en dlpre sae q0 q1 q2 q3 rdy
+xmac vdda vdd vss row0 row1 row2 row3 p1 pre_in wle col0 col1 col_en sae q0 q1 q2 q3 rdy
 + tk_macro

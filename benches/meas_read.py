@@ -19,26 +19,33 @@ def selected(waves, grid, name):
     return np.interp(grid, waves.time, waves[name]) < supply / 2
 
 
-def overlaps(waves):
-    """Worst time two selects are on together, and a select with the dl precharge."""
+def overlap(waves):
+    """Worst time two selects are on together."""
     t = waves.time
     grid = np.arange(t[0], t[-1], STEP)
     selects = [selected(waves, grid, f"sel{select}") for select in range(SELECTS)]
-    dl_precharge = selected(waves, grid, "dlpre")
-    pair_overlap = max(np.count_nonzero(selects[a] & selects[b]) * STEP
-                       for a in range(SELECTS) for b in range(a + 1, SELECTS))
-    any_select = np.any(selects, axis=0)
-    return pair_overlap, np.count_nonzero(any_select & dl_precharge) * STEP
+    return max(np.count_nonzero(selects[a] & selects[b]) * STEP
+               for a in range(SELECTS) for b in range(a + 1, SELECTS))
+
+
+def open_cell(waves):
+    """Time any select is on while the wordline is still open."""
+    t = waves.time
+    grid = np.arange(t[0], t[-1], STEP)
+    any_select = np.any([selected(waves, grid, f"sel{select}") for select in range(SELECTS)], axis=0)
+    wordline = np.interp(grid, t, waves["wl"]) > waves["vdd"][0] / 2
+    return np.count_nonzero(any_select & wordline) * STEP
 
 
 def measure(waves):
     t = waves.time
     supply = waves["vdd"][0]
-    pair_overlap, dl_overlap = overlaps(waves)
+    pair_overlap = overlap(waves)
+    wl_overlap = open_cell(waves)
 
-    # time from the last deselect or dl precharge to each select; negative
-    # where another select or the dl precharge is still on
-    others = [f"sel{select}" for select in range(SELECTS)] + ["dlpre"]
+    # time from the last deselect to each select; negative where another
+    # select is still on
+    others = [f"sel{select}" for select in range(SELECTS)]
     gap = float("inf")
     starts = 0
     for select in range(SELECTS):
@@ -93,7 +100,7 @@ def measure(waves):
 
     return {
         "select_overlap_ns": pair_overlap * 1e9,
-        "dl_overlap_ns": dl_overlap * 1e9,
+        "wl_overlap_ns": wl_overlap * 1e9,
         "select_gap_ns": gap * 1e9,
         "split_dl_min_mv": split_dl * 1e3,
         "bl_drop_max_mv": drop * 1e3,

@@ -60,7 +60,6 @@ def measure(waves):
             dlb = waveform.at(t, waves[f"dlb{amplifier}"], t_sense)
             split_dl = min(split_dl, abs(dl - dlb))
 
-    pair_overlap, dl_overlap = meas_read.overlaps(waves)
 
     figures = {
         "t_cycle_ns": (t_read4 - t_start) * 1e9,
@@ -74,7 +73,7 @@ def measure(waves):
         "replica_unsplit": float(unsplit),
         "replica_split_min_mv": split_min * 1e3,
         "split_dl_min_mv": split_dl * 1e3,
-        "select_overlap_ns": max(pair_overlap, dl_overlap) * 1e9,
+        "select_overlap_ns": meas_read.overlap(waves) * 1e9,
     }
 
     # energy by block over the second evaluation, fJ a bit

@@ -8,12 +8,12 @@
 * Column 0 is selected and carries the differential input through 10 kOhm onto
 * a bit-line load; the other columns sit at vdda.
 
-.subckt offset_slice vdda vss inp inn sel_on sel_off dlpre_off sae q
+.subckt offset_slice vdda vss inp inn sel_on sel_off pre_off sae q
 rinp inp bl  10k
 rinn inn blb 10k
 cbl  bl  vss 7f
 cblb blb vss 7f
-xmux vdda bl blb vdda vdda vdda vdda vdda vdda sel_on sel_off sel_off sel_off dlpre_off dl dlb tk_colmux
+xmux vdda bl blb vdda vdda vdda vdda vdda vdda sel_on sel_off sel_off sel_off pre_off dl dlb tk_colmux
 xsa  vdda vss dl dlb sae q tk_sa
 cq   q   vss 4f
 .ends offset_slice
@@ -36,44 +36,44 @@ vsae  sae_src 0 pulse(0 {vdd} 1n 100p 100p 0.9n 4n)
 xbsae  sae_src vss vss vdd vdd sae       sky130_fd_sc_hd__buf_8
 xbon   vss     vss vss vdd vdd sel_on    sky130_fd_sc_hd__buf_2
 xboff  vdd     vss vss vdd vdd sel_off   sky130_fd_sc_hd__buf_2
-xbdlp  vdd     vss vss vdd vdd dlpre_off sky130_fd_sc_hd__buf_2
+xbpre  vdd     vss vss vdd vdd pre_off   sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Amplifiers
 * ------------------------------------------------------------------------------
 
-xs0   vdda vss inp inn sel_on sel_off dlpre_off sae q0   offset_slice
-xs1   vdda vss inp inn sel_on sel_off dlpre_off sae q1   offset_slice
-xs2   vdda vss inp inn sel_on sel_off dlpre_off sae q2   offset_slice
-xs3   vdda vss inp inn sel_on sel_off dlpre_off sae q3   offset_slice
-xs4   vdda vss inp inn sel_on sel_off dlpre_off sae q4   offset_slice
-xs5   vdda vss inp inn sel_on sel_off dlpre_off sae q5   offset_slice
-xs6   vdda vss inp inn sel_on sel_off dlpre_off sae q6   offset_slice
-xs7   vdda vss inp inn sel_on sel_off dlpre_off sae q7   offset_slice
-xs8   vdda vss inp inn sel_on sel_off dlpre_off sae q8   offset_slice
-xs9   vdda vss inp inn sel_on sel_off dlpre_off sae q9   offset_slice
-xs10  vdda vss inp inn sel_on sel_off dlpre_off sae q10  offset_slice
-xs11  vdda vss inp inn sel_on sel_off dlpre_off sae q11  offset_slice
-xs12  vdda vss inp inn sel_on sel_off dlpre_off sae q12  offset_slice
-xs13  vdda vss inp inn sel_on sel_off dlpre_off sae q13  offset_slice
-xs14  vdda vss inp inn sel_on sel_off dlpre_off sae q14  offset_slice
-xs15  vdda vss inp inn sel_on sel_off dlpre_off sae q15  offset_slice
-xs16  vdda vss inp inn sel_on sel_off dlpre_off sae q16  offset_slice
-xs17  vdda vss inp inn sel_on sel_off dlpre_off sae q17  offset_slice
-xs18  vdda vss inp inn sel_on sel_off dlpre_off sae q18  offset_slice
-xs19  vdda vss inp inn sel_on sel_off dlpre_off sae q19  offset_slice
-xs20  vdda vss inp inn sel_on sel_off dlpre_off sae q20  offset_slice
-xs21  vdda vss inp inn sel_on sel_off dlpre_off sae q21  offset_slice
-xs22  vdda vss inp inn sel_on sel_off dlpre_off sae q22  offset_slice
-xs23  vdda vss inp inn sel_on sel_off dlpre_off sae q23  offset_slice
-xs24  vdda vss inp inn sel_on sel_off dlpre_off sae q24  offset_slice
-xs25  vdda vss inp inn sel_on sel_off dlpre_off sae q25  offset_slice
-xs26  vdda vss inp inn sel_on sel_off dlpre_off sae q26  offset_slice
-xs27  vdda vss inp inn sel_on sel_off dlpre_off sae q27  offset_slice
-xs28  vdda vss inp inn sel_on sel_off dlpre_off sae q28  offset_slice
-xs29  vdda vss inp inn sel_on sel_off dlpre_off sae q29  offset_slice
-xs30  vdda vss inp inn sel_on sel_off dlpre_off sae q30  offset_slice
-xs31  vdda vss inp inn sel_on sel_off dlpre_off sae q31  offset_slice
+xs0   vdda vss inp inn sel_on sel_off pre_off sae q0   offset_slice
+xs1   vdda vss inp inn sel_on sel_off pre_off sae q1   offset_slice
+xs2   vdda vss inp inn sel_on sel_off pre_off sae q2   offset_slice
+xs3   vdda vss inp inn sel_on sel_off pre_off sae q3   offset_slice
+xs4   vdda vss inp inn sel_on sel_off pre_off sae q4   offset_slice
+xs5   vdda vss inp inn sel_on sel_off pre_off sae q5   offset_slice
+xs6   vdda vss inp inn sel_on sel_off pre_off sae q6   offset_slice
+xs7   vdda vss inp inn sel_on sel_off pre_off sae q7   offset_slice
+xs8   vdda vss inp inn sel_on sel_off pre_off sae q8   offset_slice
+xs9   vdda vss inp inn sel_on sel_off pre_off sae q9   offset_slice
+xs10  vdda vss inp inn sel_on sel_off pre_off sae q10  offset_slice
+xs11  vdda vss inp inn sel_on sel_off pre_off sae q11  offset_slice
+xs12  vdda vss inp inn sel_on sel_off pre_off sae q12  offset_slice
+xs13  vdda vss inp inn sel_on sel_off pre_off sae q13  offset_slice
+xs14  vdda vss inp inn sel_on sel_off pre_off sae q14  offset_slice
+xs15  vdda vss inp inn sel_on sel_off pre_off sae q15  offset_slice
+xs16  vdda vss inp inn sel_on sel_off pre_off sae q16  offset_slice
+xs17  vdda vss inp inn sel_on sel_off pre_off sae q17  offset_slice
+xs18  vdda vss inp inn sel_on sel_off pre_off sae q18  offset_slice
+xs19  vdda vss inp inn sel_on sel_off pre_off sae q19  offset_slice
+xs20  vdda vss inp inn sel_on sel_off pre_off sae q20  offset_slice
+xs21  vdda vss inp inn sel_on sel_off pre_off sae q21  offset_slice
+xs22  vdda vss inp inn sel_on sel_off pre_off sae q22  offset_slice
+xs23  vdda vss inp inn sel_on sel_off pre_off sae q23  offset_slice
+xs24  vdda vss inp inn sel_on sel_off pre_off sae q24  offset_slice
+xs25  vdda vss inp inn sel_on sel_off pre_off sae q25  offset_slice
+xs26  vdda vss inp inn sel_on sel_off pre_off sae q26  offset_slice
+xs27  vdda vss inp inn sel_on sel_off pre_off sae q27  offset_slice
+xs28  vdda vss inp inn sel_on sel_off pre_off sae q28  offset_slice
+xs29  vdda vss inp inn sel_on sel_off pre_off sae q29  offset_slice
+xs30  vdda vss inp inn sel_on sel_off pre_off sae q30  offset_slice
+xs31  vdda vss inp inn sel_on sel_off pre_off sae q31  offset_slice
 
 * ------------------------------------------------------------------------------
 * Measurement

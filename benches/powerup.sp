@@ -29,7 +29,6 @@ xbc0  vss     vss vss vdd vdd col0   sky130_fd_sc_hd__buf_2
 xbc1  vss     vss vss vdd vdd col1   sky130_fd_sc_hd__buf_2
 xbsae vss     vss vss vdd vdd sae_in sky130_fd_sc_hd__buf_2
 xbcen vss     vss vss vdd vdd col_en sky130_fd_sc_hd__buf_2
-xbdlp vss     vss vss vdd vdd dlpre_in sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Drivers, row 0 with the detectors, replica
@@ -37,7 +36,7 @@ xbdlp vss     vss vss vdd vdd dlpre_in sky130_fd_sc_hd__buf_2
 * The bit lines of row 0 are held at vdda, and wle stays low, so the wordline
 * never opens.
 
-xdrv vdd vss row0 row1 row2 row3 p1 wle col0 col1 col_en sae_in pre_in dlpre_in det_lo det_st
+xdrv vdd vss row0 row1 row2 row3 p1 wle col0 col1 col_en sae_in pre_in det_lo det_st
 + supn1_0 supn1_1 supn1_2 supn1_3 supn1_4 supn1_5 supn1_6 supn1_7
 + supn1_8 supn1_9 supn1_10 supn1_11 supn1_12 supn1_13 supn1_14 supn1_15
 + supn2_0 supn2_1 supn2_2 supn2_3 supn2_4 supn2_5 supn2_6 supn2_7
@@ -45,7 +44,7 @@ xdrv vdd vss row0 row1 row2 row3 p1 wle col0 col1 col_en sae_in pre_in dlpre_in 
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11
 + rst12 rst13 rst14 rst15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8
 + wl9 wl10 wl11 wl12 wl13 wl14 wl15 supn1_rep supn2_rep rst_rep
-+ pre_n dlpre_n sae sel_n0 sel_n1 sel_n2 sel_n3 rdy tk_drivers
++ pre_n sae sel_n0 sel_n1 sel_n2 sel_n3 rdy tk_drivers
 xcore vdda vss supn1_0 supn2_0 rst0 wl0 vddv vrep det_lo det_st
 + vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda tk_core

@@ -9,12 +9,12 @@
 * Measurement
 * ------------------------------------------------------------------------------
 * The host starts a boot and the deck stops after its second evaluation of
-* row 0. benches/meas_read.py checks that no two column selects and no select
-* and dl precharge overlap, takes the split at dl at each sae rise, and
-* compares every q with the cell it reads.
+* row 0. benches/meas_read.py checks that no two column selects overlap and
+* that every select waits for the wordline to close, takes the split at dl at
+* each sae rise, and compares every q with the cell it reads.
 
 .control
-save vdd p1 sae q0 q1 q2 q3 xmac.sel_n0 xmac.sel_n1 xmac.sel_n2 xmac.sel_n3 xmac.dlpre_n xmac.wl0
+save vdd p1 sae q0 q1 q2 q3 xmac.sel_n0 xmac.sel_n1 xmac.sel_n2 xmac.sel_n3 xmac.wl0
 + xmac.xrp.dl0 xmac.xrp.dlb0 xmac.xrp.dl1 xmac.xrp.dlb1 xmac.xrp.dl2 xmac.xrp.dlb2 xmac.xrp.dl3 xmac.xrp.dlb3
 + xmac.bl0 xmac.blb0 xmac.bl1 xmac.blb1 xmac.bl2 xmac.blb2 xmac.bl3 xmac.blb3
 + xmac.bl4 xmac.blb4 xmac.bl5 xmac.blb5 xmac.bl6 xmac.blb6 xmac.bl7 xmac.blb7
@@ -31,9 +31,8 @@ save vdd p1 sae q0 q1 q2 q3 xmac.sel_n0 xmac.sel_n1 xmac.sel_n2 xmac.sel_n3 xmac
 tran 1n 650n
 
 * waveforms for benches/meas_read.py
-let dlpre = v(xmac.dlpre_n)
 let wl = v(xmac.wl0)
-set names = "vdd p1 sae dlpre wl"
+set names = "vdd p1 sae wl"
 foreach select 0 1 2 3
   let sel{$select} = v(xmac.sel_n{$select})
   set names = "$names sel{$select}"

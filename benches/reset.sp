@@ -36,14 +36,13 @@ xbc0  vss     vss vss vdd vdd col0   sky130_fd_sc_hd__buf_2
 xbc1  vss     vss vss vdd vdd col1   sky130_fd_sc_hd__buf_2
 xbsae vss     vss vss vdd vdd sae_in sky130_fd_sc_hd__buf_2
 xbcen vss     vss vss vdd vdd col_en sky130_fd_sc_hd__buf_2
-xbdlp vdd     vss vss vdd vdd dlpre_in sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Macro
 * ------------------------------------------------------------------------------
 
 xmac vdda_array vdda_replica vdda_read vdd vss row0 row1 row2 row3 p1 pre_in wle
-+ col0 col1 col_en dlpre_in sae_in q0 q1 q2 q3 rdy tk_macro_metered
++ col0 col1 col_en sae_in q0 q1 q2 q3 rdy tk_macro_metered
 
 * ------------------------------------------------------------------------------
 * Measurement

@@ -35,12 +35,12 @@ aadc [clk_src rstn_src prg1_src prg0_src q3 q2 q1 q0 rdy]
 .model to_logic adc_bridge in_low=0.8 in_high=0.8 rise_delay=10p fall_delay=10p
 
 ahost [d_clk d_rstn d_prg1 d_prg0 d_q3 d_q2 d_q1 d_q0 d_rdy]
-+ [d_row3 d_row2 d_row1 d_row0 d_p1 d_pre d_wle d_col1 d_col0 d_colen d_dlpre d_sae d_ready d_busy d_err d_done
++ [d_row3 d_row2 d_row1 d_row0 d_p1 d_pre d_wle d_col1 d_col0 d_colen d_sae d_ready d_busy d_err d_done
 + d_k15 d_k14 d_k13 d_k12 d_k11 d_k10 d_k9 d_k8 d_k7 d_k6 d_k5 d_k4 d_k3 d_k2 d_k1 d_k0] host
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/tk_macro_host.vvp"] delay=10p
 
-adac [d_row3 d_row2 d_row1 d_row0 d_p1 d_pre d_wle d_col1 d_col0 d_colen d_dlpre d_sae]
-+ [s_row3 s_row2 s_row1 s_row0 s_p1 s_pre s_wle s_col1 s_col0 s_colen s_dlpre s_sae] to_analog
+adac [d_row3 d_row2 d_row1 d_row0 d_p1 d_pre d_wle d_col1 d_col0 d_colen d_sae]
++ [s_row3 s_row2 s_row1 s_row0 s_p1 s_pre s_wle s_col1 s_col0 s_colen s_sae] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 * sequencer output cells
@@ -54,7 +54,6 @@ xowle s_wle  vss vss vdd_seq vdd_seq wle    sky130_fd_sc_hd__buf_2
 xoc1  s_col1 vss vss vdd_seq vdd_seq col1   sky130_fd_sc_hd__buf_2
 xoc0  s_col0 vss vss vdd_seq vdd_seq col0   sky130_fd_sc_hd__buf_2
 xocen s_colen vss vss vdd_seq vdd_seq col_en sky130_fd_sc_hd__buf_2
-xodlp s_dlpre vss vss vdd_seq vdd_seq dlpre  sky130_fd_sc_hd__buf_2
 xosae s_sae  vss vss vdd_seq vdd_seq sae    sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
@@ -62,7 +61,7 @@ xosae s_sae  vss vss vdd_seq vdd_seq sae    sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 
 xmac vdda_array vdda_replica vdda_read vdd vss row0 row1 row2 row3 p1 pre_in wle
-+ col0 col1 col_en dlpre sae q0 q1 q2 q3 rdy tk_macro_metered
++ col0 col1 col_en sae q0 q1 q2 q3 rdy tk_macro_metered
 
 * ------------------------------------------------------------------------------
 * Measurement
@@ -75,7 +74,7 @@ xmac vdda_array vdda_replica vdda_read vdd vss row0 row1 row2 row3 p1 pre_in wle
 .control
 save vdd vdda_array i(varray) i(vreplica) i(vread) i(vdrivers) p1 sae xmac.supn1_0 xmac.supn2_0 xmac.wl0
 + xmac.xdrv.ph2 xmac.xdrv.wl_en xmac.vrep
-+ xmac.sel_n0 xmac.sel_n1 xmac.sel_n2 xmac.sel_n3 xmac.dlpre_n
++ xmac.sel_n0 xmac.sel_n1 xmac.sel_n2 xmac.sel_n3
 + xmac.xrp.dl0 xmac.xrp.dlb0 xmac.xrp.dl1 xmac.xrp.dlb1 xmac.xrp.dl2 xmac.xrp.dlb2 xmac.xrp.dl3 xmac.xrp.dlb3
 + xmac.xrep.x0.data xmac.xrep.x0.datan xmac.xrep.x1.data
 + xmac.xrep.x1.datan xmac.xrep.x2.data xmac.xrep.x2.datan xmac.xrep.x3.data xmac.xrep.x3.datan
@@ -103,8 +102,6 @@ foreach select 0 1 2 3
   let sel{$select} = v(xmac.sel_n{$select})
   set names = "$names sel{$select}"
 end
-let dlpre = v(xmac.dlpre_n)
-set names = "$names dlpre"
 foreach amplifier 0 1 2 3
   let dl{$amplifier} = v(xmac.xrp.dl{$amplifier})
   let dlb{$amplifier} = v(xmac.xrp.dlb{$amplifier})

@@ -74,16 +74,16 @@ def macro_netlist(name="tk_macro", rails=("vdda", "vdda", "vdda"), title="Analog
     array_rail, replica_rail, read_rail = rails
     supplies = list(dict.fromkeys(rails)) + ["vdd", "vss"]
     ports = supplies + ["row0", "row1", "row2", "row3", "p1", "pre_in", "wle",
-                        "col0", "col1", "col_en", "dlpre_in", "sae_in", "q0", "q1", "q2", "q3", "rdy"]
+                        "col0", "col1", "col_en", "sae_in", "q0", "q1", "q2", "q3", "rdy"]
     selects = series("sel_n", 4)
     out = [banner(f"{name}.spice", title), ""]
     out.append(wrap([".subckt", name] + ports))
     out.append("")
     out.append("* decode, latches and row drivers")
     out.append(wrap(["xdrv", "vdd", "vss", "row0", "row1", "row2", "row3", "p1", "wle", "col0", "col1",
-                     "col_en", "sae_in", "pre_in", "dlpre_in", "det_lo", "det_st"]
+                     "col_en", "sae_in", "pre_in", "det_lo", "det_st"]
                     + series("supn1_") + series("supn2_") + series("rst") + series("wl")
-                    + ["supn1_rep", "supn2_rep", "rst_rep", "pre_n", "dlpre_n", "sae"] + selects
+                    + ["supn1_rep", "supn2_rep", "rst_rep", "pre_n", "sae"] + selects
                     + ["rdy", "tk_drivers"]))
     out.append("")
     out.append("* array and replica")
@@ -92,7 +92,7 @@ def macro_netlist(name="tk_macro", rails=("vdda", "vdda", "vdda"), title="Analog
     out.append(f"xrep {replica_rail} vss supn1_rep supn2_rep rst_rep vrep tk_replica")
     out.append("")
     out.append("* read path")
-    out.append(wrap(["xrp", read_rail, "vss", "pre_n", "dlpre_n"] + selects + ["sae"] + bitlines()
+    out.append(wrap(["xrp", read_rail, "vss", "pre_n"] + selects + ["sae"] + bitlines()
                     + ["q0", "q1", "q2", "q3", "tk_readpath"]))
     out.append(f".ends {name}")
     return "\n".join(out) + "\n"

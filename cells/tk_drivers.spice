@@ -2,15 +2,15 @@
 * tk_drivers.spice   Row decode, phase latches, row and column drivers
 * ------------------------------------------------------------------------------
 
-.subckt tk_drivers vdd vss row0 row1 row2 row3 p1 wle col0 col1 col_en sae_in pre_in dlpre_in det_lo det_st
+.subckt tk_drivers vdd vss row0 row1 row2 row3 p1 wle col0 col1 col_en sae_in pre_in det_lo det_st
 + supn1_0 supn1_1 supn1_2 supn1_3 supn1_4 supn1_5 supn1_6 supn1_7 supn1_8 supn1_9 supn1_10 supn1_11 supn1_12 supn1_13 supn1_14 supn1_15
 + supn2_0 supn2_1 supn2_2 supn2_3 supn2_4 supn2_5 supn2_6 supn2_7 supn2_8 supn2_9 supn2_10 supn2_11 supn2_12 supn2_13 supn2_14 supn2_15
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ supn1_rep supn2_rep rst_rep pre_n dlpre_n sae sel_n0 sel_n1 sel_n2 sel_n3 rdy
++ supn1_rep supn2_rep rst_rep pre_n sae sel_n0 sel_n1 sel_n2 sel_n3 rdy
 
 * input buffers
-xbp1       p1                         vss vss vdd vdd p1d        sky130_fd_sc_hd__buf_2
+xbp1       p1                         vss vss vdd vdd p1d        sky130_fd_sc_hd__buf_1   $ 27 fF; p1 has no fast edge to keep
 xbwle      wle                        vss vss vdd vdd wled       sky130_fd_sc_hd__buf_1
 xirow0     row0                       vss vss vdd vdd rowb0      sky130_fd_sc_hd__inv_1
 xirow1     row1                       vss vss vdd vdd rowb1      sky130_fd_sc_hd__inv_1
@@ -118,13 +118,8 @@ xseln1     col_en colb1 col0          vss vss vdd vdd sel_n1     sky130_fd_sc_hd
 xseln2     col_en col1 colb0          vss vss vdd vdd sel_n2     sky130_fd_sc_hd__nand3_1   $ eight pass gates and 56 um
 xseln3     col_en col1 col0           vss vss vdd vdd sel_n3     sky130_fd_sc_hd__nand3_1   $ eight pass gates and 56 um
 
-* precharge, dl precharge and sense enable
-xbpre      pre_in                     vss vss vdd vdd pre_n      sky130_fd_sc_hd__buf_2   $ 34 precharge gates and 56 um
-
-* The dl precharge turns on only once every select reads off, because the
-* sequencer moves both on the same clock edge.
-xdesel     sel_n0 sel_n1 sel_n2 sel_n3 vss vss vdd vdd deselected sky130_fd_sc_hd__and4_1
-xdlpre     dlpre_in deselected        vss vss vdd vdd dlpre_n    sky130_fd_sc_hd__nand2b_1   $ eight dl precharge gates and 56 um
+* precharge and sense enable
+xbpre      pre_in                     vss vss vdd vdd pre_n      sky130_fd_sc_hd__buf_1   $ 40 precharge gates and 56 um, restored over three cycles
 xbsae      sae_in                     vss vss vdd vdd sae        sky130_fd_sc_hd__buf_1   $ four sense amplifiers and 56 um
 
 * estimated wire load, 0.2 fF/um

@@ -2,7 +2,7 @@
 * tk_readpath.spice   Precharge, column multiplexers and sense amplifiers
 * ------------------------------------------------------------------------------
 
-.subckt tk_readpath vdda vss pre_n dlpre_n sel_n0 sel_n1 sel_n2 sel_n3 sae
+.subckt tk_readpath vdda vss pre_n sel_n0 sel_n1 sel_n2 sel_n3 sae
 + bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 + q0 q1 q2 q3
 
@@ -24,11 +24,11 @@ xpre13 vdda bl13 blb13 pre_n tk_precharge
 xpre14 vdda bl14 blb14 pre_n tk_precharge
 xpre15 vdda bl15 blb15 pre_n tk_precharge
 
-* column multiplexers and dl precharge, sense amplifier j on columns 4j to 4j+3
-xmux0 vdda bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel_n0 sel_n1 sel_n2 sel_n3 dlpre_n dl0 dlb0 tk_colmux
-xmux1 vdda bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 sel_n0 sel_n1 sel_n2 sel_n3 dlpre_n dl1 dlb1 tk_colmux
-xmux2 vdda bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 sel_n0 sel_n1 sel_n2 sel_n3 dlpre_n dl2 dlb2 tk_colmux
-xmux3 vdda bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 sel_n0 sel_n1 sel_n2 sel_n3 dlpre_n dl3 dlb3 tk_colmux
+* column multiplexers and dl restore, sense amplifier j on columns 4j to 4j+3
+xmux0 vdda bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 sel_n0 sel_n1 sel_n2 sel_n3 pre_n dl0 dlb0 tk_colmux
+xmux1 vdda bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 sel_n0 sel_n1 sel_n2 sel_n3 pre_n dl1 dlb1 tk_colmux
+xmux2 vdda bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 sel_n0 sel_n1 sel_n2 sel_n3 pre_n dl2 dlb2 tk_colmux
+xmux3 vdda bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 sel_n0 sel_n1 sel_n2 sel_n3 pre_n dl3 dlb3 tk_colmux
 
 * sense amplifiers
 xsa0  vdda vss dl0 dlb0 sae q0 tk_sa
@@ -39,7 +39,6 @@ xsa3  vdda vss dl3 dlb3 sae q3 tk_sa
 * estimated wire load, 0.2 fF/um; the cells carry the array part of each bit line
 cpre   pre_n  vss 11.2f   $ estimated wire load, 56 um along 16 columns
 csae   sae    vss 11.2f   $ estimated wire load, 56 um along 16 columns
-cdlpre dlpre_n vss 11.2f  $ estimated wire load, 56 um along 16 columns
 csel0  sel_n0 vss 11.2f   $ estimated wire load, 56 um along 16 columns
 csel1  sel_n1 vss 11.2f   $ estimated wire load, 56 um along 16 columns
 csel2  sel_n2 vss 11.2f   $ estimated wire load, 56 um along 16 columns

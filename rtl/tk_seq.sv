@@ -21,7 +21,6 @@ module tk_seq (
   output logic         wle,
   output logic [1:0]   col,
   output logic         col_en,
-  output logic         dlpre_n,
   output logic         sae,
   input  logic [3:0]   q,
   input  logic         rdy
@@ -97,7 +96,6 @@ module tk_seq (
   logic [4:0] wait_count;
   logic [2:0] step;
   logic [1:0] read_col;
-  logic       dl_cycle;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -118,7 +116,6 @@ module tk_seq (
       wle        <= 1'b0;
       read_col   <= '0;
       col_en     <= 1'b0;
-      dl_cycle   <= 1'b0;
     end else begin
       case (state)
 
@@ -161,7 +158,6 @@ module tk_seq (
           if (rdy_sync) begin
             step     <= '0;
             wle      <= 1'b0;
-            dl_cycle <= 1'b1;
             state    <= READ;
           end else if (wait_count == WATCHDOG) begin
             key_o  <= '0;
@@ -176,15 +172,13 @@ module tk_seq (
             wait_count <= wait_count + 5'd1;
           end
 
-        // four reads: select on even steps, q taken and dl precharged on odd ones
+        // four reads: select on even steps, q taken and deselected on odd ones
         READ: begin
           step <= step + 3'd1;
           if (!step[0]) begin
-            col_en   <= 1'b1;
-            dl_cycle <= 1'b0;
+            col_en <= 1'b1;
           end else begin
             col_en   <= 1'b0;
-            dl_cycle <= step != 3'd7;
             read_col <= read_col + 2'd1;
             for (int j = 0; j < 4; j++)
               ones[16*j + 4*read_col +: 4] <= ones[16*j + 4*read_col +: 4] + {3'd0, q[j]};
@@ -231,24 +225,20 @@ module tk_seq (
   // Half-cycle read controls
   // ----------------------------------------------------------------------------
 
-  // Each read runs deselect with dl precharge, select, sense. The falling-edge
-  // copies cut sae and the dl precharge to the second and first half of their
-  // cycles, and col moves only in the middle of a deselected cycle, so a
-  // column is never selected while dl is precharged or while col moves.
-  logic col_en_late, dl_cycle_late;
+  // Each read runs deselect, select, sense. The falling-edge copy cuts sae to
+  // the second half of the select cycle, and col moves only in the middle of
+  // a deselected cycle, so a column is never selected while col moves.
+  logic col_en_late;
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      col           <= '0;
-      col_en_late   <= 1'b0;
-      dl_cycle_late <= 1'b0;
+      col         <= '0;
+      col_en_late <= 1'b0;
     end else begin
-      col           <= read_col;
-      col_en_late   <= col_en;
-      dl_cycle_late <= dl_cycle;
+      col         <= read_col;
+      col_en_late <= col_en;
     end
 
-  assign sae     = col_en & col_en_late;
-  assign dlpre_n = ~(dl_cycle & ~dl_cycle_late);
+  assign sae = col_en & col_en_late;
 
 endmodule

@@ -5,13 +5,12 @@
 
 // Ports of the d_cosim instance, most significant bit first in the deck:
 //
-//   din  [8]    clk        dout [31:28] row[3:0]
-//   din  [7]    rst_n      dout [27]    p1
-//   din  [6:5]  program    dout [26]    pre_n
-//   din  [4:1]  q[3:0]     dout [25]    wle
-//   din  [0]    rdy        dout [24:23] col[1:0]
-//                          dout [22]    col_en
-//                          dout [21]    dlpre_n
+//   din  [8]    clk        dout [30:27] row[3:0]
+//   din  [7]    rst_n      dout [26]    p1
+//   din  [6:5]  program    dout [25]    pre_n
+//   din  [4:1]  q[3:0]     dout [24]    wle
+//   din  [0]    rdy        dout [23:22] col[1:0]
+//                          dout [21]    col_en
 //                          dout [20]    sae
 //                          dout [19]    ready
 //                          dout [18]    busy
@@ -29,7 +28,7 @@
 
 module tk_macro_host (
     input  logic [8:0]  din,
-    output logic [31:0] dout
+    output logic [30:0] dout
 );
 
     logic       clk, rst_n, rdy;
@@ -49,13 +48,13 @@ module tk_macro_host (
     logic [255:0] key_o, mask_o;
     logic         ready, busy, err;
     logic [3:0]   row;
-    logic         p1, pre_n, wle, sae, col_en, dlpre_n;
+    logic         p1, pre_n, wle, sae, col_en;
     logic [1:0]   col;
 
     tk_seq sequencer (
         .clk, .rst_n, .start, .mode, .lock, .raw_row,
         .mask_i ('0), .key_o, .mask_o, .ready, .busy, .err,
-        .row, .p1, .pre_n, .wle, .col, .col_en, .dlpre_n, .sae, .q, .rdy
+        .row, .p1, .pre_n, .wle, .col, .col_en, .sae, .q, .rdy
     );
 
     assign lock = 1'b0;
@@ -127,6 +126,6 @@ module tk_macro_host (
         end
     end
 
-    assign dout = {row, p1, pre_n, wle, col, col_en, dlpre_n, sae, ready, busy, err, done, key_hold};
+    assign dout = {row, p1, pre_n, wle, col, col_en, sae, ready, busy, err, done, key_hold};
 
 endmodule

@@ -20,17 +20,17 @@ module tk_seq_reset_tb;
   logic [3:0]   row;
   logic         p1, pre_n, wle, sae;
   logic [1:0]   col;
-  logic         col_en, dlpre_n;
+  logic         col_en;
 
   tk_seq dut (.*);
 
-  // every output bit, 527 in all
-  wire [526:0] outputs = {key_o, mask_o, ready, busy, err, row, p1, pre_n, wle, col, col_en, dlpre_n, sae};
+  // every output bit, 526 in all
+  wire [525:0] outputs = {key_o, mask_o, ready, busy, err, row, p1, pre_n, wle, col, col_en, sae};
 
-  function automatic int unknowns(input logic [526:0] value);
+  function automatic int unknowns(input logic [525:0] value);
     int n;
     n = 0;
-    for (int i = 0; i < 527; i++)
+    for (int i = 0; i < 526; i++)
       if (value[i] === 1'bx || value[i] === 1'bz)
         n++;
     return n;

@@ -14,7 +14,6 @@ module tk_seq_stub #(
   input  logic [3:0] row,
   input  logic [1:0] col,
   input  logic       col_en,
-  input  logic       dlpre_n,
   output logic       rdy,
   output logic [3:0] q
 );
@@ -56,9 +55,7 @@ module tk_seq_stub #(
   realtime     last_delay    = 0.0;
   realtime     worst_cycle   = 0.0;
   realtime     selected_at   = -1.0e6;
-  realtime     dl_on_at      = -1.0e6;
-  realtime     dl_off_at     = -1.0e6;
-  bit          dl_fresh      = 1'b0;
+  realtime     deselected_at = -1.0e6;
   bit          opened        = 1'b0;
 
   // the bit lines hold their split from the wordline's opening to p1 falling
@@ -199,8 +196,6 @@ module tk_seq_stub #(
       fail("sae with precharge on");
     if (col_en !== 1'b1)
       fail("sae with no column selected");
-    if (dlpre_n !== 1'b1)
-      fail("sae with dl precharge on");
     if (sae_at - selected_at < SETTLE_MIN)
       fail($sformatf("sae %0.1f ns after the select", sae_at - selected_at));
     if (col !== read_count[1:0] || read_count > 3)
@@ -237,41 +232,27 @@ module tk_seq_stub #(
   end
 
   // ----------------------------------------------------------------------------
-  // Column select and dl precharge
+  // Column select
   // ----------------------------------------------------------------------------
 
-  // every select must follow its own dl precharge, which must end before it
+  // dl floats between reads, so a select must wait for the wordline to close
+  // and for the last deselect, or a cell or another column would pull it
   always @(posedge col_en) begin
     selected_at = $realtime;
     #(EPSILON);
-    if (dlpre_n !== 1'b1)
-      fail("column selected with dl precharge on");
-    if (!dl_fresh)
-      fail("column selected without a dl precharge since the last select");
-    if (selected_at - dl_off_at < SETTLE_MIN)
-      fail($sformatf("select %0.1f ns after the dl precharge", selected_at - dl_off_at));
-    dl_fresh = 1'b0;
+    if (wordline === 1'b1)
+      fail("column selected with the wordline open");
+    if (selected_at - deselected_at < SETTLE_MIN)
+      fail($sformatf("select %0.1f ns after the last deselect", selected_at - deselected_at));
   end
 
-  always @(negedge dlpre_n) begin
-    dl_on_at = $realtime;
+  always @(negedge col_en)
+    deselected_at = $realtime;
+
+  always @(p1 or col_en) begin
     #(EPSILON);
-    if (col_en === 1'b1)
-      fail("dl precharge with a column selected");
-  end
-
-  always @(posedge dlpre_n) begin
-    dl_off_at = $realtime;
-    if (dl_off_at - dl_on_at < SETTLE_MIN)
-      fail($sformatf("dl precharge on for %0.1f ns only", dl_off_at - dl_on_at));
-    else
-      dl_fresh = 1'b1;
-  end
-
-  always @(p1 or col_en or dlpre_n) begin
-    #(EPSILON);
-    if (p1 !== 1'b1 && (col_en !== 1'b0 || dlpre_n !== 1'b1))
-      fail("column select or dl precharge with p1 low");
+    if (p1 !== 1'b1 && col_en !== 1'b0)
+      fail("column select with p1 low");
   end
 
   always @(row) begin

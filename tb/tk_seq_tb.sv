@@ -28,7 +28,7 @@ module tk_seq_tb;
   logic [3:0]   row;
   logic         p1, pre_n, wle, sae;
   logic [1:0]   col;
-  logic         col_en, dlpre_n;
+  logic         col_en;
   logic [3:0]   q;
   logic         rdy;
 
@@ -42,7 +42,6 @@ module tk_seq_tb;
     .row   (row),
     .col     (col),
     .col_en  (col_en),
-    .dlpre_n (dlpre_n),
     .rdy     (rdy),
     .q     (q)
   );
@@ -86,9 +85,9 @@ module tk_seq_tb;
   endtask
 
   task automatic expect_idle(input string when);
-    if ({p1, pre_n, wle, sae, col_en, dlpre_n, busy} !== 7'b0100010)
-      fail($sformatf("%s: p1 %b pre_n %b wle %b sae %b col_en %b dlpre_n %b busy %b, not idle",
-                     when, p1, pre_n, wle, sae, col_en, dlpre_n, busy));
+    if ({p1, pre_n, wle, sae, col_en, busy} !== 6'b010000)
+      fail($sformatf("%s: p1 %b pre_n %b wle %b sae %b col_en %b busy %b, not idle",
+                     when, p1, pre_n, wle, sae, col_en, busy));
   endtask
 
   function automatic logic [255:0] random_mask();

@@ -21,15 +21,15 @@ def select_times(evaluation, read):
     return start, start + 10e-9
 
 
-def bench(overlap=0.0, dl_overlap=0.0, weak=None, wrong=None, order=(0, 1, 2, 3), restore=1.0):
-    """Selects of 10 ns each 20 ns, dl precharge 5 ns before each, sae in the
-    second half of each select; every split at dl is 200 mV unless weak gives
-    (amplifier, read, mV); wrong gives (evaluation, amplifier, read) of a q
-    read wrongly."""
+def bench(overlap=0.0, wl_late=0.0, weak=None, wrong=None, order=(0, 1, 2, 3), restore=1.0):
+    """Selects of 10 ns each 20 ns, sae in the second half of each select, the
+    wordline closed 10 ns before the first select of an evaluation or wl_late
+    after that; every split at dl is 200 mV unless weak gives (amplifier,
+    read, mV); wrong gives (evaluation, amplifier, read) of a q read wrongly."""
     t = grid(STOP, 0.02e-9)
     vectors = {"vdd": SUPPLY}
     vectors["p1"] = pulses(t, 0, SUPPLY, [50e-9, 190e-9, 210e-9, 350e-9])
-    sae_edges, dl_edges = [], []
+    sae_edges = []
     select_edges = {select: [] for select in range(4)}
     for evaluation in range(2):
         for read in range(4):
@@ -38,9 +38,12 @@ def bench(overlap=0.0, dl_overlap=0.0, weak=None, wrong=None, order=(0, 1, 2, 3)
             extra = overlap if read == 2 else 0.0
             select_edges[select] += [start - extra, stop]
             sae_edges += [start + 5e-9, stop]
-            dl_edges += [start - 9.5e-9, start - 5e-9 + (dl_overlap if read == 1 else 0.0)]
     vectors["sae"] = pulses(t, 0, SUPPLY, sae_edges)
-    vectors["dlpre"] = SUPPLY - pulses(t, 0, SUPPLY, dl_edges)
+    wordline = []
+    for evaluation in range(2):
+        first, _ = select_times(evaluation, 0)
+        wordline += [first - 40e-9, first - 10e-9 + (wl_late if evaluation == 1 else 0.0)]
+    vectors["wl"] = pulses(t, 0, SUPPLY, wordline)
     for select in range(4):
         vectors[f"sel{select}"] = SUPPLY - pulses(t, 0, SUPPLY, sorted(select_edges[select]))
 
@@ -83,8 +86,8 @@ def bench(overlap=0.0, dl_overlap=0.0, weak=None, wrong=None, order=(0, 1, 2, 3)
 def test_clean_reads():
     figures = meas_read.measure(bench())
     assert figures["select_overlap_ns"] == 0
-    assert figures["dl_overlap_ns"] == 0
-    assert figures["select_gap_ns"] == pytest.approx(5.0, abs=0.05)
+    assert figures["wl_overlap_ns"] == 0
+    assert figures["select_gap_ns"] == pytest.approx(10.0, abs=0.05)
     assert figures["split_dl_min_mv"] == pytest.approx(200, abs=1)
     assert figures["bl_drop_max_mv"] == pytest.approx(300, abs=1)
     assert figures["t_restore_ns"] == pytest.approx(1.0, abs=0.02)
@@ -102,11 +105,12 @@ def test_two_selects_overlap():
     assert figures["select_gap_ns"] == pytest.approx(-0.4, abs=0.05)
 
 
-def test_select_during_dl_precharge():
-    figures = meas_read.measure(bench(dl_overlap=5.3e-9))
-    assert figures["dl_overlap_ns"] == pytest.approx(0.6, abs=0.05)
+def test_select_with_the_wordline_open():
+    # the second evaluation's wordline closes 1.5 ns after its first select
+    figures = meas_read.measure(bench(wl_late=11.5e-9))
+    assert figures["wl_overlap_ns"] == pytest.approx(1.5, abs=0.05)
     assert figures["select_overlap_ns"] == 0
-    assert figures["select_gap_ns"] == pytest.approx(-0.3, abs=0.05)
+    assert meas_read.measure(bench(wl_late=9.0e-9))["wl_overlap_ns"] == 0
 
 
 def test_smallest_split_in_both_orders():
@@ -127,6 +131,10 @@ def test_gray_order_reads_the_same_cells():
 def test_missing_vector_or_edge_fails():
     waves_ = bench()
     del waves_["dlb2"]
+    with pytest.raises(waveform.MeasureError):
+        meas_read.measure(waves_)
+    waves_ = bench()
+    del waves_["wl"]
     with pytest.raises(waveform.MeasureError):
         meas_read.measure(waves_)
     waves_ = bench()

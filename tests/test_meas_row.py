@@ -19,18 +19,15 @@ SAE_RISES = [80, 90, 100, 110, 310, 320, 330, 340]
 
 
 def selects(t, overlap=0.0):
-    """Active-low selects, one before each sae rise, with the dl precharge
-    between them; overlap stretches select 2 into select 3 by that many ns."""
+    """Active-low selects, one about each sae rise; overlap stretches select 2
+    into select 3 by that many ns."""
     vectors = {f"sel{select}": SUPPLY + 0 * t for select in range(4)}
-    precharge = []
     for rise in SAE_RISES:
         select = (SAE_RISES.index(rise)) % 4
         on, off = (rise - 3) * NS, (rise + 3) * NS
         if select == 2:
             off += overlap * NS
         vectors[f"sel{select}"] = np.minimum(vectors[f"sel{select}"], pulses(t, SUPPLY, 0, [on, off]))
-        precharge += [(rise - 6) * NS, (rise - 4) * NS]
-    vectors["dlpre"] = pulses(t, SUPPLY, 0, precharge)
     return vectors
 
 
@@ -124,10 +121,10 @@ def test_missing_vector_or_read_fails():
 def test_select_overlap():
     # select 2 held 7 ns longer overlaps select 3 by 3 ns in each evaluation
     assert meas_row.measure(row(overlap=7.0))["select_overlap_ns"] == pytest.approx(6.0, abs=0.02)
-    # 1 ns longer ends as the next dl precharge starts; 2 ns longer overlaps it
-    # by 1 ns in each evaluation
-    assert meas_row.measure(row(overlap=1.0))["select_overlap_ns"] == pytest.approx(0.0, abs=0.02)
-    assert meas_row.measure(row(overlap=2.0))["select_overlap_ns"] == pytest.approx(2.0, abs=0.02)
+    # 4 ns longer ends as select 3 starts; 5 ns longer overlaps it by 1 ns in
+    # each evaluation
+    assert meas_row.measure(row(overlap=4.0))["select_overlap_ns"] == pytest.approx(0.0, abs=0.02)
+    assert meas_row.measure(row(overlap=5.0))["select_overlap_ns"] == pytest.approx(2.0, abs=0.02)
 
 
 def test_ph2_at_phase1_start_is_out_of_order_and_unsplit():

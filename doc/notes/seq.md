@@ -14,17 +14,16 @@ tk_seq is one state machine with a two-flop synchroniser on rdy. A start in IDLE
 
 wle falls as READ begins, so the wordline is open only from wl_en to the synchronised rdy. The bit lines have split fully by then and float through the reads. Because no cell is connected during the reads, a dl share costs no supply charge and the precharge at the end never draws through an open cell.
 
-Each read takes two cycles and runs deselect, dl precharge, select and sense in that order. col_en is high for the first cycle of a read and selects the column given by col. sae is col_en delayed to the falling edge and cut by col_en, so it is high in the second half of that cycle. q is taken on the rising edge that drops col_en and sae. On the same edge the dl precharge request (dlpre_n low) starts, and it ends on the falling edge. col moves on that falling edge too, in the middle of the cycle in which no column is selected. The first read is preceded by one such cycle. The timing of one read is shown below (R is a rising edge, F a falling one).
+Each read takes two cycles and runs deselect, select and sense in that order. col_en is high for the first cycle of a read and selects the column given by col. sae is col_en delayed to the falling edge and cut by col_en, so it is high in the second half of that cycle. q is taken on the rising edge that drops col_en and sae. col moves on the next falling edge, in the middle of the cycle in which no column is selected. The first read is preceded by one such cycle, in which the wordline closes. dl is not precharged between reads (doc/notes/readdrv.md), so the only order that matters is that no column is selected while col moves or while the wordline is open. The timing of one read is shown below (R is a rising edge, F a falling one).
 
 | Signal | R0 | F0 | R1 | F1 | R2 |
 |---|---|---|---|---|---|
 | col_en | rises | | falls | | rises (next read) |
 | sae | | rises | falls | | |
 | q taken | | | yes | | |
-| dlpre_n | | | falls | rises | |
 | col | | | | moves | |
 
-In the drivers, the dl precharge turns on only once every select reads off, because the deselect and the dl precharge request leave the sequencer on the same edge. Both half-cycle outputs are an AND of a rising-edge and a falling-edge flop, which change on different edges, so they cannot glitch.
+sae is an AND of a rising-edge and a falling-edge flop, which change on different edges, so it cannot glitch.
 
 p1 and sae fall together at the fourth read and pre_n falls with them. mode and raw_row are held from the start, so inputs that change during a run have no effect. mask_o is cleared at every start like key_o, so it is valid only after an enrolment with ready high.
 
@@ -47,7 +46,7 @@ The watchdog accepts an rdy that arrives up to 24 cycles after p1 rose and count
 
 ## 3. Verification
 
-The bench drives tk_seq through a behavioural stub. The stub clears rdy 0.5 ns after p1 falls and sets it 40 to 100 ns after p1 rises (seeded), opens its wordline when rdy and wle are high, and draws each cell's power-up value at p1 rise from the probabilities in tests/cases/seq_responses.txt. It counts a failure on sae before the wordline has opened in the evaluation, sae with precharge on, sae with no column selected, with the dl precharge on or less than 2 ns after the select, a read out of column order, col moving during sae or with a column selected, a select with the dl precharge on, without its own dl precharge since the last select or less than 2 ns after it ended, a dl precharge with a column selected or shorter than 2 ns, a select or dl precharge with p1 low, row moving with p1 high, wle without p1, p1 rising with precharge on or less than 20 ns after it fell, a precharge shorter than a cycle, an evaluation ending short of four reads, and a row cycle above 250 ns. The bench computes key and mask from the bits the stub delivered and checks all 512 output bits after every run.
+The bench drives tk_seq through a behavioural stub. The stub clears rdy 0.5 ns after p1 falls and sets it 40 to 100 ns after p1 rises (seeded), opens its wordline when rdy and wle are high, and draws each cell's power-up value at p1 rise from the probabilities in tests/cases/seq_responses.txt. It counts a failure on sae before the wordline has opened in the evaluation, sae with precharge on, sae with no column selected or less than 2 ns after the select, a read out of column order, col moving during sae or with a column selected, a select with the wordline open or less than 2 ns after the last deselect, a select with p1 low, row moving with p1 high, wle without p1, p1 rising with precharge on or less than 20 ns after it fell, a precharge shorter than a cycle, an evaluation ending short of four reads, and a row cycle above 250 ns. The bench computes key and mask from the bits the stub delivered and checks all 512 output bits after every run.
 
 | Case | Checked |
 |---|---|
@@ -60,13 +59,12 @@ The bench drives tk_seq through a behavioural stub. The stub clears rdy 0.5 ns a
 | boot under lock | every key bit |
 | ready and result held | 20 cycles after each of the main runs |
 
-The reset test lowers rst_n before any clock edge and counts unknown output bits (527 in all) right after the fall and again after four clock edges under reset, and reports the sum. tests/faults/stale_rdy.patch removes the handshake from RESET. The bench then gives failures = 8722 (sae before the wordline opened, p1 low for 10 ns), against 0 for the clean design.
+The reset test lowers rst_n before any clock edge and counts unknown output bits (526 in all) right after the fall and again after four clock edges under reset, and reports the sum. tests/faults/stale_rdy.patch removes the handshake from RESET. The bench then gives failures = 8722 (sae before the wordline opened, p1 low for 10 ns), against 0 for the clean design.
 
 In ngspice, tk_seq runs through d_cosim inside tb/tk_macro_host.sv, which adds the SoC host of the macro benches. Before that host existed, a scratch deck with an RC-delayed copy of p1 as rdy ran two raw starts under signoff sim at tt: p1, wle, sae and col followed the order above, ready rose after each start, and the second p1 rise waited for rdy to fall.
 
 ## 4. Design failures
 
 - The stub's sae checks first ran in the same time step as the select, so a sequencer whose sae rose together with col_en still passed (failures = 0). The checks now wait 10 ps and compare with the time sae rose, and that sequencer gives failures = 7068.
-- The deselect and the dl precharge request leave the sequencer on the same edge, and in the macro the dl precharge could turn on before the pass gates were off. The drivers now hold the dl precharge until all four selects read off.
-
+- The deselect and the dl precharge request left the sequencer on the same edge, and in the macro the dl precharge could turn on before the pass gates were off. The drivers held the dl precharge until all four selects read off, until the dl precharge was removed (doc/notes/readdrv.md).
 - Icarus rejected a variable index into the packed counter array (logic [15:0][3:0]) inside a loop. The counters became one 64-bit vector read with indexed part-selects, which Icarus, Verilator and Yosys all accept.
