@@ -8,7 +8,7 @@
 * must both read high at the and3 before rst rises again. supn2 is pulled down
 * through a long-channel foot (no kit cell limits its slew) and pulled up by
 * the kit PMOS.
-xrst   selb supn1 supn2          vss vss vdd vdd rst    sky130_fd_sc_hd__and3_4   $ 32 reset gates and 56 um
+xrst   selb supn1 supn2          vss vss vdd vdd rst    sky130_fd_sc_hd__and3_1   $ 32 reset gates and 56 um; reset lasts three cycles
 xgo1   rst selb                  vss vss vdd vdd go1    sky130_fd_sc_hd__nor2_1
 xsupn1 go1                       vss vss vdd vdd supn1  sky130_fd_sc_hd__inv_2    $ fast rise for break-before-make
 xgo2   go1 ph2                   vss vss vdd vdd go2    sky130_fd_sc_hd__and2_1
