@@ -89,7 +89,7 @@ In attempt 3, the read path draws 67.2 fJ a bit from reset to the first select (
 
 The figures below come from the schematic. The read bench runs the sequencer in d_cosim through two evaluations of row 0 in a boot. It prints the worst overlap of two column selects, the time a select is on while the wordline is still open, the shortest time from a deselect to the next select, the split at dl at each sae rise, and the number of reads that disagree with the cell read. The offset bench clocks 32 amplifiers, each behind its own multiplexer with column 0 selected, every 4 ns while the input difference ramps from -250 mV to +250 mV about a common mode 0.2 V below vdda. The offset of each is the input difference at the sae rise that first latches q = 1.
 
-Each figure below names its run, all on the design of attempt 3.
+Each figure below names its run, all on the design of attempt 3 (row bench at ff: the energy row applies at tt only).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -97,12 +97,16 @@ Each figure below names its run, all on the design of attempt 3.
 | Split at dl at sense time, smallest (mV) | 802 to 820 | 553 to 571 | 1077 to 1078 | row, 2 samples |
 | Row cycle, reset to fourth read (ns) | 180 | 220 | 170 | row, 2 samples |
 | Energy per bit (fJ) | 270.5 to 275.9 | 210.1 to 216.4 | 343.3 to 349.3 | row, 2 samples |
-| Amplifier offset sigma (mV) | 49.1 to 50.3 | 39.9 to 41.8 | @FF_SIG@ | offset, 32 amplifiers in each of 2 samples |
-| Amplifier offset mean (mV) | 22.6 to 30.1 | 12.8 to 19.8 | @FF_MEAN@ | as above |
-| Amplifier offset, largest (mV) | 130 to 139 | 102 to 106 | @FF_MAX@ | as above |
-| Smallest split over offset sigma | 16 | 13 | @FF_RATIO@ | the two rows above |
-| Read errors | @TT_ME@ | @SS_ME@ | | macro_ends, 2 samples |
-@READ_ROWS@
+| Amplifier offset sigma (mV) | 49.1 to 50.3 | 39.9 to 41.8 | 46.2 to 48.4 | offset, 32 amplifiers in each of 2 samples |
+| Amplifier offset mean (mV) | 22.6 to 30.1 | 12.8 to 19.8 | 28.4 to 36.9 | as above |
+| Amplifier offset, largest (mV) | 130 to 139 | 102 to 106 | 129 to 137 | as above |
+| Smallest split over offset sigma | 16 | 13 | 22 | the two rows above |
+| Read errors | 0 | 0 | | macro_ends, 2 samples |
+
+At sf the smallest split is 492 to 497 mV and the row cycle 210 to 220 ns (row, 2 samples), the lowest split of the five corners and 9.8 times the largest offset sigma measured (50.3 mV at tt; the offset bench does not run at sf), and at fs they are 1111 to 1129 mV and 170 ns (row, 2 samples).
+
+With the and3_1 reset drivers, reset takes 0.395 to 0.399 ns at ss (reset bench, 2 samples), against 5 ns. The idle leakage at ff is 27.7 nA (leak bench), of which 6.7 nA is the read path. The read bench was not rerun in attempt 3, so its own figures (select gap, bit-line restore) are not given here.
+
 ## 5. Design failures
 
 - A swing-limited read with a slow wordline (0.42/2 um pull-up, about 0.45 V/ns) and a replica column on its own replica wordline did not limit the swing. Row 0 is the drawn block and has no wire load, so its wordline rose twice as fast as the replica's, and every bit line had fallen fully before the replica bit line reached the detector (split at dl 1.02 V, read path 103 fJ a bit, tt). The replica was moved into the rows' own wordlines, which removes the mismatch of the two ramps.
@@ -114,7 +118,7 @@ Each figure below names its run, all on the design of attempt 3.
 
 ### Attempt 3
 
-Attempt 3 took 30 fJ a bit from 302.4 to 305.1 fJ (row, tt, 2 samples, schematic, the CI design) to 270.5 to 275.9 fJ (the same run on this design). The dl precharge was removed, with its sequencer output, its nand2b and and4 interlock, its 56 um net and the port through the macro. dl is restored with the bit lines by the multiplexer's two PMOS, now on pre_n. The row resets are driven by and3_1 in place of and3_4, p1 and pre_n by buf_1 in place of buf_2, and the amplifier's latch NMOS, q inverter PMOS and SR tie-break PMOS are minimum. The drivers fell by 27.5 fJ a bit and the read path by about 1 fJ (within the spread that the data of a sample gives). The amplifier's offset sigma doubled, to about 50 mV, against a smallest split of 553 mV at ss. The 255 fJ aim is not reached. What remains is mostly the bit-line restore (57 fJ a bit), the amplifiers' decisions and q toggles (about 30, with the data), sae and the column selects (about 31), and the header drive of row 0 and the replica (about 25).
+Attempt 3 took 30 fJ a bit from 302.4 to 305.1 fJ (row, tt, 2 samples, schematic, the CI design) to 270.5 to 275.9 fJ (the same run on this design). The dl precharge was removed, with its sequencer output, its nand2b and and4 interlock, its 56 um net and the port through the macro. dl is restored with the bit lines by the multiplexer's two PMOS, now on pre_n. The row resets are driven by and3_1 in place of and3_4, p1 and pre_n by buf_1 in place of buf_2, and the amplifier's latch NMOS, q inverter PMOS and SR tie-break PMOS are minimum. The drivers fell by 27.5 fJ a bit, and the read path stayed within the spread that the data of a sample gives. The amplifier's offset sigma doubled, to 40 to 50 mV, against a smallest split of 492 mV at sf and 553 mV at ss. In the powerup bench at ss (2 samples) det_lo's headroom is 53.6 to 72.0 mV, against 54.8 mV in the CI run; the detectors did not change, but the removed devices move every later mismatch draw. The 255 fJ aim is not reached. What remains is mostly the bit-line restore (57 fJ a bit), the amplifiers' decisions and q toggles (about 30, with the data), sae and the column selects (about 31), and the header drive of row 0 and the replica (about 25).
 
 - With the dl precharge PMOS taken out, dl and dlb floated behind four off pass gates. The operating point failed dynamic and true gmin stepping and source stepping and fell back to a transient operating point, which ran for over 15 minutes of CPU without finishing the row bench (scratch deck, tt, sample 1). In a second scratch deck that also held the smaller drivers, source stepping converged but the transient stopped at 10 ps with a timestep too small at an amplifier's supply. The two PMOS were kept with their gate on pre_n, which gives dl the previous design's DC path to vdda at no cost a read.
 - The first run of the design without the dl precharge (row, tt, 2 samples) drew 101.1 to 107.0 fJ a bit in the read path, 5 to 8 more than the CI design, although the charge that the dl precharge gave during the reads only moves into the restore at reset. The cells' data had changed with the mismatch draw, and sample 1 now toggled q in most reads. A one-amplifier deck showed that a toggle costs as much as a decision (26 fJ each), and the amplifier's latch and output stage were cut to minimum (read path 95.5 to 100.3 fJ a bit on the same data).
