@@ -10,7 +10,7 @@
 + supn1_rep supn2_rep rst_rep pre_n sae sel_n0 sel_n1 sel_n2 sel_n3 rdy
 
 * input buffers
-xbp1       p1                         vss vss vdd vdd p1d        sky130_fd_sc_hd__buf_1   $ 27 fF; p1 has no fast edge to keep
+xbp1       p1                         vss vss vdd vdd p1d        sky130_fd_sc_hd__buf_1   $ 27 fF; the row and the replica see the same edge
 xbwle      wle                        vss vss vdd vdd wled       sky130_fd_sc_hd__buf_1
 xirow0     row0                       vss vss vdd vdd rowb0      sky130_fd_sc_hd__inv_1
 xirow1     row1                       vss vss vdd vdd rowb1      sky130_fd_sc_hd__inv_1
