@@ -44,7 +44,10 @@ xs2lo      supn2_rep ph2b             vss vss vdd vdd s2low      sky130_fd_sc_hd
 xwset      det_st s2low               vss vss vdd vdd wlset      sky130_fd_sc_hd__and2_1
 xwlen      wlset wl_en p1d            vss vss vdd vdd wl_en      sky130_fd_sc_hd__o21a_1
 
-xrdy       wl_en                      vss vss vdd vdd rdy        sky130_fd_sc_hd__buf_1
+* ready, and while p1 is low any detector still latched from the last
+* evaluation, so the sequencer's handshake waits for both detectors to re-arm
+* before it raises p1 again.
+xrdy       det_lo selb_rep det_st selb_rep wl_en vss vss vdd vdd rdy sky130_fd_sc_hd__a221o_1
 
 * wordline gate, to the selected group of four rows only
 xwlg       wl_en wled                 vss vss vdd vdd wlg        sky130_fd_sc_hd__and2_1

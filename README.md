@@ -1,6 +1,6 @@
 # Tyrkey
 
-Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the device key of a Bluetooth Low Energy SoC. A 16 x 16 array of 8T cells (a 6T core with two reset pulldowns) is powered up one row at a time through a two-phase header. A replica row on its own header times the power-up. Two detectors compare the replica supply with VDDA: tk_det_lo latches ph2 about 0.1 V under VDDA, once the replica's cells have decided, and starts phase II, and tk_det_st trips nearer VDDA and enables the wordline through a set-only latch that also waits for phase II. The wordline closes as the reads start, and sixteen fully split bit-line pairs are multiplexed 4:1 and sensed by four StrongARM latches, each read as deselect, dl precharge, select and sense. The sequencer (rtl/tk_seq.sv) evaluates each row 15 times, votes, and applies a dark-bit mask. Row 0 with both detectors (tk_core) is drawn in Magic (layout/tk_core.tcl).
+Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the device key of a Bluetooth Low Energy SoC. A 16 x 16 array of 8T cells (a 6T core with two reset pulldowns) is powered up one row at a time through a two-phase header. A replica row on its own header times the power-up. Two detectors compare the replica supply with VDDA: tk_det_lo latches ph2 about 0.15 V under VDDA, once the replica's cells have decided, and starts phase II, and tk_det_st, a regenerative comparator with about 0.9 V of hysteresis, trips nearer VDDA and enables the wordline through a set-only latch that also waits for phase II. The wordline closes as the reads start, and sixteen fully split bit-line pairs are multiplexed 4:1 and sensed by four StrongARM latches, each read as deselect, select and sense. The sequencer (rtl/tk_seq.sv) evaluates each row 15 times, votes, and applies a dark-bit mask. Row 0 with both detectors (tk_core) is drawn in Magic (layout/tk_core.tcl).
 
 ```
   SoC: clk rst_n start mode lock raw_row mask_i        key_o mask_o ready busy err
@@ -9,13 +9,13 @@ Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the de
   | tk_seq (SystemVerilog, 100 MHz)                               |
   +--+-------+------+------+-------+--------+--------^------^-----+
      row p1  pre_n  wle    col     col_en   sae      | q    | rdy
-     |       |      |      |       dlpre_n  |        |      |
+     |       |      |      |       |        |        |      |
   +--v-------v------+------v-------v--------v----+   |      |
   | tk_drivers (sky130_fd_sc_hd): decode, ph2 and wl_en latches, |
   | tk_hdrdrv header drive per row, column select and enable     |
   +--+--------------------------+-------------------+------------+
      | supn1 supn2 rst wl       | sel_n sae pre_n   | supn*_rep rst_rep
-     |                          | dlpre_n           |
+     |                          |                   |
   +--v-----------------------+  +v---------------+  +v------------------+
   | tk_array                 |==| tk_readpath    |  | tk_replica        |
   |  row 0: tk_core (drawn)  |bl|  precharge x16 |  |  16 cells, header |
