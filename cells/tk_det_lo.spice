@@ -22,7 +22,7 @@ xnb    sense  nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.12
 * lifted g above vdda as the replica supply rose. xpsw keeps xngr from
 * drawing current through xpa while the replica is in reset.
 xpsw   top    idle   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ opens the reference in reset, drop about 2 mV
-xpa    g      g      top    vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=2    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference diode, long for area and a ratio of 16 to xpb
+xpa    g      g      top    vdda   sky130_fd_pr__pfet_01v8 w=1.68 l=4    ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ reference diode, four times the area for matching, a ratio of 16 to xpb
 xpb    sense  g      in     vdda   sky130_fd_pr__pfet_01v8 w=6.72 l=1    ad=1.949 as=1.949 pd=14.02 ps=14.02   $ sixteen times xpa in W/L, trips about 0.1 V under vdda at ss
 xngr   g      idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds g low in reset, so g settles from below
 xnfb   g      sense  cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ positive feedback once sense rises

@@ -31,7 +31,7 @@ set periphery {
     lo_xpr2     pfet  0.42  0.15  lo_rearm  lo_outb   lo_idle   vdda
     lo_xpen     pfet  0.42  0.15  lo_nm     lo_idle   lo_bias   vdda
     lo_xpsw     pfet  0.84  0.15  lo_top    lo_idle   vdda      vdda
-    lo_xpa      pfet  0.84  2     lo_g      lo_g      lo_top    vdda
+    lo_xpa      pfet  1.68  4     lo_g      lo_g      lo_top    vdda
     lo_xpb_a    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
     lo_xpb_b    pfet  1.68  1     vrep      lo_g      lo_sense  vdda
     lo_xpb_c    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
