@@ -22,12 +22,14 @@ xnb    sense  nm     cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=8    ad=0.12
 * lifted g above vdda as the replica supply rose. xpsw keeps xngr from
 * drawing current through xpa while the replica is in reset.
 xpsw   top    idle   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ opens the reference in reset, drop about 2 mV
-xpa    g      g      top    vdda   sky130_fd_pr__pfet_01v8 w=1.68 l=4    ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ reference diode, four times the area for matching, a ratio of 16 to xpb
-xpb    sense  g      in     vdda   sky130_fd_pr__pfet_01v8 w=6.72 l=1    ad=1.949 as=1.949 pd=14.02 ps=14.02   $ sixteen times xpa in W/L, trips about 0.1 V under vdda at ss
+xpa    g      g      top    vdda   sky130_fd_pr__pfet_01v8 w=1.26 l=7    ad=0.3654 as=0.3654 pd=3.1 ps=3.1     $ reference diode, large for matching, a ratio of 37 to xpb
+xpb    sense  g      in     vdda   sky130_fd_pr__pfet_01v8 w=6.72 l=1    ad=1.949 as=1.949 pd=14.02 ps=14.02   $ 37 times xpa in W/L, trips about 80 mV under vdda at ss
 xngr   g      idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ holds g low in reset, so g settles from below
-xnfb   g      sense  cut    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ positive feedback once sense rises
 
 * latch, cut and re-arm
+* There is no feedback device from sense to g. Pulling g down made xpb draw
+* from vrep and sagged it by 40 to 140 mV at the trip, by an amount that
+* spread widely over mismatch. xpk alone now latches the sense node.
 xcut   cut    outb   vss    vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ removes every bias current once tripped
 xpk    sense  outb   vdda   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ keeper, weaker than the re-arm device
 xnr    sense  idle   vss    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ re-arms while the replica is in reset

@@ -31,7 +31,7 @@ set periphery {
     lo_xpr2     pfet  0.42  0.15  lo_rearm  lo_outb   lo_idle   vdda
     lo_xpen     pfet  0.42  0.15  lo_nm     lo_idle   lo_bias   vdda
     lo_xpsw     pfet  0.84  0.15  lo_top    lo_idle   vdda      vdda
-    lo_xpa      pfet  1.68  4     lo_g      lo_g      lo_top    vdda
+    lo_xpa      pfet  1.26  7     lo_g      lo_g      lo_top    vdda
     lo_xpb_a    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
     lo_xpb_b    pfet  1.68  1     vrep      lo_g      lo_sense  vdda
     lo_xpb_c    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
@@ -42,7 +42,6 @@ set periphery {
     lo_xn2      nfet  0.42  0.5   vss       lo_outb   det_lo    vss
     lo_xn1      nfet  0.42  1     vss       lo_sense  lo_outb   vss
     lo_xcut     nfet  0.84  0.15  lo_cut    lo_outb   vss       vss
-    lo_xnfb     nfet  0.42  0.15  lo_cut    lo_sense  lo_g      vss
     lo_xngr     nfet  0.42  0.15  vss       lo_idle   lo_g      vss
     lo_xnr      nfet  0.42  0.15  vss       lo_idle   lo_sense  vss
     lo_xni      nfet  0.84  0.5   vss       vrep      lo_idle   vss
