@@ -16,16 +16,18 @@ A phase I device of 0.42/2 um was tried first to cut its peak. It slowed the rep
 
 ## 3. Detectors
 
-Both detectors compare the replica supply with VDDA. A reference PMOS diode (xpa) runs from VDDA at a bias current set by a long PMOS and an NMOS mirror. A wider copy (xpb) shares its gate and runs from the replica supply into a smaller mirror leg (xnb). The sense node rises once vrep comes within about nVt ln(k m) of VDDA, where k is the W/L ratio of xpb to xpa and m the current ratio of the reference leg to xnb. The trip therefore follows VDDA rather than the cells' thresholds. Once the sense node passes the first inverter, xcut removes every bias current and xpk holds the sense node, so the detector draws nothing between its trip and the next reset. While the replica is in reset, idle is high: it opens xpsw, holds g at ground, disables the bias and clears the sense node, and no current flows.
+Both detectors compare the replica supply with VDDA. A reference PMOS diode (xpa) runs from VDDA at a bias current set by a long PMOS and an NMOS mirror. A wider copy (xpb) shares its gate and runs from the replica supply into a smaller mirror leg (xnb). The sense node rises once vrep comes within about nVt ln(k m) of VDDA, where k is the W/L ratio of xpb to xpa and m the current ratio of the reference leg to xnb. The trip therefore follows VDDA rather than the cells' thresholds. Once the sense node passes the first inverter, xcut removes every bias current and xpk pulls the sense node to VDDA and holds it, so the detector draws nothing between its trip and the next reset. While the replica is in reset, idle is high: it opens xpsw, holds g at ground, disables the bias and clears the sense node, and no current flows.
 
 The two detectors differ in their ratios and bias, as the table below shows. The static thresholds are from the hyst bench (section 4).
 
 | Cell | xpa | xpb | xna | xnb | k m | Bias master | Static trip at ss |
 |---|---|---|---|---|---|---|---|
-| tk_det_lo | 0.84/2 um | 6.72/1 um | 0.84/2 um | 0.42/8 um | 128 | 0.42/16 um | 145 mV under VDDA |
+| tk_det_lo | 1.26/7 um | 6.72/1 um | 0.84/2 um | 0.42/8 um | 299 | 0.42/16 um | not remeasured |
 | tk_det_st | 0.84/1 um | 3.36/1 um | 0.84/2 um | 0.42/4 um | 16 | two 0.42/16 um in series | 31 mV under VDDA |
 
-The sizes follow from the way the replica supply approaches VDDA. The detectors' sense legs draw their current from vrep, and at ss phase I feeds only about 1 uA with vrep 50 mV under VDDA (the current both xpb devices drew there, read through a 0 V source in series with each). With both detectors loaded, vrep stalled about 50 mV under VDDA at ss, where the former tk_det_lo sat, so that detector crept instead of tripping (without their load vrep reaches VDDA minus 10 mV within 40 ns of phase I). tk_det_lo now trips statically about 145 mV under VDDA at ss, where vrep still climbs at about 10 mV/ns, and its sense leg runs at an eighth of the reference to load vrep less. xpa is 2 um long for matching at the larger ratio. A larger bias current would shorten the lag further, but it pulled the trip to 1.44 to 1.47 V at ss, too close to the highest decision voltages over mismatch (1.444 V in the former table, 1.455 V at ss and 1.461 V at sf in the present one).
+The sizes follow from the way the replica supply approaches VDDA. The detectors' sense legs draw their current from vrep, and at ss phase I feeds only about 1 uA with vrep 50 mV under VDDA (the current both xpb devices drew there, read through a 0 V source in series with each). With both detectors loaded, vrep stalled about 50 mV under VDDA at ss, where the former tk_det_lo sat, so that detector crept instead of tripping (without their load vrep reaches VDDA minus 10 mV within 40 ns of phase I). tk_det_lo's sense leg runs at an eighth of the reference to load vrep less. A larger bias current would shorten the lag further, but it pulled the trip to 1.44 to 1.47 V at ss, too close to the highest decision voltages over mismatch (1.444 V in the former table, 1.455 V at ss and 1.461 V at sf in the present one).
+
+tk_det_lo has no feedback device from the sense node to g, while tk_det_st keeps one (xnfb). In tk_det_lo on the extracted core, xnfb pulled g down as the sense node rose, so xpb drew from vrep and sagged it by 40 to 140 mV before the first inverter switched. The sag, not the comparator threshold, set most of the spread of vrep at the trip over mismatch. Without xnfb the sense node is latched by xpk alone, and xpa (1.26/7 um, 8.8 um2) has five times its former area at a ratio of 37 to xpb, so the trip sits about 80 mV under VDDA at ss and sf on the extracted core.
 
 tk_det_st only enables the wordline, and the drivers' wl_en latch also waits for ph2 and for the replica's supn2 to fall, so its threshold need not hug VDDA. Its reference leg is doubled (k m = 16, from 8), so it trips 31 mV under VDDA at ss rather than 3 mV, and phase II, which lifts vrep to within a few millivolts of VDDA, overdrives it at once. Its static threshold stays 114 mV above tk_det_lo's at ss and 161 mV above at tt.
 
@@ -35,7 +37,7 @@ Measured on the hyst bench, each detector latches on its rising threshold and re
 
 ## 4. Figures
 
-The figures below are from the schematic with estimated wire loads. The decision is the moment the last replica cell's abs(Data - DataN) exceeds vrep/2, and the decision voltage is vrep at that moment.
+The figures of this section and of section 4.1 are from the schematic with estimated wire loads and the former tk_det_lo (xpa 0.84/2 um, with xnfb). Section 4.2 gives the present sizes on the extracted core. The decision is the moment the last replica cell's abs(Data - DataN) exceeds vrep/2, and the decision voltage is vrep at that moment.
 
 The table below gives the powerup bench (replica, tk_core with both detectors, tk_drivers) with 2 mismatch samples at each corner (`signoff sim signoff/tyrkey.toml powerup --corner C --samples 2`). Phase I to ph2 and ph2 to wl_en are read from the same runs' waveforms. The former detectors gave 55 to 80 mV of headroom, 52 to 55 ns from phase I to ph2 and 30 ns from ph2 to wl_en at ss.
 
@@ -61,19 +63,7 @@ The row bench (`signoff sim signoff/tyrkey.toml row --corner tt,ss --samples 2`)
 
 The in-rush ratio is 0.266 to 0.289 at tt (inrush, tt, 2 samples), with vrep at ph2 of 1.576 to 1.605 V. The two-phase peak (50 to 57 uA) falls in phase I, about 27 ns before ph2, phase II adds 34 to 44 uA, and phase II alone draws 189 to 197 uA. The leakage is 26.8 nA at ff (leak, ff). The wlgate bench does not contain the detectors, and the wordline rises 1.16 ns (ff) to 2.37 ns (ss) after ph2 at every corner.
 
-The table below summarises the mismatch samples of doc/tables/detector_mismatch.md (powerup, 30 samples at each corner), which benches/detector_table.py writes.
-
-| Figure | ss | sf | tt |
-|---|---|---|---|
-| Headroom, VDDA minus vrep at ph2 (mV) | 80.7 to 148.8 | 91.7 to 171.9 | 157.6 to 233.6 |
-| Decision to ph2 (ns) | 14.2 to 26.2 | 17.7 to 26.2 | 12.9 to 16.4 |
-| Decision voltage (V) | 1.261 to 1.455 | 1.281 to 1.461 | 1.087 to 1.341 |
-| Trip margin, det_lo trip minus decision voltage (mV) | 12.5 to 262 | 14.9 to 229 | 226 to 515 |
-| det_st margin (mV) | 60.4 to 139.8 | 52.9 to 156.8 | 108.0 to 203.3 |
-| Replica cells unsplit at ph2 | 0 | 0 | 0 |
-| Samples met | 28 of 30 | 24 of 30 | 30 of 30 |
-
-The headroom, the time from decision to ph2, the det_st order and the replica's split are met in every sample at all three corners (14 of 30 and 27 of 30 samples met the headroom before, at ss and sf). Every miss is the 40 mV trip margin: samples 7 and 28 at ss (12.5 and 35.9 mV) and six samples at sf (14.9 to 39.9 mV), all with decision voltages of 1.41 to 1.46 V. det_lo still trips after the last cell has split in each of them, but without the margin. Over mismatch the dynamic trip spans about 70 mV at ss, wider than the window of about 60 mV between the highest decision voltage plus 40 mV and VDDA minus 60 mV, so no single ratio meets both bounds in all samples. The spread of the trip, not its centre, must shrink.
+The former tk_det_lo on the schematic met the headroom, the time from decision to ph2, the det_st order and the replica's split in 30 of 30 samples at each of ss, sf and tt (powerup, 30 samples, schematic), but missed the 40 mV trip margin in 2 samples at ss and 6 at sf (12.5 to 39.9 mV), all with decision voltages of 1.41 to 1.46 V. Its dynamic trip spanned about 70 mV at ss, wider than the window of about 60 mV between the highest decision voltage plus 40 mV and VDDA minus 60 mV.
 
 ### 4.1 Pessimistic wiring
 
@@ -88,6 +78,35 @@ The wiring test is a scratch copy of the powerup deck with 10 fF to ground on ev
 | fs | 22.1, 21.0 | 16.0, 18.1 | 20.1, 19.1 | 9.1, 9.8 | 4.4 |
 
 The re-arm works at every corner: det_lo falls 3.8 to 9.3 ns after vrep falls with the pessimistic wiring (2.1 to 5.1 ns with the milder one), idle reaches VDDA within about 2 ns, and the second power-up is never latched early. The time that remains is outb rising through the long xp1 against its wiring. The trip is not yet insensitive to wiring. The coupling between sense and outb acts as Miller capacitance on the sense node, and the coupling from g, which falls as xnfb regenerates, also pulls sense down, so the sense node must be charged two or three times over by a current of a few hundred nanoamperes. With the pessimistic wiring det_lo trips 20 ns later at ss, and its regeneration through xnfb and xpb then sags vrep by up to 0.12 V, which raises the measured headroom. tk_det_st, overdriven by only about 30 mV after phase II, did not trip in either power-up at ss and sf. Ground capacitance alone (10 fF, no coupling) slowed ph2 to wl_en to 34.5 ns at ss but left both detectors working.
+
+### 4.2 Extracted core
+
+The figures below are from the powerup bench on the extracted tk_core (capacitance only, with the present tk_det_lo) and the replica and drivers as schematic. The table below gives two mismatch samples at each corner. At ss, sf and tt they are samples 1 and 2 of doc/tables/detector_mismatch.md; at ff and fs they are from `signoff sim signoff/tyrkey.toml powerup --corner ff,fs --samples 2`.
+
+| Corner | Headroom (mV) | Decision to ph2 (ns) | Phase I to ph2 (ns) | Trip margin (mV) | det_st margin (mV) | Unsplit |
+|---|---|---|---|---|---|---|
+| ss | 114 to 145 | 21.1 to 24.6 | 51.5 to 55.5 | 138 to 159 | 99 to 126 | 0 |
+| sf | 94 to 123 | 23.5 to 27.0 | 54.7 to 58.9 | 170 to 176 | 56 to 86 | 0 |
+| tt | 180 to 214 | 14.9 to 15.9 | 29.3 to 30.8 | 410 to 417 | 133 to 168 | 0 |
+| ff | 337 to 384 | 9.0 to 9.4 | 17.5 to 18.5 | 498 to 512 | 276 to 327 | 0 |
+| fs | 364 to 403 | 10.2 to 10.6 | 18.6 to 19.4 | 587 to 596 | 316 to 358 | 0 |
+
+The table below summarises the mismatch samples of doc/tables/detector_mismatch.md (powerup, 30 samples at each corner, extracted tk_core), which benches/detector_table.py writes.
+
+| Figure | ss | sf | tt |
+|---|---|---|---|
+| Headroom, VDDA minus vrep at ph2 (mV) | 114.5 to 144.9 | 94.4 to 123.1 | 179.3 to 214.0 |
+| Decision to ph2 (ns) | 19.2 to 27.9 | 21.3 to 29.0 | 14.3 to 16.3 |
+| Decision voltage (V) | 1.186 to 1.448 | 1.237 to 1.433 | 1.124 to 1.249 |
+| vrep at the det_lo trip (V) | 1.475 to 1.505 | 1.496 to 1.524 | 1.585 to 1.620 |
+| Trip margin, det_lo trip minus decision voltage (mV) | 45.2 to 315.0 | 74.1 to 283.2 | 347.1 to 475.7 |
+| det_st margin (mV) | 93.0 to 138.4 | 56.1 to 116.3 | 132.6 to 187.2 |
+| Replica cells unsplit at ph2 | 0 | 0 | 0 |
+| Samples met | 30 of 30 | 30 of 30 | 30 of 30 |
+
+Every sample met every bound at ss, sf and tt. vrep at the det_lo trip spans 1.475 to 1.505 V at ss (30 mV) and 1.496 to 1.524 V at sf (28 mV), against about 70 mV at ss over 30 samples with the former tk_det_lo on the schematic and 54 mV over 8 samples on the extracted core. The least trip margin is 45.2 mV at ss and 74.1 mV at sf, the least headroom 114.5 mV at ss and 94.4 mV at sf, and decision to ph2 takes at most 29.0 ns. tk_det_st still trips at least 56.1 mV above tk_det_lo.
+
+The row bench at ss on the extracted core (`signoff sim signoff/tyrkey.toml row --corner ss --samples 2`) gives a cycle of 200.0 and 210.0 ns (210 to 230 ns with the former tk_det_lo), phase I to ph2 of 42.1 and 46.2 ns (51.6 to 57.4 ns before), ph2 to wl of 22.3 and 25.4 ns (24 to 35 ns before), in_order 1, no unsplit replica cell and 264.8 and 269.6 fJ a bit. The static thresholds of the hyst bench were not rerun with the present sizes.
 
 ## 5. Failures met
 
@@ -127,9 +146,21 @@ A current-mirror comparator was tried for tk_det_lo: xpb into an NMOS diode, mir
 
 Doubling tk_det_st's bias (its two long PMOS devices at 0.42/8 um) with a minimum-length xn1, and a PMOS on outb gated by vrep in both detectors, let tk_det_st trip under the pessimistic wiring at ss and sf, but only 180 ns after ph2. It was not kept.
 
+The former tk_det_lo (xpa 0.84/2 um, with xnfb) on the extracted core missed decision_to_ph2 at ss: 31.2 to 41.4 ns over 8 samples (powerup, ss, 8 samples, extracted tk_core), with phase I to ph2 at 65 to 70 ns. vrep stalled 55 to 70 mV under VDDA on the detectors' own load, det_lo tripped 20 to 30 ns later, and as it tripped xnfb pulled g down, so xpb drew from vrep and sagged it by 40 to 80 mV. vrep at the trip then spread from 1.477 to 1.531 V, though its peak before the trip spread only from 1.552 to 1.565 V in the five samples read. The sag, not the comparator's threshold, set most of the spread. xnfb is now left out of tk_det_lo.
+
+The trials below were run on a scratch copy of a powerup run folder with the extracted netlist edited, at seeds 1 to 8, so that each sample can be compared with the same sample of the former sizes while the device count is unchanged. Figures are vrep at the det_lo trip unless stated.
+
+xpa at 1.68/4 um (four times the area, same ratio) with the mirror and xnfb unchanged cut phase I to ph2 to 60 to 64 ns and decision_to_ph2 to 34.6 ns at most at ss, but the trip still spread from 1.480 to 1.524 V at ss and from 1.414 to 1.515 V at sf, with a trip margin down to 40.2 mV at sf. The sag through xnfb was untouched. Only the larger xpa was kept.
+
+A larger mirror (xnm 0.84/4 um and xna 1.68/4 um, same ratios) added about 60 fF of gate on nm, which then settled so slowly that phase I to ph2 took 86 to 87 ns at ss and decision_to_ph2 53 to 59 ns, and in one sample det_st tripped 11 mV under det_lo. It was dropped.
+
+xnfb at 0.84/0.3 um, for four times its area, turned on at a lower sense voltage. Regeneration started earlier and the sag grew, to a trip of 1.416 to 1.437 V at sf and a trip margin of -0.8 mV in one sample at ss. It was dropped, and the trial led to leaving xnfb out.
+
+Without xnfb and with xpa at 1.68/4 um (k m 128), the sag was gone and the trip sat at 1.539 to 1.555 V over two samples at each of ss and sf, but the headroom fell to 62 to 78 mV and decision_to_ph2 rose to 39.5 ns at sf. The ratio was raised by lengthening xpa to 6 um and then 7 um at 1.26 um wide (k m 299), which lowered the trip by about 20 mV and gave 72 to 92 mV of headroom and 27 to 32 ns from decision to ph2 in the same samples.
+
 ## 6. Open items
 
-tk_det_lo misses the 40 mV trip margin in 2 of 30 samples at ss and 6 of 30 at sf (section 4), while its headroom is 81 mV or more. Its dynamic trip spans about 70 mV over mismatch, against a window of about 60 mV. The spread must shrink, for example with larger mirror devices (xna, xnb) and a larger xpa, whose mismatch has not yet been separated from that of the lag.
+tk_det_lo now meets the trip margin, the headroom and the time from decision to ph2 in 30 of 30 samples at ss, 30 of 30 samples at sf, 30 of 30 samples at tt on the extracted core (section 4.2). Its trip spread is 30 mV at ss and 28 mV at sf, inside the window of about 60 mV. The least margins (trip margin at ss, headroom at sf) are a few tens of millivolts, and the static thresholds have not been remeasured on the hyst bench with the present sizes.
 
 tk_det_st does not trip at ss and sf with the pessimistic wiring of section 4.1, and tk_det_lo slows by about 20 ns there. Both detectors carry only a few hundred nanoamperes into a sense node that the couplings to g and outb load two or three times over, and the sense-leg current cannot grow much because it comes from vrep, which phase I feeds with about 1 uA near VDDA at ss. A robust detector needs its high-swing node driven from VDDA, for example an output stage whose current is set by the reference rather than by vrep, with the node that vrep drives kept small and with little swing, and its layout must keep outb and g away from the sense node. outb would also rise sooner in reset with a PMOS from VDDA gated by vrep, which is off near every trip point.
 
@@ -137,4 +168,4 @@ tk_det_st does not trip at ss and sf with the pessimistic wiring of section 4.1,
 
 With tk_core's layout key in signoff/tyrkey.toml and the former detectors, the row bench ran on the extracted core (capacitance only) with the replica, read path and drivers as schematic. At ss and sf, in both samples, ph2 latched 0.7 to 0.9 ns before phase I began, while the replica supply was still at 0 V, so the wordline opened on undecided cells. At tt, phase I to ph2 took 51 to 52 ns against 34 ns on the schematic, the replica supply sagged by about 0.15 V as det_lo tripped (xpb, sourced from vrep, turns fully on), and the row drew 380 fJ a bit with a 220 to 230 ns cycle. The extracted detectors carried 5 to 7 fF of wiring coupling between g, sense and outb, and the core drew a 44 uA pulse about 12 ns into reset as the detectors re-armed while idle rose slowly.
 
-An early ph2 at p1 rise means det_lo was still high when p1 rose, which the slow re-arm explains. The re-arm stack of section 3 now clears both detectors within 9.3 ns of vrep falling at every corner even with the pessimistic wiring, and no early ph2 appeared in the second power-up of section 4.1. The sag and the slow trip at tt match the coupling mechanism of section 4.1, which the present detectors do not yet tolerate at ss and sf, so the drawn core must keep those couplings small until the detectors are made robust. The extracted core has not been rerun in the macro with the new detectors.
+An early ph2 at p1 rise means det_lo was still high when p1 rose, which the slow re-arm explains. The re-arm stack of section 3 now clears both detectors within 9.3 ns of vrep falling at every corner even with the pessimistic wiring, and no early ph2 appeared in the second power-up of section 4.1. The sag and the slow trip at tt match the coupling mechanism of section 4.1, which the present detectors do not yet tolerate at ss and sf, so the drawn core must keep those couplings small until the detectors are made robust. With the present detectors the row bench ran on the extracted core at ss (section 4.2) in order, with no early ph2 and no unsplit replica cell in either sample. The whole macro has not been rerun.
