@@ -25,7 +25,8 @@ def crossing_sweep(bench, figures, about):
         "bench": bench,
         "title": f"Crossings of the {bench} bench",
         "about": about + " Each case sets the process, supply and temperature named in its first column, "
-                 "on the schematic with two mismatch samples.",
+                 "with tk_core extracted from its layout where the bench holds it, the other blocks on the "
+                 "schematic, and two mismatch samples.",
         "table": f"doc/tables/crossings_{bench}.md",
         "cases": crossing_cases(),
         "figures": figures,
@@ -38,7 +39,8 @@ SWEEPS = {
         "make": "row-mismatch",
         "bench": "row",
         "title": "Row bench over 20 mismatch samples",
-        "about": "The row bench (second evaluation of a boot on row 0, whole macro on the schematic) "
+        "about": "The row bench (second evaluation of a boot on row 0, whole macro with tk_core extracted from its "
+                 "layout and every other block on the schematic) "
                  "ran 20 fixed-seed mismatch samples at tt and at ss.",
         "table": "doc/tables/row_mismatch.md",
         "cores": 6,
