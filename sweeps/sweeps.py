@@ -57,7 +57,7 @@ SWEEPS = {
                  "multiplexers and takes each offset at the first flip of q, on the schematic with two "
                  "mismatch samples at each corner.",
         "table": "doc/tables/sense_offset.md",
-        "cores": 6,
+        "cores": 2,
         "cases": [{"name": corner, "args": ["--corner", corner, "--samples", "2"]}
                   for corner in ("tt", "ss", "ff", "sf", "fs")],
         "figures": ["offset_sigma_mv", "offset_mean_mv", "offset_max_mv", "offset_outside"],

@@ -20,4 +20,4 @@ signoff needs every listed cell's schematic to be complete, so tk_row, which tk_
 
 linearize, first used to put the macro waveforms on a 1 ns grid, aborted ngspice on the whole macro ("realloc(): invalid next size"), after a transient halted by `stop when` and after a full one alike. On a small deck halted by `stop when` it filled the grid up to the stop time with zeros. The macro decks write the simulator's own time points instead.
 
-Storage nodes inside a drawn block are flat nets in its extracted netlist (x0_data where the schematic has x0.data). signoff maps the dotted names for the drawn block at the top of a deck (the core bench of signoff/tk_core.toml probes v(xdut.x0.data)), but not for one nested in the macro (v(xmac.xarr.xcore.x0.data) was not found, while v(xmac.xarr.xcore.x0_data) was). The macro decks probe the dotted names, which hold while the macro simulates tk_core's schematic.
+Storage nodes inside a drawn block are flat nets in its extracted netlist (x0_data where the schematic has x0.data). signoff maps the dotted names for the drawn block at the top of a deck (the core bench of signoff/tk_core.toml probes v(xdut.x0.data)), but not for one nested in the macro (v(xmac.xarr.xcore.x0.data) was not found, while v(xmac.xarr.xcore.x0_data) was). The macro decks therefore probe row 0's storage nodes by their flat names (xmac.xarr.xcore.x0_data), since tk_core is extracted from its layout in every bench that holds it. Note that `signoff sim` still words each verdict as met or missed on the schematic when the deck holds the extracted tk_core; the run folder's cells.spice shows which view ran.
