@@ -32,7 +32,7 @@ The 0.07 fF more coupling of data to vddv pulls data up slightly while vddv rise
 
 The 16 cells abut in one row at a 2.32 um pitch, with bit lines vertical on metal2 and the rails (vss, wl, rst, vddv) horizontal on metal1. A 1 um end cap at each end of the row continues both tap rows and holds a dummy poly line tied to vss. Dummy poly forms no device, so LVS is unaffected.
 
-The header and both detectors stand at the right end, beyond the array's last column, in a main row of devices with their gate contacts below. Every source, drain and well tap of the main row rises on metal1 to a metal2 track of its net above the row, and every gate drops to a track below it. A device of 8 um or longer (long_gate in the script) is drawn in a second row above the upper tracks instead, with its gate contact on top and all its pins on tracks above it. These are the three 16 um bias devices, whose nets (the bias nodes, vss and vdda) are quiet. rst leaves the row's rail on metal2 down to its track, and vddv and vss reach their tracks on metal1, beyond the end cap. The device groups are listed in the following table, in their order from the row end.
+The header and both detectors stand at the right end, beyond the array's last column, in a main row of devices with their gate contacts below. Every source, drain and well tap of the main row rises on metal1 to a metal2 track of its net above the row, and every gate drops to a track below it. A device of 8 um or longer (long_gate in the script) is drawn in a second row above the upper tracks instead, with its gate contact on top and all its pins on tracks above it. These are the three 16 um bias devices, whose nets (the bias nodes, vss and vdda) are quiet, and tk_det_lo's 8 um mirror leg xnb, placed first in that row so that the pfet group after it keeps its taps within reach. rst leaves the row's rail on metal2 down to its track, and vddv and vss reach their tracks on metal1, beyond the end cap. The device groups are listed in the following table, in their order from the row end.
 
 | Row | Group | Devices | Well or tap |
 |---|---|---|---|
@@ -67,11 +67,11 @@ Every port is labelled on metal in the top cell, with the schematic's name, as l
 
 ## 5. Area
 
-The whole core is 130.3 um x 14.4 um, 1878 um² (tk_core.area_um2 of signoff). The row of cells with its end caps is 39.1 um x 5.1 um (200 um²). The header and detectors take 89 um of the length in the main row, and the second row stands 54 um long above its left part. The first layout, with the bias devices in the main row, was 183.2 um x 9.6 um (1755 um²), 142 um of it header and detectors. The second row and the free tracks between sensitive nets add 4.8 um of height, so the area grew by 7 % while the length fell by 53 um. The header and detectors stand beyond the array's last column, so their height does not add to the array's row pitch.
+The whole core is 133.8 um x 17.2 um, 2297 um² (tk_core.area_um2 of signoff, with the detectors of doc/notes/core.md section 3). It was 130.3 um x 14.4 um (1878 um²) before tk_det_lo's xnb went to 8 um and into the second row and its xpa to 1.26/7 um. The row of cells with its end caps is 39.1 um x 5.1 um (200 um²). The first layout, with the bias devices in the main row, was 183.2 um x 9.6 um (1755 um²), 142 um of it header and detectors. The second row and the free tracks between sensitive nets add 4.8 um of height, so the area grew by 7 % while the length fell by 53 um. The header and detectors stand beyond the array's last column, so their height does not add to the array's row pitch.
 
 ## 6. Wiring capacitance of the detectors
 
-The extracted wiring capacitance (capacitance only, from `signoff extract signoff/tk_core.toml tk_core`) of the inner nets of both detectors, before and after the routing of section 3, is given in the following table. The total includes the capacitance to vss and the substrate.
+The extracted wiring capacitance (capacitance only, from `signoff extract signoff/tk_core.toml tk_core`) of the inner nets of both detectors, before and after the routing of section 3, is given in the following table. Both columns precede the detectors' last resize (doc/notes/core.md section 3). The total includes the capacitance to vss and the substrate.
 
 | Net | Total before | Total after | Largest coupling before | Largest coupling to an inner or fast net after |
 |---|---|---|---|---|
@@ -124,6 +124,8 @@ With this layout, phase order holds at ss, because tk_det_lo re-arms 16.7 ns int
 The re-arm still draws a pulse from the array supply: 57 uA at its peak, 8.2 ns into reset at tt (row tt sample 1, rerun by hand with probes and a 0.2 ns largest step), against 51 uA 14 ns into reset with the first layout. It is sharper because the re-arm is faster, and it falls in reset, outside the in-rush figure.
 
 The phase-order miss at tt (sample 1, ph2_to_wl -0.48 ns) is a solver step, not the circuit. The wl_en latch output stepped from 0 V to 1.38 V within one 0.27 ns time step, while det_st, ph2 and so every input of its set path were low. The same deck, rerun by hand with a 0.2 ns largest time step, gave in_order 1, ph2_to_wl 24.3 ns and a 200 ns cycle.
+
+The figures of this section precede the detectors' last redesign: the re-arm stack in both detectors, tk_det_lo without its feedback device, and rdy held high in reset while a detector is latched. With those, the row, reset and powerup benches on the extracted core give the figures of README.md section 1, doc/tables/row_mismatch.md and doc/tables/detector_mismatch.md.
 
 ## 9. Failures met
 
