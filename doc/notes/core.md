@@ -22,18 +22,18 @@ The two detectors differ in their ratios and bias, as the table below shows. The
 
 | Cell | xpa | xpb | xna | xnb | k m | Bias master | Static trip at ss |
 |---|---|---|---|---|---|---|---|
-| tk_det_lo | 1.26/7 um | 6.72/1 um | 0.84/2 um | 0.42/8 um | 299 | 0.42/16 um | not remeasured |
+| tk_det_lo | 1.26/7 um | 6.72/1 um | 0.84/2 um | 0.42/8 um | 299 | 0.42/16 um | 259 mV under VDDA (1.361 V) |
 | tk_det_st | 0.84/1 um | 3.36/1 um | 0.84/2 um | 0.42/4 um | 16 | two 0.42/16 um in series | 31 mV under VDDA |
 
 The sizes follow from the way the replica supply approaches VDDA. The detectors' sense legs draw their current from vrep, and at ss phase I feeds only about 1 uA with vrep 50 mV under VDDA (the current both xpb devices drew there, read through a 0 V source in series with each). With both detectors loaded, vrep stalled about 50 mV under VDDA at ss, where the former tk_det_lo sat, so that detector crept instead of tripping (without their load vrep reaches VDDA minus 10 mV within 40 ns of phase I). tk_det_lo's sense leg runs at an eighth of the reference to load vrep less. A larger bias current would shorten the lag further, but it pulled the trip to 1.44 to 1.47 V at ss, too close to the highest decision voltages over mismatch (1.444 V in the former table, 1.455 V at ss and 1.461 V at sf in the present one).
 
-tk_det_lo has no feedback device from the sense node to g, while tk_det_st keeps one (xnfb). In tk_det_lo on the extracted core, xnfb pulled g down as the sense node rose, so xpb drew from vrep and sagged it by 40 to 140 mV before the first inverter switched. The sag, not the comparator threshold, set most of the spread of vrep at the trip over mismatch. Without xnfb the sense node is latched by xpk alone, and xpa (1.26/7 um, 8.8 um2) has five times its former area at a ratio of 37 to xpb, so the trip sits about 80 mV under VDDA at ss and sf on the extracted core.
+tk_det_lo has no feedback device from the sense node to g, while tk_det_st keeps one (xnfb). In tk_det_lo on the extracted core, xnfb pulled g down as the sense node rose, so xpb drew from vrep and sagged it by 40 to 140 mV before the first inverter switched. The sag, not the comparator threshold, set most of the spread of vrep at the trip over mismatch. Without xnfb the sense node is latched by xpk alone, and xpa (1.26/7 um, 8.8 um2) has five times its former area at a ratio of 37 to xpb, so in the powerup bench on the extracted core the trip sits about 80 mV under VDDA at ss and sf. Its static threshold is much lower (section 6).
 
-tk_det_st only enables the wordline, and the drivers' wl_en latch also waits for ph2 and for the replica's supn2 to fall, so its threshold need not hug VDDA. Its reference leg is doubled (k m = 16, from 8), so it trips 31 mV under VDDA at ss rather than 3 mV, and phase II, which lifts vrep to within a few millivolts of VDDA, overdrives it at once. Its static threshold stays 114 mV above tk_det_lo's at ss and 161 mV above at tt.
+tk_det_st only enables the wordline, and the drivers' wl_en latch also waits for ph2 and for the replica's supn2 to fall, so its threshold need not hug VDDA. Its reference leg is doubled (k m = 16, from 8), so it trips 31 mV under VDDA at ss rather than 3 mV, and phase II, which lifts vrep to within a few millivolts of VDDA, overdrives it at once. Its static threshold sits 227 mV above tk_det_lo's at ss and 317 mV above at tt (hyst bench, section 4).
 
 Both detectors re-arm when vrep falls. The enable inverter (xpi, xni) is weak on purpose, so it crowbars little during phase I, and with idle pulled up by xpi alone the former detectors released about 6 ns after vrep fell (ss, no wiring), with the keeper xpk fighting xnr meanwhile. A stack of two short PMOS devices (xpr1 gated by vrep, xpr2 by outb) now pulls idle up hard, but only while the detector is tripped and vrep is low, so it draws no current during phase I or after the trip.
 
-Measured on the hyst bench, each detector latches on its rising threshold and releases only when idle rises again, where vrep falls through the enable inverter's threshold (0.6 to 1.0 V). The hysteresis is therefore 0.7 to 1 V, far larger than any noise on vrep.
+Measured on the hyst bench, each detector latches on its rising threshold and releases only when idle rises again, where vrep falls through the enable inverter's threshold (0.6 to 1.0 V). The hysteresis is therefore 0.46 to 0.98 V, far larger than any noise on vrep.
 
 ## 4. Figures
 
@@ -49,15 +49,15 @@ The table below gives the powerup bench (replica, tk_core with both detectors, t
 | ff | 302 to 320 | 11.0 to 11.9 | 18.4 to 18.6 | 4.8 to 5.8 | 505 to 646 | 256 to 270 | 0 |
 | fs | 281 to 304 | 11.6 to 12.5 | 19.1 to 19.3 | 4.9 to 5.5 | 621 to 767 | 242 to 258 | 0 |
 
-The hyst bench (benches/hyst.sp) ramps vrep from 0 V to VDDA and back at 0.5 mV/ns with VDDA fixed, and benches/meas_hyst.py reads the input at each output edge. The table below gives its thresholds (hyst, one run at each corner, no mismatch).
+The hyst bench (benches/hyst.sp) ramps vrep from 0 V to VDDA and back at 0.5 mV/ns with VDDA fixed, and benches/meas_hyst.py reads the input at each output edge. The table below gives its thresholds with the present sizes (`signoff sim signoff/tyrkey.toml hyst --corner C`, one run at each of the five corners, schematic, no mismatch, run on 2026-12-23).
 
 | Corner | VDDA (V) | det_lo rise (V) | det_st rise (V) | Both fall (V) | det_lo hysteresis (mV) | det_st hysteresis (mV) |
 |---|---|---|---|---|---|---|
-| ss | 1.62 | 1.475 | 1.589 | 0.690 | 784 | 898 |
-| sf | 1.62 | 1.493 | 1.595 | 0.617 | 876 | 977 |
-| tt | 1.80 | 1.578 | 1.739 | 0.804 | 774 | 935 |
-| ff | 1.98 | 1.676 | 1.888 | 0.916 | 758 | 972 |
-| fs | 1.98 | 1.656 | 1.882 | 0.970 | 687 | 910 |
+| ss | 1.62 | 1.361 | 1.589 | 0.690 | 671 | 898 |
+| sf | 1.62 | 1.397 | 1.595 | 0.617 | 779 | 977 |
+| tt | 1.80 | 1.422 | 1.739 | 0.804 | 618 | 935 |
+| ff | 1.98 | 1.470 | 1.888 | 0.918 | 552 | 970 |
+| fs | 1.98 | 1.430 | 1.881 | 0.970 | 460 | 910 |
 
 The row bench (`signoff sim signoff/tyrkey.toml row --corner tt,ss --samples 2`) gives a cycle of 200.0 ns at ss (230 ns before) and 170.0 ns at tt, in_order 1 and no unsplit replica cell in all four runs, and 301.1 to 303.3 fJ a bit at tt (302.4 to 305.1 before), of which the replica and detectors take 28.3 to 29.0 fJ. The energy falls because both detectors now trip sooner and draw their bias for less time.
 
@@ -106,7 +106,7 @@ The table below summarises the mismatch samples of doc/tables/detector_mismatch.
 
 Every sample met every bound at ss, sf and tt. vrep at the det_lo trip spans 1.475 to 1.505 V at ss (30 mV) and 1.496 to 1.524 V at sf (28 mV), against about 70 mV at ss over 30 samples with the former tk_det_lo on the schematic and 54 mV over 8 samples on the extracted core. The least trip margin is 45.2 mV at ss and 74.1 mV at sf, the least headroom 114.5 mV at ss and 94.4 mV at sf, and decision to ph2 takes at most 29.0 ns. tk_det_st still trips at least 56.1 mV above tk_det_lo.
 
-The row bench at ss on the extracted core (`signoff sim signoff/tyrkey.toml row --corner ss --samples 2`) gives a cycle of 200.0 and 210.0 ns (210 to 230 ns with the former tk_det_lo), phase I to ph2 of 42.1 and 46.2 ns (51.6 to 57.4 ns before), ph2 to wl of 22.3 and 25.4 ns (24 to 35 ns before), in_order 1, no unsplit replica cell and 264.8 and 269.6 fJ a bit. The static thresholds of the hyst bench were not rerun with the present sizes.
+The row bench at ss on the extracted core (`signoff sim signoff/tyrkey.toml row --corner ss --samples 2`) gives a cycle of 200.0 and 210.0 ns (210 to 230 ns with the former tk_det_lo), phase I to ph2 of 42.1 and 46.2 ns (51.6 to 57.4 ns before), ph2 to wl of 22.3 and 25.4 ns (24 to 35 ns before), in_order 1, no unsplit replica cell and 264.8 and 269.6 fJ a bit.
 
 ## 5. Failures met
 
@@ -160,7 +160,9 @@ Without xnfb and with xpa at 1.68/4 um (k m 128), the sag was gone and the trip 
 
 ## 6. Open items
 
-tk_det_lo now meets the trip margin, the headroom and the time from decision to ph2 in 30 of 30 samples at ss, 30 of 30 samples at sf, 30 of 30 samples at tt on the extracted core (section 4.2). Its trip spread is 30 mV at ss and 28 mV at sf, inside the window of about 60 mV. The least margins (trip margin at ss, headroom at sf) are a few tens of millivolts, and the static thresholds have not been remeasured on the hyst bench with the present sizes.
+tk_det_lo now meets the trip margin, the headroom and the time from decision to ph2 in 30 of 30 samples at ss, 30 of 30 samples at sf, 30 of 30 samples at tt on the extracted core (section 4.2). Its trip spread is 30 mV at ss and 28 mV at sf, inside the window of about 60 mV. The least margins (trip margin at ss, headroom at sf) are a few tens of millivolts.
+
+tk_det_lo's static threshold does not lie in that window at ss and sf. The hyst bench (section 4, schematic, no mismatch) puts its rising threshold at 1.361 V at ss and 1.397 V at sf, under the highest decision voltages of the mismatch table (1.448 V at ss, 1.433 V at sf) and under the ss plateau of section 1. In the powerup runs (mismatch table, extracted core) it trips at 1.474 to 1.505 V at ss and 1.496 to 1.524 V at sf, 110 to 140 mV above its static threshold: its bias starts only once vrep lifts idle, and its sense node then takes time to charge. The trip lands in the window through that delay, not through its threshold, so a replica that held its plateau longer than the detector's response would let ph2 latch on undecided cells. No such sample appeared in the 90 of the mismatch table or in the crossings, but the margin is a race. A threshold in the window needs a much smaller k m, and a threshold nearer VDDA met the stall of vrep under the detectors' load described in section 3; this is left open (README, section 3).
 
 tk_det_st does not trip at ss and sf with the pessimistic wiring of section 4.1, and tk_det_lo slows by about 20 ns there. Both detectors carry only a few hundred nanoamperes into a sense node that the couplings to g and outb load two or three times over, and the sense-leg current cannot grow much because it comes from vrep, which phase I feeds with about 1 uA near VDDA at ss. A robust detector needs its high-swing node driven from VDDA, for example an output stage whose current is set by the reference rather than by vrep, with the node that vrep drives kept small and with little swing, and its layout must keep outb and g away from the sense node. outb would also rise sooner in reset with a PMOS from VDDA gated by vrep, which is off near every trip point.
 
