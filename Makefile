@@ -52,8 +52,9 @@ seq:
 	$(PYTHON) tb/seq_bench.py
 
 # Both configurations run side by side. The macro's share of the cores is
-# capped at six, because a whole-macro run holds about 2.7 GB.
-MACRO_CORES := $(shell n=$$(( $(CORES) > 3 ? $(CORES) - 2 : 1 )); echo $$(( n > 6 ? 6 : n )))
+# capped at six, because a whole-macro run holds about 3.3 GB. On three cores
+# or fewer the macro takes them all and tk_core's short run shares one.
+MACRO_CORES := $(shell n=$$(( $(CORES) > 3 ? $(CORES) - 2 : $(CORES) )); echo $$(( n > 6 ? 6 : n )))
 CORE_CORES  := $(shell echo $$(( $(CORES) > 3 ? 2 : 1 )))
 
 signoff: build

@@ -1,7 +1,7 @@
 Tyrkey design review
 ====================
 
-The plan was reviewed before design work. The table keeps each finding, its severity, the fix taken and the run that covers it now. R9 and R10 come from a second reading of the plan, and R11 to R18 from the review of the first circuit.
+The plan was reviewed before design work. The table keeps each finding, its severity, the fix taken and the run that covers it now. R9 and R10 come from a second reading of the plan, R11 to R18 from the review of the first circuit, and R19 from the static thresholds of the drawn detectors.
 
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | ID  | Failing case                                                | Severity | Fix                                                           | Covered by                                                 |
@@ -20,7 +20,8 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R6  | CI over budget                                              | medium   | macro minutes = 60, KLU, 1 ns step bound                      | CI wall time printed by .ci/run                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R7  | Energy allocation too thin                                  | medium   | energy printed by block                                       | row bench: 372 to 378 fJ, listed in signoff/pending        |
+| R7  | Energy allocation too thin                                  | medium   | energy printed by block                                       | row bench energy by block (R12); 308.3 to 308.5 fJ a bit   |
+|     |                                                             |          |                                                               | at tt with the extracted core, listed in signoff/pending   |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R8  | Raw mode and masked bits leak key bits                      | medium   | lock refuses raw and enrol; key_o cleared at start, err, rst  | seq bench cases under lock and raw after boot              |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
@@ -31,15 +32,20 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R11 | tk_det_lo did not follow the window between the replica's   | high     | tk_det_lo and tk_det_st compare the replica supply with VDDA  | powerup bench and project rows det_lo_headroom (at least   |
 |     | decision and VDDA: it tripped 13 mV under VDDA at ss and    |          | through a PMOS diode and a wider copy, latch and cut their    | 60 mV) and decision_to_ph2 (at most 40 ns), every corner,  |
-|     | crept for about 80 ns                                       |          | bias once tripped; det_st trips nearer VDDA than det_lo       | 2 samples; doc/tables/detector_mismatch.md. Headroom is    |
-|     |                                                             |          |                                                               | missed in part of the ss and sf samples and is listed in   |
-|     |                                                             |          |                                                               | signoff/pending                                            |
+|     | crept for about 80 ns                                       |          | bias once tripped, and re-arm through a two-PMOS pull-up as   | 2 samples, extracted core, met;                            |
+|     |                                                             |          | vrep falls; tk_det_lo has no sense-to-g feedback and a 1.26/7 | doc/tables/detector_mismatch.md (30 samples at ss, sf and  |
+|     |                                                             |          | um reference diode; det_st trips nearer VDDA                  | tt, all met, least trip margin 45 mV at ss);               |
+|     |                                                             |          |                                                               | doc/tables/crossings_powerup.md (all met). det_lo's static |
+|     |                                                             |          |                                                               | threshold (hyst bench) lies under the highest decision     |
+|     |                                                             |          |                                                               | voltage at ss and sf, see R19                              |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R12 | Energy 372 to 378 fJ a bit against 300: full bit-line       | high     | wordline closed as the reads start, minimum mux and precharge | row bench energy by block at tt, 2 samples: 280 to 286 fJ  |
-|     | discharge, large sense pairs and broadcast driver nets      |          | devices, 1/0.3 um sense pair, ph2 and wlg gated by the        | with the core as schematic, missed with the extracted core |
-|     |                                                             |          | predecode, smaller buffers; a swing-limited read was tried    | (signoff/pending); offset bench at tt, ss and ff           |
-|     |                                                             |          | three times and dropped                                       | (doc/tables/sense_offset.md); project row sense_margin at  |
-|     |                                                             |          |                                                               | every corner                                               |
+| R12 | Energy 372 to 378 fJ a bit against 300: full bit-line       | high     | wordline closed as the reads start, minimum mux and precharge | row bench energy by block at tt, 2 samples: 308.3 to 308.5 |
+|     | discharge, large sense pairs and broadcast driver nets      |          | devices, 1/0.3 um sense pair with a minimum latch, ph2 and    | fJ a bit with the extracted core (270.5 to 275.9 on the    |
+|     |                                                             |          | wlg gated by the predecode, no dl precharge (dl restored with | schematic), missed after three attempts and listed in      |
+|     |                                                             |          | the bit lines through the mux), and3_1 row resets and buf_1   | signoff/pending; doc/tables/row_mismatch.md (20 samples at |
+|     |                                                             |          | p1 and pre_n; a swing-limited read was tried three times and  | tt and ss); offset bench at the five corners               |
+|     |                                                             |          | dropped                                                       | (doc/tables/sense_offset.md); project row sense_margin (at |
+|     |                                                             |          |                                                               | least 6 fs offset sigmas) at every corner                  |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R13 | In-rush ratio 0.520 to 0.528: phase I's peak at p1 rise     | high     | phase II widened to 1.68/0.3 um on the same 0.42/4 um foot;   | inrush bench at tt, 2 samples, which prints both peaks,    |
 |     | against a narrow phase II                                   |          | the phase-II-alone reference rose to about 200 uA             | the phase of each and vddv at ph2                          |
@@ -51,12 +57,18 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | known answer                                                |          | (benches/meas_*.py on benches/waveform.py)                    | make unit in CI                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R16 | A whole-macro run holds about 2.7 GB, so eight at once      | medium   | the macro configuration runs on at most six cores beside the  | the README's CI record of wall time, CPU time and peak     |
-|     | nearly fill the machine                                     |          | core's two                                                    | memory                                                     |
+|     | nearly fill the machine                                     |          | core's two                                                    | memory (CI's own processes and the whole machine)          |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R17 | A dl precharge had no slot, because one column was always   | high     | each read runs deselect, dl precharge, select and sense from  | project row select_overlap (select with the dl precharge   |
-|     | selected                                                    |          | col_en and dlpre_n; the dl precharge waits for every select   | counts as overlap); seq bench stub checks                  |
-|     |                                                             |          | to read off                                                   |                                                            |
+| R17 | A dl precharge had no slot, because one column was always   | high     | each read runs deselect, select and sense from col_en; the dl | project row select_overlap (row bench, every corner, 2     |
+|     | selected                                                    |          | precharge was removed in the energy work (R12), and dl and    | samples); row bench split_dl_min_mv for the read that      |
+|     |                                                             |          | dlb are restored with the bit lines through two multiplexer   | starts from the previous column's dl                       |
+|     |                                                             |          | PMOS on pre_n, once an evaluation, while every select is off  |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R18 | A det_lo that follows the cells' decision voltage trips low | medium   | det_lo referenced to VDDA (R11)                               | inrush bench prints vddv at ph2 and the phase II step      |
 |     | and makes phase II's own step the peak                      |          |                                                               |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R19 | tk_det_lo's static threshold (hyst bench: 1.361 V at ss,    | medium   | not fixed: a threshold in the window needs a much smaller k   | hyst bench at five corners (doc/notes/core.md, section 4); |
+|     | 1.397 V at sf) lies under the highest replica decision      |          | m, and a threshold nearer VDDA stalled under the detectors'   | powerup trip margins over 90 samples and four crossings    |
+|     | voltages (1.448 V at ss, 1.433 V at sf); its trip lands 110 |          | load at ss (doc/notes/core.md, section 3 and 6)               | all met; not covered by a row; README, section 3           |
+|     | to 140 mV higher only through its response delay            |          |                                                               |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
