@@ -18,7 +18,10 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R5  | Leakage 1 to 2.5 times the limit                            | high     | long phase II and precharge devices, idle with precharge off  | leak bench by path, CI run                                 |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R6  | CI over budget                                              | medium   | macro minutes = 60, KLU, 1 ns step bound                      | CI wall time printed by .ci/run                            |
+| R6  | CI over budget                                              | medium   | macro minutes = 60, KLU, 1 ns step bound                      | CI wall time, CPU time and peak memory, printed by .ci/run |
+|     |                                                             |          |                                                               | and recorded in the README; the last run is over the       |
+|     |                                                             |          |                                                               | 30-minute aim and the 150 core-minute budget (README,      |
+|     |                                                             |          |                                                               | section 3)                                                 |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R7  | Energy allocation too thin                                  | medium   | energy printed by block                                       | row bench energy by block (R12); 308.3 to 308.5 fJ a bit   |
 |     |                                                             |          |                                                               | at tt with the extracted core, listed in signoff/pending   |

@@ -1,6 +1,6 @@
 # Tyrkey
 
-Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the device key of a Bluetooth Low Energy SoC. A 16 x 16 array of 8T cells (a 6T core with two reset pulldowns) is powered up one row at a time through a two-phase header. A replica row on its own header times the power-up. Two detectors compare the replica supply with VDDA: tk_det_lo latches ph2 about 0.15 V under VDDA, once the replica's cells have decided, and starts phase II, and tk_det_st, a regenerative comparator with about 0.9 V of hysteresis, trips nearer VDDA and enables the wordline through a set-only latch that also waits for phase II. The wordline closes as the reads start, and sixteen fully split bit-line pairs are multiplexed 4:1 and sensed by four StrongARM latches, each read as deselect, select and sense. The sequencer (rtl/tk_seq.sv) evaluates each row 15 times, votes, and applies a dark-bit mask. Row 0 with both detectors (tk_core) is drawn in Magic (layout/tk_core.tcl).
+Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the device key of a Bluetooth Low Energy SoC. A 16 x 16 array of 8T cells (a 6T core with two reset pulldowns) is powered up one row at a time through a two-phase header. A replica row on its own header times the power-up. Two detectors compare the replica supply with VDDA: tk_det_lo latches ph2 0.1 to 0.4 V under VDDA, depending on the corner, once the replica's cells have decided, and starts phase II, and tk_det_st, a regenerative comparator with about 0.9 V of hysteresis, trips nearer VDDA and enables the wordline through a set-only latch that also waits for phase II. The wordline closes as the reads start, and sixteen fully split bit-line pairs are multiplexed 4:1 and sensed by four StrongARM latches, each read as deselect, select and sense. The sequencer (rtl/tk_seq.sv) evaluates each row 15 times, votes, and applies a dark-bit mask. Row 0 with both detectors (tk_core) is drawn in Magic (layout/tk_core.tcl).
 
 ```
   SoC: clk rst_n start mode lock raw_row mask_i        key_o mask_o ready busy err
@@ -27,58 +27,67 @@ Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the de
 
 ## 1. Results
 
-The table below holds the figures of the CI run recorded in section 4 (`signoff run` on signoff/tyrkey.toml and signoff/tk_core.toml from a clean clone, ending SIGNOFF OPEN and SIGNOFF PASS). Rows with samples ran 2 fixed-seed mismatch samples at each corner named. tk_core is drawn and signed off on its own (section 2), but the macro benches simulate its schematic with row 0's estimated wire loads, because with the extracted core the detectors fail (section 3).
+The table below holds the figures of the CI run recorded in section 4 (`signoff run` on signoff/tyrkey.toml and signoff/tk_core.toml from a clean clone of commit 9c8e5b7, ending SIGNOFF OPEN and SIGNOFF PASS). Rows with samples ran 2 fixed-seed mismatch samples at each corner named. Every bench that holds the array (reset, row, powerup, inrush, leak, macro, macro_ends) simulates tk_core extracted from its layout (capacitance only), with the replica, read path, drivers and rows 1 to 15 as schematic; that view is written "extracted core" below. signoff prints these rows as "on the schematic", which is a labelling fault of the tool (signoff/pending, tool_view_label). wlgate holds the drivers alone.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| reset_discharge | 5 ns | 0.29 ns | ss | schematic | met |
-| row_cycle | 250 ns | 230 ns (180 to 190 at tt) | ss | schematic | met; the 200 ns aim is missed at ss and sf |
-| phase_order | 1 | 1 | all five | schematic | met |
-| replica_decided | 0 | 0 | all five | schematic | met |
-| det_lo_headroom (project) | at least 60 mV | 54.8 mV | ss | schematic | missed, pending |
-| decision_to_ph2 (project) | at most 40 ns | 30.3 ns | sf | schematic | met |
-| wl_gate_case (project) | at least 0.5 ns | 1.16 ns | ff | schematic | met |
-| sense_margin (project) | at least 180 mV | 643 mV | sf | schematic | met |
-| select_overlap (project) | 0 ns | 0 ns | all five | schematic | met |
-| energy_per_bit | 300 fJ | 305.1 fJ | tt | schematic | missed, pending (aim 255) |
-| leakage | 200 nA | 27.5 nA | ff | schematic | met, within the 150 nA aim |
-| inrush | 0.5 | 0.317 | tt | schematic | met, within the 0.4 aim |
-| ones_fraction | 35 to 65 % | 46.1 to 46.5 % | tt | schematic | met |
-| function_typical | 0 | 0 | tt | schematic | met |
-| function_corners | 0 | 0 | all five | schematic | met |
+| reset_discharge | at most 5 ns | 0.479 ns | ss, sample 1 | extracted core | met |
+| row_cycle | at most 250 ns | 220 ns (160 at ff, 170 at tt) | sf, sample 1 | extracted core | met; the 200 ns aim is missed at ss (210) and sf (220) |
+| phase_order | 1 | 1 | all five | extracted core | met |
+| replica_decided (project) | 0 | 0 | all five | extracted core | met |
+| det_lo_headroom (project) | at least 60 mV | 103.9 mV | sf, sample 2 | extracted core | met |
+| decision_to_ph2 (project) | at most 40 ns | 25.1 ns | sf, sample 2 | extracted core | met |
+| wl_gate_case (project) | at least 0.5 ns | 1.09 ns | ff | schematic (drivers) | met |
+| sense_margin (project) | at least 390 mV | 473.9 mV | sf, sample 1 | extracted core | met |
+| select_overlap (project) | 0 ns | 0 ns | all five | extracted core | met |
+| energy_per_bit | at most 300 fJ | 308.5 fJ (308.3 to 308.5) | tt, sample 1 | extracted core | missed, pending (aim 255) |
+| energy_per_bit_stretch | at most 150 fJ | 308.5 fJ | tt | extracted core | missed (stretch row) |
+| leakage | at most 200 nA | 26.2 nA | ff | extracted core | met, within the 150 nA aim |
+| inrush | at most 0.5 | 0.241 | tt, sample 2 | extracted core | met, within the 0.4 aim |
+| ones_fraction | 35 to 65 % | 48.4 to 50.4 % | tt | extracted core | met |
+| function_typical | 0 | 0 | tt | extracted core | met |
+| function_corners | 0 | 0 | all five | extracted core | met |
 | sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | once | logic | met |
-| core_reset (tk_core.toml) | 5 ns | 0.26 ns | ss | extracted | met |
-| model, agree and flow rows | | | | | not built, pending |
+| core_reset (tk_core.toml) | at most 5 ns | 0.450 ns | ss, sample 2 | tk_core alone, extracted | met |
+| masked_fraction, voted_error_rate, cross_corner_error, model_agreement, flow_violations, flow_slack | | | | | not built, pending (next issue) |
 
-The planted faults are all caught in that run: stale_rdy by sequencer_bench, reset_gates_on_vss by reset_discharge, and tk_core_missing_contact by the LVS of tk_core. The in-rush peak (62 to 63 uA) falls in phase I, 31 to 32 ns before ph2, against 199 to 216 uA for phase II alone. The sense amplifier's offset sigma is 21 to 28 mV over tt, ss and ff (offset bench, 32 amplifiers in each of 2 samples, doc/notes/readdrv.md), so the smallest split at dl (643 mV at sf) is more than 20 sigmas. The crossings (ss at 1.98 V and -20 C, ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, ff at 1.98 V and -20 C) of the powerup, reset and row benches are all met and recorded in doc/tables/crossings_*.md; the row bench draws 364 to 369 fJ a bit at 1.98 V. The detectors over 30 mismatch samples at ss, sf and tt are in doc/tables/detector_mismatch.md.
+The planted faults are all caught in that run: stale_rdy by sequencer_bench, reset_gates_on_vss by reset_discharge, and tk_core_missing_contact by the LVS of tk_core. The in-rush peak (50.6 to 55.0 uA) falls in phase I, 29.6 to 29.9 ns before ph2, against 228 to 237 uA for phase II alone; phase II's own step is 42.7 to 43.5 uA, and the replica supply is at 1.601 to 1.612 V when ph2 latches (inrush, tt). The sense amplifier's offset sigma is 36.5 to 63.5 mV over the five corners (offset bench, 32 amplifiers in each of 2 samples, schematic, doc/tables/sense_offset.md), so the smallest split at dl (473.9 mV at sf) is 7.5 times the largest sigma.
 
-The energy is budgeted and measured by block as follows (fJ a bit at tt). The budget is the plan's allocation, and the measured split is the row bench at tt with 2 samples.
+Records made outside CI, each with the run that made it:
 
-| Block | Budget | Measured |
+- doc/tables/detector_mismatch.md: the powerup bench with 30 samples at each of ss, sf and tt on the extracted core; every sample meets the headroom, the time from decision to ph2, the 40 mV trip margin and the det_st order (least trip margin 45.2 mV at ss).
+- doc/tables/crossings_powerup.md, crossings_reset.md and crossings_row.md: the powerup, reset and row benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core. Every project and locked row is met there except energy, which the limit names at tt only: the row draws 372 to 375 fJ a bit at 1.98 V and 250 to 252 fJ at 1.62 V.
+- doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core. At tt the cycle is 170 ns in all 20 and the energy 300.6 to 310.9 fJ a bit (all 20 above 300); at ss the cycle is 200 to 210 ns and the energy 236.9 to 242.2 fJ; in_order 1 and no unsplit replica cell in all 40.
+- doc/tables/sense_offset.md: the offset bench at the five corners.
+
+The energy is budgeted and measured by block as follows (fJ a bit at tt). The budget is the plan's allocation, and the measured split is the row bench at tt in the CI run (2 samples, extracted core).
+
+| Block (meter) | Budget | Measured |
 |---|---|---|
-| Array row and its header | 45 | 46.1 to 46.8 |
-| Replica and detectors | 30 | 29.0 to 33.9 |
-| Read path (bit lines, mux, dl and sense) | 70 | 95.8 to 98.6 |
-| Drivers | 105 | 128.6 |
+| Array: row 0 with its header, both detectors, rows 1 to 15 idle | 45 | 71.3 to 71.4 |
+| Replica row and its header | 30 | 36.2 to 36.3 |
+| Read path (bit lines, mux, dl and sense) | 70 | 95.9 to 96.1 |
+| Drivers | 105 | 104.7 to 104.9 |
 | Margin | 50 | |
-| Total | 300 (aim 255) | 302.4 to 305.1 |
+| Total | 300 (aim 255) | 308.3 to 308.5 |
 
-The drivers' switched nets were budgeted net by net at 97.7 fJ a bit (doc/notes/readdrv.md, section 3); the rest of the drivers' figure is their internal charge.
+The plan counts the detectors with the replica, while the bench meters them with the array, so the first two rows are best read together: 75 fJ budgeted against 107.5 to 107.7 measured.
+
+The drivers' switched nets were budgeted net by net at 97.7 fJ a bit on the schematic (doc/notes/readdrv.md, section 3); the rest of the drivers' figure is their internal charge. The array and the replica together run 33 fJ a bit over their budget, and the read path 26 fJ: the drawn detectors' inner nets carry 159 fF of wiring (extracted tk_core), which comes to about 32 fJ a bit if each swings once each way across the supply an evaluation (an estimate from the netlist, doc/notes/readdrv.md, section 5).
 
 ## 2. Drawn core
 
-tk_core is 183.2 um x 9.6 um (1755 um²); the cell is 2.32 um x 5.06 um, mirror-symmetric about its axis (doc/notes/layout.md, doc/tk_core_layout.png). `signoff run signoff/tk_core.toml` gives zero DRC errors in the KLayout deck and Magic's rules, an LVS match of 170 devices and 42 ports, a capacitance-only extraction (327 fF of wiring), and core_reset of 0.12 to 0.26 ns at the five corners with both samples, on the extracted netlist of tk_core alone.
+tk_core (row 0 with its 16 cells, its header and both detectors) is 133.8 um x 17.2 um (2297 um², tk_core.area_um2 of the CI run); the cell is 2.32 um x 5.06 um, mirror-symmetric about its axis (doc/notes/layout.md, doc/tk_core_layout.png). `signoff run signoff/tk_core.toml` gives zero DRC errors in the KLayout deck and Magic's rules, an LVS match, a capacitance-only extraction (273 fF of wiring), and core_reset of 0.14 to 0.45 ns at the five corners with both samples, on the extracted netlist of tk_core alone.
 
 ## 3. Open items
 
 signoff/pending lists every item not met or not built, each with its figure or reason. Beyond the error model, agree bench, flow and datasheet (the next issue), these are open:
 
-- Energy misses 300 fJ by 2.4 to 5.1 fJ at tt with row 0's estimated wire loads (280 to 286 fJ without them), after two of three recorded attempts.
-- det_lo's headroom falls to 55 mV at ss in one sample of two, under the 60 mV project row, because its trip lags the replica's ramp. Over 30 samples it is met in 14 at ss and 27 at sf, and one sf sample takes 43 ns from decision to ph2 against 40.
-- With the extracted core in the macro, the detectors latch ph2 at p1 rise at ss and sf, and trip late at tt (220 to 230 ns cycle, 380 fJ). The macro benches therefore run the schematic core.
-- tk_det_st is a latched comparator, not the Schmitt trigger that the specification names.
-- Row cycle is 220 to 230 ns at ss and 210 to 220 ns at sf against the 200 ns aim.
-- The 20-sample row mismatch run (`make row-mismatch`) has not been run.
+- Energy misses 300 fJ a bit at tt: 308.3 to 308.5 fJ in the CI run and 300.6 to 310.9 fJ over 20 samples, after three recorded attempts (doc/notes/readdrv.md). The same design with the schematic core drew 270.5 to 275.9 fJ; the drawn detectors' wiring takes the rest. Reaching 300, and the 255 aim, needs a denser detector layout or detectors whose inner nets swing less.
+- The row cycle is 210 ns at ss and 220 ns at sf against the 200 ns aim (the 250 ns limit is met).
+- tk_det_lo's static threshold (hyst bench: 1.361 V at ss, 1.397 V at sf) lies under the highest replica decision voltages of the mismatch table (1.448 V at ss, 1.433 V at sf). Its trip lands in the window 110 to 140 mV higher only through its response delay, so the margin is a race that the 90 samples and four crossings have not lost (doc/notes/core.md, section 6; design review R19).
+- CI takes longer than the 30-minute aim and more CPU than its 150 core-minute budget (section 4). Each run of a bench that holds the array evaluates all 16 rows' devices at every time step, rows 1 to 15 idle; a lighter deck with those rows reduced to their bit-line load, checked against the full one, is the next step.
+- signoff labels the runs on the extracted core "on the schematic" (tool_view_label in signoff/pending).
 
 ## 4. Set-up and use
 
@@ -95,13 +104,13 @@ The project needs `signoff`, the sign-off command of this machine, with ngspice 
 
 cells/tk_array.spice, cells/tk_macro.spice and benches/tk_macro_metered.spice are generated by cells/gen_levels.py. Every deck writes its waveforms for a post script (benches/meas_*.py), whose measurements have known-answer tests under tests/.
 
-The CI record of one whole run of .ci/run on a clean clone with an empty HOME is given below; .ci/run prints the same lines at its end. Two crossing sweeps (make crossings, on two cores) ran on the same machine during that run, so its wall time and peak memory are higher than CI alone would give. The wall time is above the 30-minute aim.
+The CI record of one whole run of .ci/run on a clean clone of commit 9c8e5b7 with an empty HOME, on this machine with nothing else running, is given below; .ci/run prints the same lines at its end. The later commits change only documents and the order of the [[bench]] list in signoff/tyrkey.toml, which does not set the order in which signoff starts its runs.
 
 | Figure | Value |
 |---|---|
-| Wall time | 2090 s (34.8 min) |
-| CPU time (user) | 8839 s (147 core-minutes) |
-| Peak memory in use on the machine | 21.1 GB, sweeps included |
+| Wall time | 2764 s (46.1 min), above the 30-minute aim |
+| CPU time (user) | 11510 s (192 core-minutes), above the 150 core-minute budget |
+| Peak memory | 15.9 GB resident in CI's own processes, 16.2 GB in use on the machine |
 | Cores | 8 (tyrkey on 6, tk_core on 2) |
 
-A whole-macro run at tt takes 19 minutes of wall time and 37 core-minutes for its two samples, which makes it the critical path of CI.
+Each whole-macro run at tt takes about 33 minutes of one core and starts about 9 minutes in, after the reset and row runs, so it sets the wall time. Every run of a bench that holds the array evaluates all 16 rows at each time step, and the row, macro and macro_ends benches take about four fifths of the CPU time (the row bench now stops at the end of its measured evaluation, which took its share from 70 to 42 core-minutes between two CI runs). On a machine with two cores or three, the Makefile gives tyrkey all of them and tk_core's short run shares one; CI was not run that way here, and from its CPU time it would take about 100 minutes there, inside the 120-minute limit by little.

@@ -1,6 +1,6 @@
 # Design notes: power-up core
 
-These notes cover tk_cell, tk_header, tk_hdrdrv, tk_row, tk_replica, tk_core, tk_det_lo and tk_det_st. Every figure is from the schematic with estimated wire loads, and names the bench, corner and samples that produced it.
+These notes cover tk_cell, tk_header, tk_hdrdrv, tk_row, tk_replica, tk_core, tk_det_lo and tk_det_st. Each figure names the bench, corner and samples that produced it. Those of section 4.2, of the mismatch table and of sections 6 and 7 come from tk_core extracted from its layout, the hyst bench runs the detectors' schematics alone, and the rest come from the schematic with estimated wire loads.
 
 ## 1. Replica plateau
 
@@ -170,4 +170,4 @@ tk_det_st does not trip at ss and sf with the pessimistic wiring of section 4.1,
 
 With tk_core's layout key in signoff/tyrkey.toml and the former detectors, the row bench ran on the extracted core (capacitance only) with the replica, read path and drivers as schematic. At ss and sf, in both samples, ph2 latched 0.7 to 0.9 ns before phase I began, while the replica supply was still at 0 V, so the wordline opened on undecided cells. At tt, phase I to ph2 took 51 to 52 ns against 34 ns on the schematic, the replica supply sagged by about 0.15 V as det_lo tripped (xpb, sourced from vrep, turns fully on), and the row drew 380 fJ a bit with a 220 to 230 ns cycle. The extracted detectors carried 5 to 7 fF of wiring coupling between g, sense and outb, and the core drew a 44 uA pulse about 12 ns into reset as the detectors re-armed while idle rose slowly.
 
-An early ph2 at p1 rise means det_lo was still high when p1 rose, which the slow re-arm explains. The re-arm stack of section 3 now clears both detectors within 9.3 ns of vrep falling at every corner even with the pessimistic wiring, and no early ph2 appeared in the second power-up of section 4.1. The sag and the slow trip at tt match the coupling mechanism of section 4.1, which the present detectors do not yet tolerate at ss and sf, so the drawn core must keep those couplings small until the detectors are made robust. With the present detectors the row bench ran on the extracted core at ss (section 4.2) in order, with no early ph2 and no unsplit replica cell in either sample. The whole macro has not been rerun.
+An early ph2 at p1 rise means det_lo was still high when p1 rose, which the slow re-arm explains. The re-arm stack of section 3 now clears both detectors within 9.3 ns of vrep falling at every corner even with the pessimistic wiring, and no early ph2 appeared in the second power-up of section 4.1. The sag and the slow trip at tt match the coupling mechanism of section 4.1, which the present detectors do not yet tolerate at ss and sf, so the drawn core must keep those couplings small until the detectors are made robust. With the present detectors the row bench ran on the extracted core at ss (section 4.2) in order, with no early ph2 and no unsplit replica cell in either sample. The whole macro on the extracted core reads all 256 cells with no error at tt in both samples, and its first and last rows at every corner (macro and macro_ends benches in the CI run of the README, section 1).

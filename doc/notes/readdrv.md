@@ -122,3 +122,10 @@ Attempt 3 took 30 fJ a bit from 302.4 to 305.1 fJ (row, tt, 2 samples, schematic
 
 - With the dl precharge PMOS taken out, dl and dlb floated behind four off pass gates. The operating point failed dynamic and true gmin stepping and source stepping and fell back to a transient operating point, which ran for over 15 minutes of CPU without finishing the row bench (scratch deck, tt, sample 1). In a second scratch deck that also held the smaller drivers, source stepping converged but the transient stopped at 10 ps with a timestep too small at an amplifier's supply. The two PMOS were kept with their gate on pre_n, which gives dl the previous design's DC path to vdda at no cost a read.
 - The first run of the design without the dl precharge (row, tt, 2 samples) drew 101.1 to 107.0 fJ a bit in the read path, 5 to 8 more than the CI design, although the charge that the dl precharge gave during the reads only moves into the restore at reset. The cells' data had changed with the mismatch draw, and sample 1 now toggled q in most reads. A one-amplifier deck showed that a toggle costs as much as a decision (26 fJ each), and the amplifier's latch and output stage were cut to minimum (read path 95.5 to 100.3 fJ a bit on the same data).
+
+### The drawn core
+
+With tk_core extracted from its layout (capacitance only) and the read path and drivers unchanged, the row bench at tt draws 308.3 to 308.5 fJ a bit in the CI run of the README (2 samples), against 270.5 to 275.9 fJ with the schematic core, and 300.6 to 310.9 fJ over 20 samples (doc/tables/row_mismatch.md). The split by block is 71.3 to 71.4 fJ in the array meter (row 0, its header, both detectors and the idle rows), 36.2 to 36.3 in the replica, 95.9 to 96.1 in the read path and 104.7 to 104.9 in the drivers. The read path and drivers do not hold tk_core, so the rise is in the array and replica meters, which carry row 0 and both detectors.
+
+The extracted netlist gives the detectors' inner nets 159 fF of wiring in all: tk_det_lo's nm 21.9, sense 17.4, g 16.2, idle 12.7, outb 11.0, cut 10.7, bias 4.5, rearm 1.9 and top 1.4 fF, and tk_det_st's sense 11.1, idle 10.3, g 9.5, nm 9.0, outb 7.8, cut 6.4, bias 5.7 and rearm 1.4 fF (totals to every other node, from the tk_core netlist that the CI run simulated). If each of these nets swings once each way across the supply in an evaluation, their wiring costs C V^2 = 159 fF x (1.8 V)^2 = 515 fJ an evaluation, 32 fJ a bit over the 16 bits of a row: most of the rise of about 35 fJ. The rest is the wiring of row 0's cells, its header and the bit lines inside the core. This is an estimate from the netlist, not a measured split by net. A denser detector layout, or detectors whose inner nets swing less, is what remains for the 300 fJ limit.
+
