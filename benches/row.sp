@@ -85,7 +85,7 @@ save vdd vdda_array i(varray) i(vreplica) i(vread) i(vdrivers) p1 sae xmac.supn1
 + xmac.xrep.x14.data xmac.xrep.x14.datan xmac.xrep.x15.data xmac.xrep.x15.datan
 * The run stops once p1 falls the second time, which ends the measured
 * evaluation: after 335 ns, when the first reset is over at every corner and
-* crossing recorded (first fall at 205 to 285 ns, second at 365 ns or later).
+* crossing recorded (first fall at 205 to 265 ns, second at 365 ns or later).
 * A stop before the second fall leaves meas_row.py without it, and it fails.
 stop when time > 335n when v(p1) < 0.3
 tran 1n 650n

@@ -18,7 +18,7 @@ def crossing_cases(samples=2):
             for name, process, supply, temp in CROSSINGS]
 
 
-def crossing_sweep(bench, figures, about, cores=2):
+def crossing_sweep(bench, figures, about):
     return {
         "name": f"crossings_{bench}",
         "make": "crossings",
@@ -28,7 +28,6 @@ def crossing_sweep(bench, figures, about, cores=2):
                  "with tk_core extracted from its layout where the bench holds it, the other blocks on the "
                  "schematic, and two mismatch samples.",
         "table": f"doc/tables/crossings_{bench}.md",
-        "cores": cores,
         "cases": crossing_cases(),
         "figures": figures,
     }
@@ -70,5 +69,5 @@ SWEEPS = {
                                       "The reset bench resets row 0 from resolved cells."),
     "crossings_row": crossing_sweep("row", ["t_cycle_ns", "in_order", "decision_to_ph2_ns", "headroom_mv",
                                             "replica_unsplit", "split_dl_min_mv", "fj_per_bit"],
-                                    "The row bench runs the second evaluation of a boot on row 0.", cores=4),
+                                    "The row bench runs the second evaluation of a boot on row 0."),
 }

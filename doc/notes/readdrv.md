@@ -127,5 +127,5 @@ Attempt 3 took 30 fJ a bit from 302.4 to 305.1 fJ (row, tt, 2 samples, schematic
 
 With tk_core extracted from its layout (capacitance only) and the read path and drivers unchanged, the row bench at tt draws 308.3 to 308.5 fJ a bit in the CI run of the README (2 samples), against 270.5 to 275.9 fJ with the schematic core, and 300.6 to 310.9 fJ over 20 samples (doc/tables/row_mismatch.md). The split by block is 71.3 to 71.4 fJ in the array meter (row 0, its header, both detectors and the idle rows), 36.2 to 36.3 in the replica, 95.9 to 96.1 in the read path and 104.7 to 104.9 in the drivers. The read path and drivers do not hold tk_core, so the rise is in the array and replica meters, which carry row 0 and both detectors.
 
-The extracted netlist gives the detectors' inner nets 159 fF of wiring in all: tk_det_lo's nm 21.9, sense 17.4, g 16.2, idle 12.7, outb 11.0, cut 10.7, bias 4.5, rearm 1.9 and top 1.4 fF, and tk_det_st's sense 11.1, idle 10.3, g 9.5, nm 9.0, outb 7.8, cut 6.4, bias 5.7 and rearm 1.4 fF (totals to every other node, from the tk_core netlist that the CI run simulated). If each of these nets swings once each way across the supply in an evaluation, their wiring costs C V^2 = 159 fF x (1.8 V)^2 = 515 fJ an evaluation, 32 fJ a bit over the 16 bits of a row: most of the rise of about 35 fJ. The rest is the wiring of row 0's cells, its header and the bit lines inside the core. This is an estimate from the netlist, not a measured split by net. A denser detector layout, or detectors whose inner nets swing less, is what remains for the 300 fJ limit.
+The extracted netlist gives the detectors' inner nets 159 fF of wiring in all: tk_det_lo's nm 21.9, sense 17.4, g 16.2, idle 12.7, outb 11.0, cut 10.7, bias 4.5, rearm 1.9 and top 1.4 fF, and tk_det_st's sense 11.1, idle 10.3, g 9.5, nm 9.0, outb 7.8, cut 6.4, bias 5.7 and rearm 1.4 fF (totals to every other node, from the extracted tk_core netlist of the row_mismatch run, which signoff made from the same layout as in the CI run). If each of these nets swings once each way across the supply in an evaluation, their wiring costs C V^2 = 159 fF x (1.8 V)^2 = 515 fJ an evaluation, 32 fJ a bit over the 16 bits of a row: most of the rise of about 35 fJ. The rest is the wiring of row 0's cells, its header and the bit lines inside the core. This is an estimate from the netlist, not a measured split by net. A denser detector layout, or detectors whose inner nets swing less, is what remains for the 300 fJ limit.
 
