@@ -21,3 +21,5 @@ signoff needs every listed cell's schematic to be complete, so tk_row, which tk_
 linearize, first used to put the macro waveforms on a 1 ns grid, aborted ngspice on the whole macro ("realloc(): invalid next size"), after a transient halted by `stop when` and after a full one alike. On a small deck halted by `stop when` it filled the grid up to the stop time with zeros. The macro decks write the simulator's own time points instead.
 
 Storage nodes inside a drawn block are flat nets in its extracted netlist (x0_data where the schematic has x0.data). signoff maps the dotted names for the drawn block at the top of a deck (the core bench of signoff/tk_core.toml probes v(xdut.x0.data)), but not for one nested in the macro (v(xmac.xarr.xcore.x0.data) was not found, while v(xmac.xarr.xcore.x0_data) was). The macro decks therefore probe row 0's storage nodes by their flat names (xmac.xarr.xcore.x0_data), since tk_core is extracted from its layout in every bench that holds it. Note that `signoff sim` still words each verdict as met or missed on the schematic when the deck holds the extracted tk_core; the run folder's cells.spice shows which view ran.
+
+The whole-macro bench was moved to the head of the [[bench]] list of signoff/tyrkey.toml so that its two runs, the longest of CI, would start first. In the CI run of that commit (9c8e5b7) they still started about 9 minutes in, after the reset and row runs: in both CI runs of this issue, signoff started its runs in the order of the specification's rows (reset_discharge, row_cycle, and so on), not of the bench list. The list was put back in its former order.
