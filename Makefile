@@ -8,7 +8,7 @@ HOST    := $(BUILD)/seq/tk_macro_host.vvp
 CORES   ?= $(shell nproc)
 MACRO   := $(BUILD)/signoff/tyrkey.sim.macro/spec/macro/tt_sample_1
 
-.PHONY: all build levels layout macro test unit seq signoff crossings row-mismatch offset-table detector-table pending clean
+.PHONY: all build levels layout macro test unit seq signoff crossings row-mismatch offset-table detector-table idle-check pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at typical
@@ -83,6 +83,9 @@ detector-table: build
 
 row-mismatch: build
 	$(PYTHON) sweeps/record.py row_mismatch
+
+idle-check: build
+	$(PYTHON) sweeps/idle_rows.py
 
 # ------------------------------------------------------------------------------
 # Open items

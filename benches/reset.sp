@@ -2,7 +2,10 @@
 * reset.sp   Row 0 reset from resolved cells
 * ------------------------------------------------------------------------------
 
-.include cells/tk_array.spice
+* Rows 1 to 15 stay in reset throughout, so they are held in their idle form
+* (access devices, header and wire loads), checked against the whole array in
+* doc/tables/idle_rows.md.
+.include benches/tk_array_idle.spice
 .include cells/tk_readpath.spice
 .include benches/tk_macro_metered.spice
 

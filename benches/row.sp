@@ -2,7 +2,10 @@
 * row.sp   Second evaluation of a boot on row 0
 * ------------------------------------------------------------------------------
 
-.include cells/tk_array.spice
+* Rows 1 to 15 stay in reset throughout, so they are held in their idle form
+* (access devices, header and wire loads), checked against the whole array in
+* doc/tables/idle_rows.md.
+.include benches/tk_array_idle.spice
 .include cells/tk_readpath.spice
 .include benches/tk_macro_metered.spice
 
@@ -25,7 +28,9 @@ vseq      vdd_seq      0  {vdd}
 * program 2 starts a boot. Bridges switch at 0.8 V, inside the input range of
 * every corner.
 
-vclk   clk_src   0  pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* The clock drives only the bridge, so its edges take 1 ns. Every source edge
+* limits the time step of the whole circuit, and slow edges cost fewer steps.
+vclk   clk_src   0  pulse(0 {vdd} 4.5n 1n 1n 4n 10n)
 vrstn  rstn_src  0  pwl(0 0 12n 0 12.1n {vdd})
 vprg1  prg1_src  0  {vdd}
 vprg0  prg0_src  0  0
