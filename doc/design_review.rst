@@ -60,7 +60,9 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | known answer                                                |          | (benches/meas_*.py on benches/waveform.py)                    | make unit in CI                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R16 | A whole-macro run holds about 2.7 GB, so eight at once      | medium   | the macro configuration runs on at most six cores beside the  | the README's CI record of wall time, CPU time and peak     |
-|     | nearly fill the machine                                     |          | core's two                                                    | memory (CI's own processes and the whole machine)          |
+|     | nearly fill the machine                                     |          | core's two; the row and reset benches hold rows 1 to 15 in an | memory (CI's own processes and the whole machine: 15.1 GB  |
+|     |                                                             |          | idle form (1.4 GB a run against 2.5 GB), checked against the  | and 15.5 GB in the CI run of 8a04fc1);                     |
+|     |                                                             |          | whole rows on the same draws                                  | doc/tables/idle_rows.md (make idle-check)                  |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R17 | A dl precharge had no slot, because one column was always   | high     | each read runs deselect, select and sense from col_en; the dl | project row select_overlap (row bench, every corner, 2     |
 |     | selected                                                    |          | precharge was removed in the energy work (R12), and dl and    | samples); row bench split_dl_min_mv for the read that      |

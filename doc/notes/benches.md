@@ -10,7 +10,7 @@ The macro decks write one vector a cell (Data minus DataN) rather than both stor
 
 The first timing of the reset bench on the whole metered macro took 16 minutes for 200 ns at tt. ngspice used the SPARSE solver and took the 10 ps print step as its step bound. With KLU (spice options) and a 1 ns print step the same deck ran in 30 s for two samples, with the same reset figure. Every bench now runs that way, and the adaptive step still resolves the edges.
 
-A bench that holds the array spends most of its time loading devices. The metered macro holds 5340 transistors, of which 3930 are in rows 1 to 15, and each run holds about 2.5 GB. With six such runs at once, each ran about half as fast as alone, so the machine's memory traffic, not its cores, bounds CI. Three changes cut that time, and the row bench bounded what each is allowed to move:
+A bench that holds the array spends most of its time loading devices. The metered macro holds 5340 transistors, of which 3930 are in rows 1 to 15, and each run holds about 2.5 GB. With six such runs at once, each ran about half as fast as alone, so the machine's memory traffic, not its cores, bounds CI. Three changes were made to cut that time, each checked on the row bench for how far it moves the figures:
 
 - Device bypass (bypass=1 in the spice options of signoff/tyrkey.toml), which skips a device whose terminal voltages have not moved within tolerance.
 - Clock edges of 1 ns instead of 100 ps in the decks that hold the sequencer. The clock drives only the bridge into the host, and each source edge cuts the time step of the whole circuit.
@@ -27,6 +27,10 @@ The table below gives the row bench at tt, sample 1, run by hand from one `signo
 | bypass, idle rows, 1 ns clock edges | 139 | 10694 | 307.76 | 24.81 | 10.71 | 313.0 |
 
 The idle rows shift the later devices' mismatch draws in that run, because the array then came before the replica and read path. The metered macro now places the array last, so that doc/tables/idle_rows.md compares the two forms on the same draws.
+
+In the CI run of commit 8a04fc1, with eight runs at once, bypass gave nothing to the whole-macro benches (a macro_ends run took 288 s against 281 s before, a whole-macro run 2043 s against about 1965 s), although it took 27 % off a macro_ends run with three runs on the machine (282 s against 388 s). Under that load the runs are bound by memory traffic, which only a smaller circuit reduces, so only the idle rows cut CI's time.
+
+The same mismatch instance does not give exactly the same bitmap under every setting. Against the whole-macro run with the settings of commit c9455bd, the CI run of 8a04fc1 read 12 of 256 bits differently in sample 1 and 5 in sample 2 (ones 129 against 129, and 127 against 124), and macro_ends one of 32 in each sample at tt. These cells are decided within the simulator's numerical resolution, so the transistor bitmap is known only to that extent. The comparison of the model with the transistors must allow for it.
 
 Settings that moved the figures were not taken. The same run with a 5 ns maximum step gave 301.6 fJ and 22.8 ns from phase I to ph2, and one with trtol raised to 7 (ngspice lowers it to 1 for a circuit with XSPICE devices, `set xtrtol=7` restores it) gave 304.8 fJ and 293.5 mV of headroom. reltol=2e-3 gave 313.5 fJ and chgtol=1e-13 gave 310.7 fJ. A 0.5 ns maximum step gave 307.96 fJ against 308.27 fJ at the 1 ns that the decks take from their print step, so that step is fine enough. Gear integration ran slower (365 s against 246 s). The spread of the accepted settings, about 1.5 fJ and 0.5 ns, is the numerical resolution of these figures.
 
