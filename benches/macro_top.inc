@@ -17,6 +17,15 @@ vdd   vdd      0  {vdd}
 vseq  vdd_seq  0  {vdd}
 
 * ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+* Mismatch is drawn in netlist order, so the macro, whose array comes first,
+* stands ahead of every other device. The agree bench then draws the same cells.
+
+xmac vdda vdd vss row0 row1 row2 row3 p1 pre_in wle col0 col1 col_en sae q0 q1 q2 q3 rdy
++ tk_macro
+
+* ------------------------------------------------------------------------------
 * Sequencer and host in d_cosim
 * ------------------------------------------------------------------------------
 * Bridges switch at 0.8 V, inside the input range of every corner.
@@ -59,10 +68,3 @@ xoc1  s_col1 vss vss vdd_seq vdd_seq col1   sky130_fd_sc_hd__buf_2
 xoc0  s_col0 vss vss vdd_seq vdd_seq col0   sky130_fd_sc_hd__buf_2
 xocen s_colen vss vss vdd_seq vdd_seq col_en sky130_fd_sc_hd__buf_2
 xosae s_sae  vss vss vdd_seq vdd_seq sae    sky130_fd_sc_hd__buf_2
-
-* ------------------------------------------------------------------------------
-* Macro
-* ------------------------------------------------------------------------------
-
-xmac vdda vdd vss row0 row1 row2 row3 p1 pre_in wle col0 col1 col_en sae q0 q1 q2 q3 rdy
-+ tk_macro

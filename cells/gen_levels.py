@@ -98,7 +98,12 @@ def idle_row_netlist():
 
 def macro_netlist(name="tk_macro", rails=("vdda", "vdda", "vdda"), title="Analog macro with its drivers",
                   array_last=False):
-    """The macro; rails gives the supply nets of the array, replica and read path."""
+    """The macro; rails gives the supply nets of the array, replica and read path.
+
+    Mismatch is drawn in netlist order. The array comes first unless array_last
+    is set, so that the agree bench, which holds the array first too, draws the
+    same instance as the whole-macro benches.
+    """
     array_rail, replica_rail, read_rail = rails
     supplies = list(dict.fromkeys(rails)) + ["vdd", "vss"]
     ports = supplies + ["row0", "row1", "row2", "row3", "p1", "pre_in", "wle",
@@ -107,6 +112,11 @@ def macro_netlist(name="tk_macro", rails=("vdda", "vdda", "vdda"), title="Analog
     out = [banner(f"{name}.spice", title), ""]
     out.append(wrap([".subckt", name] + ports))
     out.append("")
+    array = ["* array", wrap(["xarr", array_rail, "vss"] + series("supn1_") + series("supn2_")
+                             + series("rst") + series("wl") + ["vrep", "det_lo", "det_st"] + bitlines()
+                             + ["tk_array"]), ""]
+    if not array_last:
+        out += [array[0] + ", first so that the agree bench draws the same cells"] + array[1:]
     out.append("* decode, latches and row drivers")
     out.append(wrap(["xdrv", "vdd", "vss", "row0", "row1", "row2", "row3", "p1", "wle", "col0", "col1",
                      "col_en", "sae_in", "pre_in", "det_lo", "det_st"]
@@ -114,15 +124,10 @@ def macro_netlist(name="tk_macro", rails=("vdda", "vdda", "vdda"), title="Analog
                     + ["supn1_rep", "supn2_rep", "rst_rep", "pre_n", "sae"] + selects
                     + ["rdy", "tk_drivers"]))
     out.append("")
-    array = ["* array", wrap(["xarr", array_rail, "vss"] + series("supn1_") + series("supn2_")
-                             + series("rst") + series("wl") + ["vrep", "det_lo", "det_st"] + bitlines()
-                             + ["tk_array"]), ""]
     if array_last:
-        # Mismatch is drawn in netlist order. With the array last, a deck that
-        # holds the idle array keeps every other device's draw.
+        # With the array last, a deck that holds the idle array keeps every
+        # other device's draw.
         array = [array[0] + ", last so that its idle form keeps the other draws"] + array[1:]
-    else:
-        out += array
     out.append("* replica")
     out.append(f"xrep {replica_rail} vss supn1_rep supn2_rep rst_rep vrep tk_replica")
     out.append("")

@@ -87,6 +87,24 @@ module tk_seq (
   wire refused = (mode == 2'd3) || (lock && mode != MODE_BOOT);
 
   // ----------------------------------------------------------------------------
+  // start edge
+  // ----------------------------------------------------------------------------
+
+  // Only a rising edge of start begins a run, so a start held high across
+  // ready leaves the result alone. start_last resets low, so a start pulse in
+  // the first cycle after rst_n is never lost, and a start held high through
+  // rst_n begins one run.
+  logic start_last;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      start_last <= 1'b0;
+    else
+      start_last <= start;
+
+  wire start_rise = start && !start_last;
+
+  // ----------------------------------------------------------------------------
   // Sequencer
   // ----------------------------------------------------------------------------
 
@@ -121,7 +139,7 @@ module tk_seq (
 
         // start of a run
         IDLE:
-          if (start) begin
+          if (start_rise) begin
             key_o  <= '0;
             mask_o <= '0;
             ones   <= '0;

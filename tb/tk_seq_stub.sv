@@ -29,8 +29,17 @@ module tk_seq_stub #(
   localparam realtime CYCLE_MAX   = 250.0;
   localparam realtime SETTLE_MIN  = 2.0;
   localparam realtime EPSILON     = 0.01;
+  localparam int      EVALUATIONS = 15;
 
-  real     prob [256];
+  // responses from the file, cell i at bit i
+  logic [255:0] enrol_draw [EVALUATIONS];
+  logic [255:0] boot_draw  [EVALUATIONS];
+  logic [255:0] mask_file, key_file;
+
+  // mode of the run, set by the bench: 0 boot, 1 enrol, 2 raw
+  logic [1:0]   mode = 2'd0;
+  int           row_evaluations [16];
+
   int      seed          = SEED;
   bit      never_ready   = 1'b0;
   bit      abort_ok      = 1'b0;
@@ -83,27 +92,102 @@ module tk_seq_stub #(
     return real'($random(seed) & 32'h7fffffff) / 2147483648.0;
   endfunction
 
-  task automatic load(input string path);
-    int    fd, n;
-    string line;
-    real   value;
-    n  = 0;
+  // 64 hex digits, most significant first
+  task automatic parse_word(input string digits, output logic [255:0] value, output bit ok);
+    byte        character;
+    logic [3:0] digit;
+    value = '0;
+    ok    = digits.len() == 64;
+    for (int i = 0; i < digits.len() && ok; i++) begin
+      character = digits[i];
+      if (character >= "0" && character <= "9")
+        digit = character - "0";
+      else if (character >= "a" && character <= "f")
+        digit = character - "a" + 10;
+      else if (character >= "A" && character <= "F")
+        digit = character - "A" + 10;
+      else
+        ok = 1'b0;
+      value = {value[251:0], digit};
+    end
+  endtask
+
+  // Every draw line, the mask and the key must appear exactly once, so a
+  // short or garbled file can never pass.
+  task automatic load(input string path, output bit ok);
+    int           fd, number, evaluation, fields;
+    string        line, word, digits, extra;
+    logic [255:0] value;
+    bit           parsed;
+    int           enrol_seen [EVALUATIONS];
+    int           boot_seen  [EVALUATIONS];
+    int           mask_seen, key_seen;
+
+    ok = 1'b0;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       fail({"cannot open ", path});
       return;
     end
-    while (!$feof(fd) && n < 256) begin
-      if ($fgets(line, fd) == 0) break;
-      if (line.len() == 0 || line[0] == "#") continue;
-      if ($sscanf(line, "%f", value) == 1) begin
-        prob[n] = value;
-        n++;
+
+    for (int k = 0; k < EVALUATIONS; k++) begin
+      enrol_seen[k] = 0;
+      boot_seen[k]  = 0;
+    end
+    mask_seen = 0;
+    key_seen  = 0;
+    number    = 0;
+
+    while ($fgets(line, fd) != 0) begin
+      number++;
+      if (line[0] == "#" || $sscanf(line, "%s", word) != 1)
+        continue;
+      parsed = 1'b0;
+      if (word == "enrol" || word == "boot") begin
+        fields = $sscanf(line, "%s %d %s %s", word, evaluation, digits, extra);
+        if (fields == 3 && evaluation >= 0 && evaluation < EVALUATIONS) begin
+          parse_word(digits, value, parsed);
+          if (word == "enrol") begin
+            enrol_draw[evaluation] = value;
+            enrol_seen[evaluation]++;
+          end else begin
+            boot_draw[evaluation] = value;
+            boot_seen[evaluation]++;
+          end
+        end
+      end else if (word == "mask" || word == "key") begin
+        fields = $sscanf(line, "%s %s %s", word, digits, extra);
+        if (fields == 2) begin
+          parse_word(digits, value, parsed);
+          if (word == "mask") begin
+            mask_file = value;
+            mask_seen++;
+          end else begin
+            key_file = value;
+            key_seen++;
+          end
+        end
+      end
+      if (!parsed) begin
+        fail($sformatf("%s line %0d is garbled", path, number));
+        $fclose(fd);
+        return;
       end
     end
     $fclose(fd);
-    if (n != 256)
-      fail($sformatf("%0d probabilities read from %s", n, path));
+
+    ok = 1'b1;
+    for (int k = 0; k < EVALUATIONS; k++) begin
+      if (enrol_seen[k] != 1 || boot_seen[k] != 1) begin
+        fail($sformatf("%s has %0d enrol %0d and %0d boot %0d lines",
+                       path, enrol_seen[k], k, boot_seen[k], k));
+        ok = 1'b0;
+      end
+    end
+    if (mask_seen != 1 || key_seen != 1) begin
+      fail($sformatf("%s has %0d mask and %0d key lines", path, mask_seen, key_seen));
+      ok = 1'b0;
+    end
   endtask
 
   task automatic clear();
@@ -112,6 +196,8 @@ module tk_seq_stub #(
       reads[i] = 0;
       last[i]  = 1'b0;
     end
+    for (int r = 0; r < 16; r++)
+      row_evaluations[r] = 0;
     evaluations = 0;
   endtask
 
@@ -126,14 +212,29 @@ module tk_seq_stub #(
       rdy = 1'b1;
   endtask
 
+  // Evaluation k of a row in a boot or enrolment takes that mode's draw k,
+  // and a raw read takes boot draw 0 of its row.
   always @(posedge p1) begin
-    realtime delay;
+    realtime      delay;
+    int           evaluation;
+    logic [255:0] draw;
     p1_rises++;
     token++;
     read_count = 0;
     powered    = 1'b1;
-    for (int c = 0; c < 16; c++)
-      cells[c] = uniform() < prob[16*row + c];
+
+    evaluation = row_evaluations[row];
+    row_evaluations[row]++;
+    if (mode == 2'd2) begin
+      draw = boot_draw[0];
+    end else begin
+      if (evaluation >= EVALUATIONS) begin
+        fail($sformatf("row %0d powered %0d times", row, evaluation + 1));
+        evaluation = EVALUATIONS - 1;
+      end
+      draw = (mode == 2'd1) ? enrol_draw[evaluation] : boot_draw[evaluation];
+    end
+    cells = draw[16*row +: 16];
 
     delay      = (rdy_delay > 0.0) ? rdy_delay : RDY_MIN + RDY_SPAN * uniform();
     last_delay = delay;

@@ -54,6 +54,7 @@ module tk_seq_tb;
   int           cycles   = 0;
   int           histogram [16];
   logic [255:0] enrolled;
+  logic [255:0] file_vote, file_dark;
 
   always @(posedge clk) begin
     cycles++;
@@ -121,6 +122,7 @@ module tk_seq_tb;
 
   task automatic run(input logic [1:0] run_mode, input logic [3:0] run_row, input string what);
     stub.clear();
+    stub.mode = run_mode;
     pulse_start(run_mode, run_row);
     wait_done(what);
     if (ready !== 1'b1 || err !== 1'b0 || busy !== 1'b0)
@@ -143,22 +145,49 @@ module tk_seq_tb;
     expect_zero(mask_o, {what, " mask_o"});
   endtask
 
-  // ready and the result hold until the next start
+  // ready and the result hold until the next rising edge of start
   task automatic expect_held(input string what);
     logic [255:0] key, mask;
-    key  = key_o;
-    mask = mask_o;
+    int           rises;
+    key   = key_o;
+    mask  = mask_o;
+    rises = stub.p1_rises;
     repeat (20) @(posedge clk);
     #1;
-    if (ready !== 1'b1 || key_o !== key || mask_o !== mask)
+    if (ready !== 1'b1 || busy !== 1'b0 || key_o !== key || mask_o !== mask)
       fail({what, ": result not held"});
+    if (stub.p1_rises != rises)
+      fail({what, ": a row was powered after ready"});
   endtask
 
   // ----------------------------------------------------------------------------
-  // Expected results from the responses that the stub delivered
+  // Expected results
   // ----------------------------------------------------------------------------
 
-  task automatic check_voted(input logic [1:0] run_mode, input logic [255:0] mask, input string what);
+  // vote and dark cells of the file's draws, which must give its mask and key
+  task automatic count_file();
+    int enrol_ones, boot_ones;
+    for (int i = 0; i < 256; i++) begin
+      enrol_ones = 0;
+      boot_ones  = 0;
+      for (int k = 0; k < 15; k++) begin
+        enrol_ones += stub.enrol_draw[k][i];
+        boot_ones  += stub.boot_draw[k][i];
+      end
+      file_dark[i] = enrol_ones >= 2 && enrol_ones <= 13;
+      file_vote[i] = boot_ones >= 8;
+    end
+    if (stub.mask_file !== file_dark)
+      fail("the file's mask is not the dark cells of its enrol draws");
+    if (stub.key_file !== (file_vote & ~stub.mask_file))
+      fail("the file's key is not the vote of its boot draws with its mask");
+  endtask
+
+  // Each bit is checked against the count of the bits that the stub
+  // delivered and against the file. from_file compares key_o with the
+  // file's own key, for a boot with the enrolled mask.
+  task automatic check_voted(input logic [1:0] run_mode, input logic [255:0] mask, input string what,
+                             input bit from_file = 1'b0);
     int  ones;
     bit  voted, dark;
     for (int i = 0; i < 256; i++) begin
@@ -170,10 +199,14 @@ module tk_seq_tb;
       dark  = ones >= 2 && ones <= 13;
       if (run_mode == BOOT) begin
         expect_bit(key_o[i], voted && !mask[i], {what, " key_o"}, i);
+        expect_bit(key_o[i], file_vote[i] && !mask[i], {what, " key_o against the file's vote"}, i);
+        if (from_file)
+          expect_bit(key_o[i], stub.key_file[i], {what, " key_o against the file's key"}, i);
         expect_bit(mask_o[i], 1'b0, {what, " mask_o"}, i);
       end else begin
         expect_bit(key_o[i], 1'b0, {what, " key_o"}, i);
         expect_bit(mask_o[i], dark, {what, " mask_o"}, i);
+        expect_bit(mask_o[i], stub.mask_file[i], {what, " mask_o against the file's mask"}, i);
       end
     end
     if (stub.evaluations != 240)
@@ -186,6 +219,7 @@ module tk_seq_tb;
         if (stub.reads[i] != 1)
           fail($sformatf("%s: cell %0d read %0d times", what, i, stub.reads[i]));
         expect_bit(key_o[i], stub.last[i], {what, " key_o"}, i);
+        expect_bit(key_o[i], stub.boot_draw[0][i], {what, " key_o against boot draw 0"}, i);
       end else begin
         expect_bit(key_o[i], 1'b0, {what, " key_o"}, i);
       end
@@ -214,12 +248,16 @@ module tk_seq_tb;
   initial begin
     string path;
     int    rises, start_time, abort_time;
+    bit    loaded;
 
-    if (!$value$plusargs("responses=%s", path))
-      path = "tests/cases/seq_responses.txt";
-    stub.load(path);
     for (int n = 0; n < 16; n++)
       histogram[n] = 0;
+    if (!$value$plusargs("responses=%s", path))
+      path = "tests/cases/seq_responses.txt";
+    stub.load(path, loaded);
+    if (!loaded)
+      finish();
+    count_file();
 
     // reset
     repeat (3) @(posedge clk);
@@ -240,7 +278,7 @@ module tk_seq_tb;
 
     mask_i = enrolled;
     run(BOOT, 4'd0, "boot");
-    check_voted(BOOT, mask_i, "boot");
+    check_voted(BOOT, mask_i, "boot", 1'b1);
     expect_held("boot");
 
     // raw after boot leaves no boot bits
@@ -262,6 +300,7 @@ module tk_seq_tb;
     // start while busy is ignored
     mask_i = enrolled;
     stub.clear();
+    stub.mode = BOOT;
     pulse_start(BOOT, 4'd0);
     repeat (1500) @(posedge clk);
     pulse_start(RAW, 4'd9);
@@ -271,10 +310,58 @@ module tk_seq_tb;
     wait_done("start while busy");
     if (ready !== 1'b1 || err !== 1'b0)
       fail("start while busy: run did not complete");
-    check_voted(BOOT, mask_i, "start while busy");
+    check_voted(BOOT, mask_i, "start while busy", 1'b1);
+
+    // start held high across the end of an enrolment and of a boot
+    stub.clear();
+    stub.mode = ENROL;
+    @(negedge clk);
+    mode  = ENROL;
+    start = 1'b1;
+    @(negedge clk);
+    if (busy !== 1'b1 || ready !== 1'b0)
+      fail("enrol, start held: no run began");
+    wait_done("enrol, start held");
+    check_voted(ENROL, '0, "enrol, start held");
+    expect_held("enrol, start held");
+
+    mask_i = enrolled;
+    stub.clear();
+    stub.mode = BOOT;
+    @(negedge clk);
+    start = 1'b0;
+    mode  = BOOT;
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    if (busy !== 1'b1 || ready !== 1'b0)
+      fail("second rising edge of start: no run began");
+    wait_done("boot, start held");
+    check_voted(BOOT, mask_i, "boot, start held", 1'b1);
+    expect_held("boot, start held");
+
+    // start held high through rst_n begins exactly one run
+    @(negedge clk);
+    mode    = RAW;
+    raw_row = 4'd11;
+    stub.clear();
+    stub.mode = RAW;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #2 rst_n = 1'b1;
+    @(posedge clk);
+    #1;
+    if (busy !== 1'b1)
+      fail("start held through rst_n: no run began");
+    wait_done("start held through rst_n");
+    check_raw(4'd11, "start held through rst_n");
+    expect_held("start held through rst_n");
+    @(negedge clk);
+    start = 1'b0;
 
     // rst_n during an enrolment, then a clean restart
     stub.clear();
+    stub.mode = ENROL;
     pulse_start(ENROL, 4'd0);
     wait (row == 4'd3);
     repeat (37) @(posedge clk);
@@ -295,6 +382,7 @@ module tk_seq_tb;
 
     // watchdog in the middle of a boot
     stub.clear();
+    stub.mode = BOOT;
     pulse_start(BOOT, 4'd0);
     wait (row == 4'd2);
     @(negedge p1);
@@ -332,7 +420,7 @@ module tk_seq_tb;
     lock = 1'b1;
     run_refused(ENROL, "enrol under lock");
     run(BOOT, 4'd0, "boot under lock");
-    check_voted(BOOT, mask_i, "boot under lock");
+    check_voted(BOOT, mask_i, "boot under lock", 1'b1);
     run_refused(RAW, "raw under lock after boot");
     lock = 1'b0;
 

@@ -1,0 +1,185 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# agree_bench.py   Power-up of 256 cells against the model
+# ------------------------------------------------------------------------------
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import decision  # noqa: E402
+import model_bench  # noqa: E402
+import spice  # noqa: E402
+
+STEPS = ("0.2n", "0.1n")      # two power-ups; a cell that reads differently is numerically undecided
+HOLD = 2e-9                   # s at each forced point
+SETTLE = 1.5e-9               # s into the hold before the currents are read
+SADDLE_LINE = np.arange(0.50, 1.301, 0.05)
+
+
+# ------------------------------------------------------------------------------
+# Forced points
+# ------------------------------------------------------------------------------
+
+def points(point, vdda, study):
+    """(vddv, Data, DataN) of each forced point, with its name."""
+    found = [("decision", point.vddv, point.common, point.common),
+             ("decision_step", point.vddv, point.common + model_bench.STEP, point.common),
+             ("full_supply", vdda, vdda / 2, vdda / 2)]
+    found += [(f"saddle_{v:.2f}", vdda, v, v) for v in SADDLE_LINE]
+    if study:
+        for vddv in np.arange(0.70, 1.201, 0.05):
+            for common in np.arange(0.05, 0.601, 0.05):
+                found.append((f"grid_{vddv:.2f}_{common:.2f}", vddv, common, common))
+    return found
+
+
+def pwl(values):
+    text = []
+    for index, value in enumerate(values):
+        start, end = index * HOLD, (index + 1) * HOLD
+        text += [f"{start + (0.1e-9 if index else 0):.4g} {value:.6g}", f"{end:.4g} {value:.6g}"]
+    return "pwl(" + " ".join(text) + ")"
+
+
+def forcing(nodes, forced):
+    lines = [".model force sw vt=0.5 vh=0 ron=1e-3 roff=1e12", "vforce on 0 dc 0",
+             "vcd fcd 0 " + pwl([p[2] for p in forced]), "vcn fcn 0 " + pwl([p[3] for p in forced]),
+             "vdv fvdd 0 " + pwl([p[1] for p in forced])]
+    for cell, (data, datan) in enumerate(nodes):
+        lines += [f"vmd{cell} {data} fd{cell} 0", f"sfd{cell} fd{cell} fcd on 0 force",
+                  f"vmn{cell} {datan} fn{cell} 0", f"sfn{cell} fn{cell} fcn on 0 force"]
+    for row in range(spice.ROWS):
+        lines += [f"vmv{row} xarr.vddv{row} fv{row} 0", f"sfv{row} fv{row} fvdd on 0 force"]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def simulate(run, point, study):
+    nodes = spice.array_nodes()
+    forced = points(point, float(os.environ.get("SIGNOFF_VDDA", run.vdd)), study)
+    deck = [f"* agree bench at {run.corner}", f'.include "{run.header}"', f'.include "{run.netlist}"',
+            f'.include "{ROOT / "model" / "agree.sp"}"']
+    deck += forcing(nodes, forced)
+    deck += [".control", "save " + " ".join(n for pair in nodes for n in pair),
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+
+    # power-ups at two time steps
+    for tag, step in zip(("a", "b"), STEPS):
+        deck.append(f"tran {step} 200n")
+        for row in range(spice.ROWS):
+            columns = []
+            for column in range(spice.COLUMNS):
+                data, datan = nodes[16 * row + column]
+                deck.append(f"let s{row}_{column} = v({data}) - v({datan})")
+                columns.append(f"s{row}_{column}")
+            deck.append(f"wrdata {tag}_split{row}.txt " + " ".join(columns))
+        deck.append("destroy all")
+
+    # The forced points follow in a transient from zero, so no operating point of
+    # the whole array is solved. Gear damps the steps at the switched nodes.
+    deck += ["alter vforce dc = 1", "option method=gear", "delete all",
+             "save " + " ".join(f"i(vmd{c}) i(vmn{c})" for c in range(len(nodes))),
+             f"tran 0.05n {len(forced) * HOLD:.4g} uic", "option numdgt=10"]
+    for row in range(spice.ROWS):
+        names = " ".join(f"i(vmd{c}) i(vmn{c})" for c in range(16 * row, 16 * row + 16))
+        deck.append(f"wrdata forced{row}.txt {names}")
+    deck += [".endc", ".end"]
+    run.simulate("agree", deck)
+    return forced
+
+
+def read_bits(run, tag):
+    bits = np.zeros(256, dtype=int)
+    for row in range(spice.ROWS):
+        table = spice.read_table(run.folder / f"{tag}_split{row}.txt")
+        for column in range(spice.COLUMNS):
+            bits[16 * row + column] = int(table[f"s{row}_{column}"][-1] > 0)
+    return bits
+
+
+def read_currents(run, forced):
+    """dI = I_Data - I_DataN of each cell at each forced point, and the common-mode current."""
+    delta = np.zeros((len(forced), 256))
+    common = np.zeros((len(forced), 256))
+    for row in range(spice.ROWS):
+        table = spice.read_table(run.folder / f"forced{row}.txt")
+        time = table["time"]
+        for index in range(len(forced)):
+            window = (time >= index * HOLD + SETTLE) & (time <= (index + 1) * HOLD)
+            if window.sum() < 2:
+                raise spice.SimulationError(f"forced point {index} holds too few time points")
+            for c in range(16 * row, 16 * row + 16):
+                data, datan = table[f"i(vmd{c})"][window].mean(), table[f"i(vmn{c})"][window].mean()
+                delta[index, c] = data - datan
+                common[index, c] = data + datan
+    return delta, common
+
+
+def saddle_delta(forced, delta, common):
+    """dI at each cell's static saddle: where its common-mode current crosses zero on the full supply."""
+    line = [i for i, p in enumerate(forced) if p[0].startswith("saddle_")]
+    levels = np.array([forced[i][2] for i in line])
+    result = np.zeros(256)
+    for c in range(256):
+        current = common[line, c]
+        crossing = np.flatnonzero(np.diff(np.sign(current)) != 0)
+        if len(crossing) == 0:
+            raise spice.SimulationError(f"cell {c} has no saddle between {levels[0]} and {levels[-1]} V")
+        i = crossing[0]
+        fraction = current[i] / (current[i] - current[i + 1])
+        result[c] = delta[line[i], c] + fraction * (delta[line[i + 1], c] - delta[line[i], c])
+    return result
+
+
+def main():
+    run = spice.Run.from_environment()
+    study = os.environ.get("AGREE_STUDY") == "1"
+    point = model_bench.locate(run, run.header, run.corner)
+    forced = simulate(run, point, study)
+    bits, bits_fine = read_bits(run, "a"), read_bits(run, "b")
+    delta, common = read_currents(run, forced)
+    index = {p[0]: i for i, p in enumerate(forced)}
+    gain = (delta[index["decision_step"]] - delta[index["decision"]]) / model_bench.STEP
+    offsets = delta[index["decision"]] / gain
+
+    def agreement(prediction):
+        return 100.0 * float(np.mean((prediction > 0).astype(int) == bits))
+
+    figures = {
+        "agreement_pct": agreement(delta[index["decision"]]),
+        "offset_sigma_mv": float(np.std(offsets)) * 1e3,
+        "undecided_cells": int(np.sum(bits != bits_fine)),
+        "ones_pct": 100.0 * float(np.mean(bits)),
+        "full_supply_agreement_pct": agreement(delta[index["full_supply"]]),
+        "saddle_agreement_pct": agreement(saddle_delta(forced, delta, common)),
+        "decision_vddv": point.vddv,
+        "decision_common": point.common,
+        "negative_gain_cells": int(np.sum(gain <= 0)),
+    }
+    with open(run.folder / "cells.txt", "w") as out:
+        out.write("# cell transistor_bit fine_step_bit offset_mv\n")
+        for c in range(256):
+            out.write(f"{c} {bits[c]} {bits_fine[c]} {offsets[c] * 1e3:.4f}\n")
+    if study:
+        with open(run.folder / "study.txt", "w") as out:
+            out.write("# name vddv data datan agreement_pct\n")
+            for name, vddv, data, datan in forced:
+                if data == datan:
+                    out.write(f"{name} {vddv:.3f} {data:.3f} {datan:.3f} {agreement(delta[index[name]]):.2f}\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, decision.DecisionError, ValueError) as error:
+        print(f"agree bench: {error}", file=sys.stderr)
+        sys.exit(1)

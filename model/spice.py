@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# spice.py   ngspice runs for the model and agree benches
+# ------------------------------------------------------------------------------
+import dataclasses
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROWS = 16
+COLUMNS = 16
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def array_nodes():
+    """Data and DataN of each cell, cell = 16 * row + column, as flat names.
+
+    Row 0 is the drawn core, whose extraction flattens its cells' nets.
+    """
+    nodes = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if row == 0:
+                nodes.append((f"xarr.xcore.x{column}_data", f"xarr.xcore.x{column}_datan"))
+            else:
+                nodes.append((f"xarr.xr{row}.x{column}.data", f"xarr.xr{row}.x{column}.datan"))
+    return nodes
+
+
+@dataclasses.dataclass
+class Run:
+    folder: pathlib.Path
+    header: pathlib.Path
+    netlist: pathlib.Path
+    corner: str
+    vdd: float
+    seed: str
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+            return cls(folder, pathlib.Path(os.environ["SIGNOFF_HEADER"]),
+                       pathlib.Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"],
+                       float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_SEED", ""))
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+
+    def simulate(self, name, lines):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        log = self.folder / f"{name}.log"
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
+        found = ERROR.search(result.stdout + result.stderr)
+        if found:
+            raise SimulationError(f"ngspice printed '{found.group(0).strip()}', see {log}")
+        return result.stdout
+
+
+def read_table(path):
+    """A wrdata file with one scale column and named vectors."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    try:
+        values = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise SimulationError(f"unreadable number in {path}") from None
+    if values.ndim != 2 or values.shape[1] != len(names) or len(values) < 2:
+        raise SimulationError(f"{path} holds {values.shape} values for {len(names)} names")
+    return {name: values[:, index] for index, name in enumerate(names)}
