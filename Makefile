@@ -8,7 +8,7 @@ HOST    := $(BUILD)/seq/tk_macro_host.vvp
 CORES   ?= $(shell nproc)
 MACRO   := $(BUILD)/signoff/tyrkey.sim.macro/spec/macro/tt_sample_1
 
-.PHONY: all build levels layout macro test unit seq signoff crossings row-mismatch offset-table detector-table idle-check pending clean
+.PHONY: all build levels layout macro test unit seq signoff crossings row-mismatch offset-table detector-table idle-check responses agree-study datasheet pending clean
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at typical
@@ -86,6 +86,35 @@ row-mismatch: build
 
 idle-check: build
 	$(PYTHON) sweeps/idle_rows.py
+
+# The sequencer bench's responses are drawn from the model's P(one) at tt,
+# sample 1, and committed with the command that drew them.
+RESPONSES := $(BUILD)/responses/spec/model/tt_sample_1
+
+responses: build
+	$(SIGNOFF) sim signoff/tyrkey.toml model --corner tt -j 2 --out $(BUILD)/responses
+	{ echo "# Copied by make responses from $(RESPONSES)/p_one.txt"; cat $(RESPONSES)/p_one.txt; } > tests/cases/p_one.txt
+	$(PYTHON) model/responses.py tests/cases/p_one.txt tests/cases/seq_responses.txt --seed 1
+
+# The agree bench with a grid of forced points around the decision point
+agree-study: build
+	AGREE_STUDY=1 $(SIGNOFF) sim signoff/tyrkey.toml agree --corner tt -j 2 --out $(BUILD)/agree_study
+	$(PYTHON) model/agree_table.py $(BUILD)/agree_study > doc/tables/agree_points.md
+
+# ------------------------------------------------------------------------------
+# Datasheet from a finished run
+# ------------------------------------------------------------------------------
+# RUN and CORE are the run folders of signoff/tyrkey.toml and tk_core.toml,
+# and RUN_NAME the words that name the run beside every table.
+RUN  ?= $(BUILD)/signoff/tyrkey
+CORE ?= $(BUILD)/signoff/tk_core
+
+datasheet:
+	$(if $(RUN_NAME),,$(error give RUN_NAME, the words that name the run))
+	$(PYTHON) doc/plots/plot_powerup.py $(RUN) --run-name "$(RUN_NAME)"
+	$(PYTHON) doc/plots/plot_energy.py $(RUN) --run-name "$(RUN_NAME)"
+	$(PYTHON) doc/plots/plot_cells.py $(RUN) --run-name "$(RUN_NAME)"
+	$(PYTHON) doc/make_datasheet.py --run $(RUN) --core $(CORE) --run-name "$(RUN_NAME)"
 
 # ------------------------------------------------------------------------------
 # Open items

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -14,10 +15,10 @@ import decision  # noqa: E402
 import model_bench  # noqa: E402
 import spice  # noqa: E402
 
-STEPS = ("0.2n", "0.1n")      # two power-ups; a cell that reads differently is numerically undecided
+STEPS = ("0.05n", "0.025n")   # two power-ups; a cell that reads differently is numerically undecided
 HOLD = 2e-9                   # s at each forced point
 SETTLE = 1.5e-9               # s into the hold before the currents are read
-SADDLE_LINE = np.arange(0.50, 1.301, 0.05)
+SADDLE_LINE = np.arange(0.30, 1.301, 0.05)
 
 
 # ------------------------------------------------------------------------------
@@ -26,7 +27,8 @@ SADDLE_LINE = np.arange(0.50, 1.301, 0.05)
 
 def points(point, vdda, study):
     """(vddv, Data, DataN) of each forced point, with its name."""
-    found = [("decision", point.vddv, point.common, point.common),
+    found = [("settle", point.vddv, point.common, point.common),
+             ("decision", point.vddv, point.common, point.common),
              ("decision_step", point.vddv, point.common + model_bench.STEP, point.common),
              ("full_supply", vdda, vdda / 2, vdda / 2)]
     found += [(f"saddle_{v:.2f}", vdda, v, v) for v in SADDLE_LINE]
@@ -46,33 +48,51 @@ def pwl(values):
 
 
 def forcing(nodes, forced):
-    lines = [".model force sw vt=0.5 vh=0 ron=1e-3 roff=1e12", "vforce on 0 dc 0",
-             "vcd fcd 0 " + pwl([p[2] for p in forced]), "vcn fcn 0 " + pwl([p[3] for p in forced]),
+    lines = ["vcd fcd 0 " + pwl([p[2] for p in forced]), "vcn fcn 0 " + pwl([p[3] for p in forced]),
              "vdv fvdd 0 " + pwl([p[1] for p in forced])]
     for cell, (data, datan) in enumerate(nodes):
-        lines += [f"vmd{cell} {data} fd{cell} 0", f"sfd{cell} fd{cell} fcd on 0 force",
-                  f"vmn{cell} {datan} fn{cell} 0", f"sfn{cell} fn{cell} fcn on 0 force"]
+        lines += [f"vmd{cell} {data} fd{cell} 0", f"rfd{cell} fd{cell} fcd 1m",
+                  f"vmn{cell} {datan} fn{cell} 0", f"rfn{cell} fn{cell} fcn 1m"]
     for row in range(spice.ROWS):
-        lines += [f"vmv{row} xarr.vddv{row} fv{row} 0", f"sfv{row} fv{row} fvdd on 0 force"]
+        lines += [f"vmv{row} xarr.vddv{row} fv{row} 0", f"rfv{row} fv{row} fvdd 1m"]
     return lines
 
 
+def instance_check():
+    """Mismatch draws of a few cell devices, printed by both runs."""
+    return [f"print @m.xarr.xr{row}.x{column}.{device}.m{model}[delvto]"
+            for row, column in ((1, 0), (8, 7), (15, 15))
+            for device, model in (("xpm0", "sky130_fd_pr__pfet_01v8"), ("xnm1", "sky130_fd_pr__nfet_01v8"))]
+
+
+def draws(text):
+    found = re.findall(r"^@m\.(\S+)\[delvto\]\s*=\s*(\S+)", text, re.M)
+    if len(found) != len(instance_check()):
+        raise spice.SimulationError("the runs did not print every device's mismatch draw")
+    return {name: float(value) for name, value in found}
+
+
 # ------------------------------------------------------------------------------
-# Run
+# Runs
 # ------------------------------------------------------------------------------
 
 def simulate(run, point, study):
+    """Power-ups, then the forced points on the same deck with its forcing branches.
+
+    The two runs are separate ngspice sessions on the same devices in the same
+    order with the same seed, so they hold the same mismatch instance; both
+    print a few devices' draws, which must be equal. Forcing branches left in the
+    power-up, even at 1 TOhm, stopped its operating point from converging.
+    """
     nodes = spice.array_nodes()
     forced = points(point, float(os.environ.get("SIGNOFF_VDDA", run.vdd)), study)
-    deck = [f"* agree bench at {run.corner}", f'.include "{run.header}"', f'.include "{run.netlist}"',
-            f'.include "{ROOT / "model" / "agree.sp"}"']
-    deck += forcing(nodes, forced)
+    circuit = [f'.include "{run.header}"', f'.include "{run.netlist}"', f'.include "{ROOT / "model" / "agree.sp"}"']
+
+    deck = [f"* agree bench power-ups at {run.corner}"] + circuit
     deck += [".control", "save " + " ".join(n for pair in nodes for n in pair),
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-
-    # power-ups at two time steps
     for tag, step in zip(("a", "b"), STEPS):
-        deck.append(f"tran {step} 200n")
+        deck.append(f"tran {step} 100n")
         for row in range(spice.ROWS):
             columns = []
             for column in range(spice.COLUMNS):
@@ -81,17 +101,25 @@ def simulate(run, point, study):
                 columns.append(f"s{row}_{column}")
             deck.append(f"wrdata {tag}_split{row}.txt " + " ".join(columns))
         deck.append("destroy all")
+    deck += instance_check() + [".endc", ".end"]
+    first = draws(run.simulate("agree_powerup", deck))
 
-    # The forced points follow in a transient from zero, so no operating point of
-    # the whole array is solved. Gear damps the steps at the switched nodes.
-    deck += ["alter vforce dc = 1", "option method=gear", "delete all",
+    # The forced points run as a transient from zero, so no operating point of
+    # the whole array is solved, and Gear damps the steps at the forced nodes.
+    # p1 is held high so that reset is off, as it is while the cells decide
+    deck = [f"* agree bench forced points at {run.corner}"] + circuit + [".param p1_dc = 1"]
+    deck += forcing(nodes, forced)
+    deck += [".control", "option method=gear",
              "save " + " ".join(f"i(vmd{c}) i(vmn{c})" for c in range(len(nodes))),
-             f"tran 0.05n {len(forced) * HOLD:.4g} uic", "option numdgt=10"]
+             f"tran 0.05n {len(forced) * HOLD:.4g} uic",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for row in range(spice.ROWS):
         names = " ".join(f"i(vmd{c}) i(vmn{c})" for c in range(16 * row, 16 * row + 16))
         deck.append(f"wrdata forced{row}.txt {names}")
-    deck += [".endc", ".end"]
-    run.simulate("agree", deck)
+    deck += instance_check() + [".endc", ".end"]
+    second = draws(run.simulate("agree_forced", deck))
+    if first.keys() != second.keys() or any(abs(first[k] - second[k]) > 1e-6 * abs(first[k]) for k in first):
+        raise spice.SimulationError("the two runs drew different mismatch instances")
     return forced
 
 

@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# test_decision.py   Known answers of the decision point
+# ------------------------------------------------------------------------------
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import decision  # noqa: E402
+
+TIME = np.linspace(0, 40e-9, 4001)
+
+
+def cell(onset, sign=1, rate=0.1e9):
+    """Nodes at 0.2 V, splitting linearly from onset at rate V/s."""
+    split = np.clip((TIME - onset) * rate, 0, None) * sign
+    return 0.2 + split / 2, 0.2 - split / 2
+
+
+def test_point_of_known_cells():
+    vddv = TIME / 40e-9 * 1.6
+    cells = [cell(20e-9), cell(22e-9, -1), cell(24e-9)]
+    point = decision.point(TIME, vddv, [c[0] for c in cells], [c[1] for c in cells], start=10e-9)
+    # median cell starts at 22 ns, reaches 20 mV 0.2 ns later and 100 mV 1 ns after onset
+    assert point.vddv == pytest.approx(1.6 * 22.2 / 40, abs=2e-3)
+    assert point.common == pytest.approx(0.2, abs=1e-6)
+    assert point.window == pytest.approx(0.8e-9, rel=1e-2)
+
+
+def test_window_scales_with_rate():
+    vddv = np.full_like(TIME, 1.0)
+    slow = decision.point(TIME, vddv, *[[c] for c in cell(20e-9, rate=0.05e9)], start=0)
+    fast = decision.point(TIME, vddv, *[[c] for c in cell(20e-9, rate=0.1e9)], start=0)
+    assert slow.window == pytest.approx(2 * fast.window, rel=1e-2)
+
+
+def test_undecided_cell_fails():
+    vddv = np.full_like(TIME, 1.0)
+    flat = np.full_like(TIME, 0.3)
+    with pytest.raises(decision.DecisionError):
+        decision.point(TIME, vddv, [flat], [flat], start=0)
+
+
+def test_garbled_waveforms_fail():
+    vddv = np.full_like(TIME, 1.0)
+    data, datan = cell(20e-9)
+    with pytest.raises(decision.DecisionError):
+        decision.point(TIME, vddv[:-1], [data], [datan], start=0)
+    with pytest.raises(decision.DecisionError):
+        decision.point(TIME[::-1], vddv, [data], [datan], start=0)
+    with pytest.raises(decision.DecisionError):
+        decision.point(TIME, vddv, [data], [datan], start=50e-9)
+
+
+def test_saddle_interpolates_each_cell():
+    import agree_bench
+    import spice
+    levels = [0.6, 0.8, 1.0]
+    forced = [("decision", 0.8, 0.2, 0.2)] + [(f"saddle_{v:.2f}", 1.8, v, v) for v in levels]
+    common = np.zeros((4, 256))
+    delta = np.zeros((4, 256))
+    common[1:, :] = np.array([[2e-6], [1e-6], [-1e-6]])       # crosses zero at 0.9 V
+    delta[1:, :] = np.array([[0.0], [1e-6], [3e-6]])           # 2e-6 A at 0.9 V
+    assert agree_bench.saddle_delta(forced, delta, common) == pytest.approx(np.full(256, 2e-6))
+    common[1:, 5] = 1e-6
+    with pytest.raises(spice.SimulationError):
+        agree_bench.saddle_delta(forced, delta, common)

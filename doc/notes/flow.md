@@ -45,11 +45,11 @@ The figures below come from one run of `python3 flow/run_flow.py` under `/usr/bi
 
 The worst setup path runs from the row register to a key_o register through the row decode of the vote write. The worst hold path is the synchroniser's second stage at the fast corner.
 
-The run took the times given in the following table. Detailed routing takes 4 min 15 s of the wall time and global routing about 1 min.
+The run took the times given in the following table. Detailed routing takes 4 min of the wall time, global routing 56 s and the KLayout DRC 41 s.
 
 | Measure | Value |
 |---|---|
-| Wall time | 7 min 17 s |
-| CPU user time | 717 s |
-| CPU system time | 21 s |
-| Peak memory (largest process) | 819 MB |
+| Wall time | 7 min 20 s |
+| CPU user time | 706 s |
+| CPU system time | 24 s |
+| Peak memory (largest process) | 800 MB |

@@ -1,0 +1,51 @@
+# Design notes: error model
+
+The error model (model/puf.py) gives each cell a probability of powering up to one and turns it into the enrolment mask and the voted error. The model bench (model/model_bench.py) builds it at each corner and sample from simulations of the array's own cells, and the agree bench (model/agree_bench.py) compares its noiseless prediction with the transistors' power-up of the same 256 cells. The figures below name the runs that made them; all are development runs of `signoff sim`, with the schematic cells of the model deck and, in the agree bench, tk_core extracted from its layout.
+
+## 1. Method
+
+A row powered up from reset decides on the phase I ramp, a few nanoseconds after p1 rises and some 20 ns before ph2. vddv climbs to about 0.9 V at tt before either node passes 0.3 V, so the pull-ups charge both nodes in a race while the pulldowns are still off. The decision point is taken from a transient of one row driven through tk_hdrdrv (model/powerup.sp): for each cell, the moment its split first exceeds 20 mV, with vddv and the common mode of Data and DataN at that moment, and the median over the 16 cells (model/decision.py). At tt this is vddv 0.82 V with both nodes at 0.16 V.
+
+The 256 cells of the model deck are then held there, each node through a 0 V source, and the equations are:
+
+| Quantity | Equation | From |
+|---|---|---|
+| Offset current | dI = I(Data) - I(DataN) | DC point, nodes equal |
+| Node transconductance | g = d(dI)/dV(Data) | DC point with Data 5 mV higher |
+| Offset | V_os = dI / g | |
+| Noise | v_n = i_n / g, with i_n^2 the integral of the differential current noise | .noise of 16 cells, mean current noise |
+| Noise band | B = 1 / (2 T_w), from 1/(2 x 48 us) | T_w: split from 20 to 100 mV in the transient |
+| One | P(1) = Phi(V_os / v_n) | |
+| Enrolment, boot | K ~ Binomial(15, P(1)), dark for 2 <= K <= 13, one for K >= 8 | exact sums |
+
+The noise is an estimate. ngspice has no periodic noise, so the stationary .noise of the held cell is integrated over the band that a decision taken in T_w passes (about 550 MHz at tt), and the lower limit puts noise slower than one boot into the boot's offset instead. .noise runs on the default solver, because KLU breaks it. The mask is enrolled at tt on the run's own mismatch sample (same seed, same netlist order), which the model bench simulates beside its own corner.
+
+## 2. Figures
+
+The model bench at the five corners with 2 samples each (`signoff sim signoff/tyrkey.toml model -j 3`) gave the following.
+
+| Corner | Masked (%) | Voted error (ppm) | Cross-corner error (%) | Offset sigma (mV) | Noise (mV) | Decision vddv, common (V) |
+|---|---|---|---|---|---|---|
+| tt | 5.9 to 7.1 | 51 to 80 | same corner | 41 to 44 | 2.0 to 2.2 | 0.82, 0.16 |
+| ss | 5.0 to 6.5 | 52 to 73 | 0.0034 to 0.0048 | 45 to 50 | 1.8 to 1.9 | 0.97, 0.17 |
+| sf | 5.0 to 6.5 | 51 to 73 | 0.0034 to 0.0047 | 47 to 53 | 1.9 to 2.0 | 1.12, 0.24 |
+| ff | 7.8 to 8.8 | 72 to 94 | 0.013 to 0.015 | 38 to 40 | 2.5 to 2.7 | 0.62, 0.14 |
+| fs | 7.2 to 8.6 | 67 to 92 | 0.010 to 0.014 | 37 to 38 | 2.4 to 2.5 | 0.51, 0.09 |
+
+The offsets keep their sign between tt and the other corners for all but 0 to 1 cell in 256, because the pull-up mismatch sets the race at every corner, so the cross-corner error stays far under its 5 % stretch goal.
+
+## 3. Agreement with the transistors
+
+The agree bench powers all 16 rows up at once through their own headers, timed by the replica and both detectors as in the macro (model/agree.sp), and reads every cell's Data and DataN. The array comes first in its netlist, as it now does in the whole-macro decks, so both draw the same cells: against the whole-macro run at tt (`signoff sim signoff/tyrkey.toml macro --corner tt`), the power-up read 6 of 256 bits differently in each sample. A second ngspice run of the same deck, with forcing branches on every node, holds the cells at the model's points; both runs print the mismatch draws of six cell devices, which must be equal.
+
+The bench prints 96.5 % agreement in sample 1 and 94.5 % in sample 2 at tt, so model_agreement is missed in sample 2 and stays in signoff/pending. doc/tables/agree_points.md gives the alternatives. The full-supply point (vddv at VDDA, nodes at VDDA/2) agrees on 55 to 58 %, and the static saddle (vddv at VDDA, each cell's nodes where its common-mode current vanishes) on 62 to 64 %. Those points weight the pulldowns, while the power-up is led by the pull-ups. Any point with the nodes under about 0.3 V agrees as well as the decision point.
+
+Most of the cells that the model misses already show a split of 5 to 15 mV when reset releases, before phase I starts, against the sign of the pull-up race. That split comes from the two reset devices releasing their nodes at slightly different moments on the falling rst, and the DC model has no term for it. It is the next step for the model. A term from the reset devices' own mismatch, with its weight taken from the row transient, would not need the agree bench's results.
+
+The transistor bitmap is itself known only to a few cells. The same instance reads 5 to 8 cells differently with 0.05 and 0.025 ns time steps, which the bench prints as undecided_cells.
+
+## 4. Failures met
+
+- Forcing branches on every node of the whole array, left in the power-up at 1 TOhm, kept its operating point from converging (gmin and source stepping failed, and the pseudo-transient left the cells in a different state). A 121-point DC sweep of the whole array with the nodes held took over 15 minutes a run. The forced points now run in their own ngspice run as a transient from zero (uic), each held for 2 ns, in about a minute, with Gear integration, because trapezoidal steps ring at a node held through 1 mOhm.
+- With a 0.2 ns time step, the reset release put splits of up to 68 mV on some cells, and sample 2 disagreed on 34 cells. With 0.05 ns the splits are 15 mV at most and the disagreement is 14 cells. The whole-macro benches run with a 1 ns step, so their bitmaps carry the same numerical uncertainty at the reset release. That is left for the CI-time work on those benches.
+- The forced points first ran with p1 low at the start, so the reset devices were on for the first ten points and sank about 100 uA from each node. p1 is now held high in that run.
