@@ -96,9 +96,10 @@ responses: build
 	{ echo "# Copied by make responses from $(RESPONSES)/p_one.txt"; cat $(RESPONSES)/p_one.txt; } > tests/cases/p_one.txt
 	$(PYTHON) model/responses.py tests/cases/p_one.txt tests/cases/seq_responses.txt --seed 1
 
-# The agree bench with a grid of forced points around the decision point
+# The agree bench with a grid of forced points around the decision point. A
+# missed row still writes the table, which records it.
 agree-study: build
-	AGREE_STUDY=1 $(SIGNOFF) sim signoff/tyrkey.toml agree --corner tt -j 2 --out $(BUILD)/agree_study
+	-AGREE_STUDY=1 $(SIGNOFF) sim signoff/tyrkey.toml agree --corner tt -j 2 --out $(BUILD)/agree_study
 	$(PYTHON) model/agree_table.py $(BUILD)/agree_study > doc/tables/agree_points.md
 
 # ------------------------------------------------------------------------------

@@ -33,7 +33,7 @@ def study(folder):
         words = line.split()
         if len(words) != 5:
             raise SystemExit(f"unreadable line in {path}: {line!r}")
-        rows[words[0]] = (float(words[1]), float(words[2]), float(words[4]))
+        rows[words[0]] = (round(float(words[1]), 3), round(float(words[2]), 3), float(words[4]))
     return rows
 
 
