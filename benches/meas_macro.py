@@ -24,6 +24,7 @@ def measure(waves, bitmap=None):
     half = waves["vdd"][0] / 2
     read_errors = ones = cells = missing = 0
     split_min = float("inf")
+    resolve = []
     rows = rows_read(waves)
     evaluations = len(waveform.crossings(t, waves["p1"], half, "fall"))
     if evaluations > len(rows):
@@ -33,6 +34,7 @@ def measure(waves, bitmap=None):
     # supply, and the key bits 15 ns after the host saw ready.
     for number, row in enumerate(rows, start=1):
         try:
+            t_rise = waveform.cross(t, waves["p1"], half, "rise", number)
             t_settled = waveform.cross(t, waves["p1"], half, "fall", number)
             t_key = waveform.cross(t, waves["ready"], half, "rise", number) + KEY_DELAY
             waveform.at(t, waves["p1"], t_key)
@@ -42,7 +44,13 @@ def measure(waves, bitmap=None):
             continue
         bits = ""
         for column in range(COLUMNS):
-            split = waveform.at(t, waves[f"row{row}_split{column}"], t_settled)
+            trace = waves[f"row{row}_split{column}"]
+            split = waveform.at(t, trace, t_settled)
+            # the cell has resolved once its split passes half the supply
+            t_resolved = waveform.cross(t, abs(trace) - half, 0.0, "rise", after=t_rise)
+            if t_resolved > t_settled:
+                raise waveform.MeasureError(f"row {row} cell {column} resolved only after p1 fell")
+            resolve.append(t_resolved - t_rise)
             state = split > 0
             read = waveform.at(t, waves[f"key{column}"], t_key) > half
             read_errors += state != read
@@ -61,6 +69,7 @@ def measure(waves, bitmap=None):
         "missing_reads": float(missing),
         "split_min_mv": split_min * 1e3,
         "t_run_us": t[-1] * 1e6,
+        "resolve_mean_ns": 1e9 * sum(resolve) / len(resolve),
     }
 
 

@@ -15,7 +15,7 @@ def patterns(rows):
     return {row: format((0x1234 * (row + 1)) & 0xFFFF, "016b") for row in rows}
 
 
-def run(rows, read=None, skip=()):
+def run(rows, read=None, skip=(), late=None):
     """Raw reads of rows in order, one every 100 ns; read gives the bits the
     host captured for each row (default: the cells' states). An evaluation
     listed in skip never raises ready."""
@@ -34,7 +34,10 @@ def run(rows, read=None, skip=()):
             level = SUPPLY * int(read[row][bit])
             keys[bit] += [(start + 64e-9, keys[bit][-1][1]), (start + 65e-9, level)]
             state = truth[row][bit] == "1"
-            high = pwl(t, [(0, 0), (start + 20e-9, 0), (start + 25e-9, SUPPLY), (start + 62e-9, SUPPLY), (start + 63e-9, 0)])
+            lag = (late or {}).get(row, 0.0)
+            top = max(start + 62e-9, start + 26e-9 + lag)
+            high = pwl(t, [(0, 0), (start + 20e-9 + lag, 0), (start + 25e-9 + lag, SUPPLY), (top, SUPPLY),
+                           (top + 1e-9, 0)])
             low = 0 * t
             vectors[f"row{row}_split{bit}"] = high - low if state else low - high
     vectors["p1"] = pulses(t, 0, SUPPLY, p1_edges)
@@ -112,3 +115,19 @@ def test_main_reads_one_file_a_row(tmp_path, monkeypatch, capsys):
     (tmp_path / "row15.txt").unlink()
     with pytest.raises(SystemExit):
         meas_macro.main()
+
+
+def test_resolve_time_is_the_mean_from_p1():
+    # p1 passes half the supply 10.25 ns into each period and the splits pass
+    # 0.9 V at 22.5 ns
+    waves_, _ = run([0, 15])
+    assert meas_macro.measure(waves_)["resolve_mean_ns"] == pytest.approx(12.25, abs=0.05)
+    for late in ({0: 10e-9}, {15: 10e-9}):
+        waves_, _ = run([0, 15], late=late)
+        assert meas_macro.measure(waves_)["resolve_mean_ns"] == pytest.approx(17.25, abs=0.05)
+
+
+def test_unresolved_cell_fails():
+    waves_, _ = run([0, 15], late={15: 38e-9})
+    with pytest.raises(waveform.MeasureError):
+        meas_macro.measure(waves_)
