@@ -1,6 +1,6 @@
 # Tyrkey
 
-Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the device key of a Bluetooth Low Energy SoC. A 16 x 16 array of 8T cells (a 6T core with two reset pulldowns) is powered up one row at a time through a two-phase header. A replica row on its own header times the power-up. Two detectors compare the replica supply with VDDA: tk_det_lo latches ph2 0.1 to 0.4 V under VDDA, depending on the corner, once the replica's cells have decided, and starts phase II, and tk_det_st, a regenerative comparator with about 0.9 V of hysteresis, trips nearer VDDA and enables the wordline through a set-only latch that also waits for phase II. The wordline closes as the reads start, and sixteen fully split bit-line pairs are multiplexed 4:1 and sensed by four StrongARM latches, each read as deselect, select and sense. The sequencer (rtl/tk_seq.sv) evaluates each row 15 times, votes, and applies a dark-bit mask. Row 0 with both detectors (tk_core) is drawn in Magic (layout/tk_core.tcl).
+Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the device key of a Bluetooth Low Energy SoC. A 16 x 16 array of 8T cells (a 6T core with two reset pulldowns) is powered up one row at a time through a two-phase header. A replica row on its own header times the power-up. Two detectors compare the replica supply with VDDA: tk_det_lo latches ph2 0.1 to 0.4 V under VDDA, depending on the corner, once the replica's cells have decided, and starts phase II, and tk_det_st, a regenerative comparator with about 0.9 V of hysteresis, trips nearer VDDA and enables the wordline through a set-only latch that also waits for phase II. The wordline closes as the reads start, and sixteen fully split bit-line pairs are multiplexed 4:1 and sensed by four StrongARM latches, each read as deselect, select and sense. The sequencer (rtl/tk_seq.sv) evaluates each row 15 times, votes, and applies a dark-bit mask; a run starts on a rising edge of start. It goes through the kit's stock OpenROAD flow (flow/). An error model (model/) predicts each cell's probability of powering up to one from DC currents and .noise of the array's own cells at the point where a power-up decides, and from it the mask and the voted error at every corner. The datasheet is doc/datasheet.md. Row 0 with both detectors (tk_core) is drawn in Magic (layout/tk_core.tcl).
 
 ```
   SoC: clk rst_n start mode lock raw_row mask_i        key_o mask_o ready busy err
@@ -27,7 +27,7 @@ Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the de
 
 ## 1. Results
 
-The table below holds the figures of the CI run recorded in section 4 (`signoff run` on signoff/tyrkey.toml and signoff/tk_core.toml from a clean clone of commit 8a04fc1, ending SIGNOFF OPEN and SIGNOFF PASS). Rows with samples ran 2 fixed-seed mismatch samples at each corner named. Every bench that holds the array (reset, row, powerup, inrush, leak, macro, macro_ends) simulates tk_core extracted from its layout (capacitance only), with the replica, read path, drivers and rows 1 to 15 as schematic; that view is written "extracted core" below. The row and reset benches hold rows 1 to 15, which stay in reset there, in an idle form (each cell's access devices, the header and the wire loads), which matches the whole rows within 0.4 fJ a bit and 0.02 ns of reset time on the same draws (doc/tables/idle_rows.md). signoff prints these rows as "on the schematic", which is a labelling fault of the tool (signoff/pending, tool_view_label). wlgate holds the drivers alone.
+The table below holds the figures of the CI run recorded in section 4 (`signoff run` on signoff/tyrkey.toml and signoff/tk_core.toml from a clean clone of commit d7f680d, ending SIGNOFF OPEN and SIGNOFF PASS). Rows with samples ran 2 fixed-seed mismatch samples at each corner named. Every bench that holds the array (reset, row, powerup, inrush, leak, macro, macro_ends) simulates tk_core extracted from its layout (capacitance only), with the replica, read path, drivers and rows 1 to 15 as schematic; that view is written "extracted core" below. The row and reset benches hold rows 1 to 15, which stay in reset there, in an idle form (each cell's access devices, the header and the wire loads), which matches the whole rows within 0.4 fJ a bit and 0.02 ns of reset time on the same draws (doc/tables/idle_rows.md). signoff prints these rows as "on the schematic", which is a labelling fault of the tool (signoff/pending, tool_view_label). wlgate holds the drivers alone.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -44,14 +44,21 @@ The table below holds the figures of the CI run recorded in section 4 (`signoff 
 | energy_per_bit_stretch | at most 150 fJ | 308.0 fJ | tt | extracted core | missed (stretch row) |
 | leakage | at most 200 nA | 26.0 nA | ff | extracted core | met, within the 150 nA aim |
 | inrush | at most 0.5 | 0.241 | tt, sample 2 | extracted core | met, within the 0.4 aim |
-| ones_fraction | 35 to 65 % | 49.6 to 50.4 % | tt | extracted core | met |
+| ones_fraction | 35 to 65 % | 52.3 to 52.7 % | tt | extracted core | met |
 | function_typical | 0 | 0 | tt | extracted core | met |
 | function_corners | 0 | 0 | all five | extracted core | met |
 | sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | once | logic | met |
+| masked_fraction | at most 20 % | 8.77 % (4.98 to 8.77) | ff, sample 2 | model | met |
+| voted_error_rate | at most 1000 ppm | 94.0 ppm (51.1 to 94.0) | ff, sample 2 | model | met |
+| cross_corner_error | at most 5 % | 0.0149 % | ff, sample 2 | model | met (stretch row) |
+| model_agreement | at least 95 % | 94.5 % (96.5 in sample 1) | tt, sample 2 | model against extracted core | missed, pending |
+| flow_violations | 0 | 0 | slow and fast | flow | met |
+| flow_slack | at least 0 ns | 0.159 ns (hold, fast) | slow and fast, 5 % derate | flow | met |
 | core_reset (tk_core.toml) | at most 5 ns | 0.450 ns | ss, sample 2 | tk_core alone, extracted | met |
-| masked_fraction, voted_error_rate, cross_corner_error, model_agreement, flow_violations, flow_slack | | | | | not built, pending (next issue) |
 
 The planted faults are all caught in that run: stale_rdy by sequencer_bench, reset_gates_on_vss by reset_discharge, and tk_core_missing_contact by the LVS of tk_core. The in-rush peak (50.4 to 55.0 uA) falls in phase I, 29.6 to 29.9 ns before ph2, against 228.6 to 237.0 uA for phase II alone; phase II's own step is 40.8 to 42.9 uA, and the replica supply is at 1.601 to 1.612 V when ph2 latches (inrush, tt). The sense amplifier's offset sigma is 36.5 to 63.5 mV over the five corners (offset bench, 32 amplifiers in each of 2 samples, schematic, doc/tables/sense_offset.md), so the smallest split at dl (484.7 mV at sf) is 7.6 times the largest sigma.
+
+The model's figures come from the model bench at each corner and sample: the decision point of a power-up from reset (row supply 0.82 V and both nodes at 0.16 V at tt, where the pull-ups lead the race), the offset current and transconductance of each of the 256 cells there, and the current noise of 16 cells from .noise, integrated over the band of the decision window (an estimate). The offset sigma is 37 to 53 mV and the noise 1.8 to 2.7 mV over the corners, so 5.0 to 8.8 % of the cells are masked and 51 to 94 ppm of the voted bits differ (doc/datasheet.md, section 7). With the mask enrolled at tt on the same instance, 0.003 to 0.015 % differ at the other corners. The agree bench powers up all 256 cells at once and compares them with the sign of each cell's offset: 96.5 % and 94.5 % agree, so model_agreement is missed in sample 2 (doc/notes/model.md, doc/tables/agree_points.md). The full-supply point and the static saddle agree on only 55 to 64 %.
 
 Records made outside CI, each with the run that made it:
 
@@ -59,6 +66,7 @@ Records made outside CI, each with the run that made it:
 - doc/tables/crossings_powerup.md, crossings_reset.md and crossings_row.md: the powerup, reset and row benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core. Every project and locked row is met there except energy, which the limit names at tt only: the row draws 372 to 375 fJ a bit at 1.98 V and 250 to 252 fJ at 1.62 V.
 - doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core. At tt the cycle is 170 ns in all 20 and the energy 300.6 to 310.9 fJ a bit (all 20 above 300); at ss the cycle is 200 to 210 ns and the energy 236.9 to 242.2 fJ; in_order 1 and no unsplit replica cell in all 40.
 - doc/tables/sense_offset.md: the offset bench at the five corners.
+- doc/tables/agree_points.md: the agree bench at tt with 2 samples and a grid of forced points (`make agree-study`, extracted core): the decision point against the full-supply point, the static saddle and supplies of 0.70 to 1.20 V with common modes of 0.05 to 0.60 V.
 
 The energy is budgeted and measured by block as follows (fJ a bit at tt). The budget is the plan's allocation, and the measured split is the row bench at tt in the CI run (2 samples, extracted core).
 
@@ -81,17 +89,19 @@ tk_core (row 0 with its 16 cells, its header and both detectors) is 133.8 um x 1
 
 ## 3. Open items
 
-signoff/pending lists every item not met or not built, each with its figure or reason. Beyond the error model, agree bench, flow and datasheet (the next issue), these are open:
+signoff/pending lists every item not met or not built, each with its figure or reason. These are open:
+
+- model_agreement is 94.5 % in sample 2 (96.5 % in sample 1) against 95 %. Most of the cells that the model misses already carry a split of 5 to 15 mV when reset releases, against the sign of the pull-up race, and the DC model has no term for the reset release (doc/notes/model.md, section 3). The planted circuit fault that moves a model figure waits for this row, because a fault must turn a passing row into a failing one.
 
 - Energy misses 300 fJ a bit at tt: 305.2 to 308.0 fJ in the CI run and 300.6 to 310.9 fJ over 20 samples, after three recorded attempts (doc/notes/readdrv.md). The same design with the schematic core drew 270.5 to 275.9 fJ; the drawn detectors' wiring takes the rest. Reaching 300, and the 255 aim, needs a denser detector layout or detectors whose inner nets swing less.
 - The row cycle is 210 ns at ss and sf against the 200 ns aim (the 250 ns limit is met).
 - tk_det_lo's static threshold (hyst bench: 1.361 V at ss, 1.397 V at sf) lies under the highest replica decision voltages of the mismatch table (1.448 V at ss, 1.433 V at sf). Its trip lands in the window 110 to 140 mV higher only through its response delay, so the margin is a race that the 90 samples and four crossings have not lost (doc/notes/core.md, section 6; design review R19).
-- CI takes longer than the 30-minute aim and more CPU than its 150 core-minute budget (section 4). Each whole-macro run takes 34 minutes of one core, so CI cannot finish within 30 minutes while the 256-cell read is one ngspice run. Splitting it into two runs of the same mismatch instance that read rows 0 to 7 and 8 to 15 side by side is the next step.
+- The agree bench found that the reset release puts splits of tens of millivolts on some cells with a 0.2 ns time step, against 15 mV at most with 0.05 ns. The whole-macro benches run with a 1 ns step bound, so their bitmaps share that numerical uncertainty at the reset release (their read_errors compare each read with the cell's own settled state, and are not affected).
 - signoff labels the runs on the extracted core "on the schematic" (tool_view_label in signoff/pending).
 
 ## 4. Set-up and use
 
-The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` is signed off. Python 3.11 with numpy, scipy and pytest runs the scripts.
+The project needs `signoff`, the sign-off command of this machine, with ngspice 45, Icarus Verilog 13, Magic, Netgen, KLayout, Yosys and OpenROAD with its flow scripts under $FLOW_HOME, and the sky130A kit under $PDK_ROOT. The flow's own `make lvs` fails as installed and is not run (doc/notes/flow.md). Only a last line of SIGNOFF PASS from `signoff run` is signed off. Python 3.11 with numpy, scipy and pytest runs the scripts, and matplotlib draws the datasheet's plots.
 
 | Command | What it does |
 |---|---|
@@ -101,30 +111,22 @@ The project needs `signoff`, the sign-off command of this machine, with ngspice 
 | `make row-mismatch` | row bench with 20 samples at tt and ss, into doc/tables/row_mismatch.md |
 | `make offset-table`, `make detector-table` | sense offset at the five corners, detector mismatch with 30 samples at ss, sf and tt |
 | `make idle-check` | row and reset benches with rows 1 to 15 idle and whole, same draws, into doc/tables/idle_rows.md |
+| `make responses` | model bench at tt, then the sequencer bench's noisy responses from sample 1's P(one), into tests/cases/ |
+| `make agree-study` | agree bench at tt with a grid of forced points, into doc/tables/agree_points.md |
+| `make datasheet RUN_NAME=...` | plots and doc/datasheet.md from the run folders build/signoff/tyrkey and build/signoff/tk_core |
 | `bash .ci/run` | installs what the tests use (apt and pip) and calls `make test` |
 
 cells/tk_array.spice, cells/tk_macro.spice, benches/tk_macro_metered.spice and benches/tk_array_idle.spice are generated by cells/gen_levels.py. Every deck writes its waveforms for a post script (benches/meas_*.py), whose measurements have known-answer tests under tests/.
 
-The CI record of one whole run of .ci/run on a clean clone of commit 8a04fc1 with an empty HOME, on this machine with nothing else running, is given below; .ci/run prints the same lines at its end. The later commits change only documents.
+The CI record of one whole run of .ci/run on a clean clone of commit d7f680d with an empty HOME, on this machine with nothing else running, is given below; .ci/run prints the same lines at its end. The later commits change only documents (the datasheet and its plots, generated from that run, and this file). The reference figure is one row bench run alone at tt on the same machine (`signoff sim signoff/tyrkey.toml row --corner tt -j 1`, 2 samples one after the other), because the same commit has taken very different times on different machines.
 
 | Figure | Value |
 |---|---|
-| Wall time | 2559 s (42.7 min), above the 30-minute aim |
-| CPU time (user) | 10628 s (177 core-minutes), above the 150 core-minute budget |
+| Wall time | 1584 s (26.4 min), within the 30-minute aim |
+| CPU time (user) | 8293 s (138 core-minutes), within the 150 core-minute budget |
 | Peak memory | 15.1 GB resident in CI's own processes, 15.5 GB in use on the machine |
 | Cores | 8 (tyrkey on 6, tk_core on 2) |
+| Reference | row bench at tt, 2 samples on one core: 132 s wall, 130 s user |
+| Flow | about 7 minutes of the wall time, on 2 cores (doc/notes/flow.md) |
 
-The run times below are taken from the run folders' file times in that run, as wall time a run (each run is one ngspice on one core).
-
-| Bench | Runs | Time a run | Sum |
-|---|---|---|---|
-| macro | 2 | 2043 s | 4086 s |
-| macro_ends | 10 | 288 s | 2878 s |
-| row | 10 | 140 s | 1405 s |
-| powerup | 10 | 88 s | 883 s |
-| inrush | 2 | 164 s | 329 s |
-| reset, and its fault | 10 and 10 | 30 s and 35 s | 649 s |
-| leak | 1 | 195 s | 195 s |
-| wlgate | 5 | 37 s | 183 s |
-
-The whole-macro runs start 5.4 minutes into the tyrkey run, after the reset, row, leakage and in-rush runs, because signoff starts its runs in the order of the specification's rows, and they set the wall time. The idle rows of the row and reset benches took their runs from about 250 s and 54 s to 140 s and 30 s. Device bypass took 27 % off a macro_ends run with three runs on the machine (282 s against 388 s, same run folder), but in CI, with eight runs at once, a macro_ends run took 288 s against 281 s before, and a whole-macro run 2043 s against about 1965 s: there the runs are bound by the machine's memory traffic rather than by device evaluation, and only a smaller circuit helps. On a machine with two cores or three, the Makefile gives tyrkey all of them and tk_core's short run shares one; CI was not run that way here, and from its CPU time it would take about 90 minutes there, inside the 120-minute limit.
+The CI run of the commit before (cb05f5b), on the same machine, took 1229 s wall and 6379 s of CPU; it failed only because two samples of macro_ends at tt printed equal figures, which the macro measurement now answers with the mean time for the cells to resolve. The earlier record of 2559 s (commit 8a04fc1) came from the same benches without the model, agree and flow benches; the whole-macro runs took about 20 minutes each this time (run folders' file times) against 34. They now hold the array ahead of the drivers in the netlist, and the machine was otherwise idle, but the share of each has not been measured, so the comparison is left at that. On a machine with two cores, the Makefile gives tyrkey both and tk_core's short run shares one; CI was not run that way here, and from its CPU time it would take about 70 minutes there, inside the 120-minute limit.

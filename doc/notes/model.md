@@ -1,6 +1,6 @@
 # Design notes: error model
 
-The error model (model/puf.py) gives each cell a probability of powering up to one and turns it into the enrolment mask and the voted error. The model bench (model/model_bench.py) builds it at each corner and sample from simulations of the array's own cells, and the agree bench (model/agree_bench.py) compares its noiseless prediction with the transistors' power-up of the same 256 cells. The figures below name the runs that made them; all are development runs of `signoff sim`, with the schematic cells of the model deck and, in the agree bench, tk_core extracted from its layout.
+The error model (model/puf.py) gives each cell a probability of powering up to one and turns it into the enrolment mask and the voted error. The model bench (model/model_bench.py) builds it at each corner and sample from simulations of the array's own cells, and the agree bench (model/agree_bench.py) compares its noiseless prediction with the transistors' power-up of the same 256 cells. The figures below come from the CI run of commit d7f680d on a clean clone (the model deck holds schematic cells, and the agree bench tk_core extracted from its layout), except where a run is named.
 
 ## 1. Method
 
@@ -22,11 +22,11 @@ The noise is an estimate. ngspice has no periodic noise, so the stationary .nois
 
 ## 2. Figures
 
-The model bench at the five corners with 2 samples each (`signoff sim signoff/tyrkey.toml model -j 3`) gave the following.
+The model bench at the five corners with 2 samples each gave the following.
 
-| Corner | Masked (%) | Voted error (ppm) | Cross-corner error (%) | Offset sigma (mV) | Noise (mV) | Decision vddv, common (V) |
+| Corner | Masked (%) | Voted error (ppm) | Cross-corner error (%) | Offset sigma (mV) | Noise, median (mV) | Decision vddv, common (V) |
 |---|---|---|---|---|---|---|
-| tt | 5.9 to 7.1 | 51 to 80 | same corner | 41 to 44 | 2.0 to 2.2 | 0.82, 0.16 |
+| tt | 6.1 to 7.6 | 59 to 83 | same corner | 41 to 44 | 2.2 | 0.82, 0.16 |
 | ss | 5.0 to 6.5 | 52 to 73 | 0.0034 to 0.0048 | 45 to 50 | 1.8 to 1.9 | 0.97, 0.17 |
 | sf | 5.0 to 6.5 | 51 to 73 | 0.0034 to 0.0047 | 47 to 53 | 1.9 to 2.0 | 1.12, 0.24 |
 | ff | 7.8 to 8.8 | 72 to 94 | 0.013 to 0.015 | 38 to 40 | 2.5 to 2.7 | 0.62, 0.14 |
@@ -36,7 +36,7 @@ The offsets keep their sign between tt and the other corners for all but 0 to 1 
 
 ## 3. Agreement with the transistors
 
-The agree bench powers all 16 rows up at once through their own headers, timed by the replica and both detectors as in the macro (model/agree.sp), and reads every cell's Data and DataN. The array comes first in its netlist, as it now does in the whole-macro decks, so both draw the same cells: against the whole-macro run at tt (`signoff sim signoff/tyrkey.toml macro --corner tt`), the power-up read 6 of 256 bits differently in each sample. A second ngspice run of the same deck, with forcing branches on every node, holds the cells at the model's points; both runs print the mismatch draws of six cell devices, which must be equal.
+The agree bench powers all 16 rows up at once through their own headers, timed by the replica and both detectors as in the macro (model/agree.sp), and reads every cell's Data and DataN. The array comes first in its netlist, as it now does in the whole-macro decks, so both draw the same cells: against a whole-macro run at tt of the same netlists (`signoff sim signoff/tyrkey.toml macro --corner tt`, which gave the same ones fraction as the CI run), the agree bench's power-up read 6 of 256 bits differently in each sample. A second ngspice run of the same deck, with forcing branches on every node, holds the cells at the model's points; both runs print the mismatch draws of six cell devices, which must be equal.
 
 The bench prints 96.5 % agreement in sample 1 and 94.5 % in sample 2 at tt, so model_agreement is missed in sample 2 and stays in signoff/pending. doc/tables/agree_points.md gives the alternatives. The full-supply point (vddv at VDDA, nodes at VDDA/2) agrees on 55 to 58 %, and the static saddle (vddv at VDDA, each cell's nodes where its common-mode current vanishes) on 62 to 64 %. Those points weight the pulldowns, while the power-up is led by the pull-ups. Any point with the nodes under about 0.3 V agrees as well as the decision point.
 
