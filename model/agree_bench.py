@@ -201,13 +201,8 @@ def main():
             for name, vddv, data, datan in forced:
                 if data == datan:
                     out.write(f"{name} {vddv:.3f} {data:.3f} {datan:.3f} {agreement(delta[index[name]]):.2f}\n")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, decision.DecisionError, ValueError) as error:
-        print(f"agree bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench("agree bench", main, (decision.DecisionError,))

@@ -147,13 +147,8 @@ def main():
         "ones_expected_pct": float(np.mean(here["p"])) * 1e2,
         "enrol_flips_pct": float(np.mean((enrolled["offsets"] > 0) != (here["offsets"] > 0))) * 1e2,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, decision.DecisionError, ValueError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.run_bench("model bench", main, (decision.DecisionError,))

@@ -10,11 +10,14 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import puf  # noqa: E402
+
 CELLS       = 256
-EVALUATIONS = 15
-VOTE_ONE    = 8     # ones >= 8 votes 1
-DARK_LOW    = 2     # 2 to 13 ones is dark
-DARK_HIGH   = 13
+EVALUATIONS = puf.EVALUATIONS
+VOTE_ONE    = puf.VOTE          # ones >= 8 votes 1
+DARK_LOW    = puf.DARK_LOW      # 2 to 13 ones is dark
+DARK_HIGH   = puf.DARK_HIGH
 DIGITS      = CELLS // 4
 MODES       = ("enrol", "boot")
 

@@ -6,6 +6,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -82,3 +83,14 @@ def read_table(path):
     if values.ndim != 2 or values.shape[1] != len(names) or len(values) < 2:
         raise SimulationError(f"{path} holds {values.shape} values for {len(names)} names")
     return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def run_bench(name, measure, errors=()):
+    """Print the figures of a command bench, or exit non-zero with the reason."""
+    try:
+        figures = measure()
+    except (SimulationError, ValueError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
