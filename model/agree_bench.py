@@ -82,7 +82,7 @@ def simulate(run, point, study):
     The two runs are separate ngspice sessions on the same devices in the same
     order with the same seed, so they hold the same mismatch instance; both
     print a few devices' draws, which must be equal. Forcing branches left in the
-    power-up, even at 1 TOhm, stopped its operating point from converging.
+    power-up, even at 1 TOhm, made it run several times slower.
     """
     nodes = spice.array_nodes()
     forced = points(point, float(os.environ.get("SIGNOFF_VDDA", run.vdd)), study)

@@ -46,6 +46,7 @@ The transistor bitmap is itself known only to a few cells. The same instance rea
 
 ## 4. Failures met
 
-- Forcing branches on every node of the whole array, left in the power-up at 1 TOhm, kept its operating point from converging (gmin and source stepping failed, and the pseudo-transient left the cells in a different state). A 121-point DC sweep of the whole array with the nodes held took over 15 minutes a run. The forced points now run in their own ngspice run as a transient from zero (uic), each held for 2 ns, in about a minute, with Gear integration, because trapezoidal steps ring at a node held through 1 mOhm.
+- Forcing branches on every node of the whole array, left in the power-up at 1 TOhm, made a 40 ns power-up run for over 75 s against 30 s without them (one sample at tt, run by hand). A 121-point DC sweep of the whole array with the nodes held took over 15 minutes a run. The forced points now run in their own ngspice run as a transient from zero (uic), each held for 2 ns, in about a minute, with Gear integration, because trapezoidal steps ring at a node held through 1 mOhm.
 - With a 0.2 ns time step, the reset release put splits of up to 68 mV on some cells, and sample 2 disagreed on 34 cells. With 0.05 ns the splits are 15 mV at most and the disagreement is 14 cells. The whole-macro benches run with a 1 ns step, so their bitmaps carry the same numerical uncertainty at the reset release. That is left for the CI-time work on those benches.
+- The operating point of the agree power-up deck does not converge, with or without the forcing branches (gmin and source stepping fail at xarr.vddv2), and ngspice falls back to a pseudo-transient. The 20 ns of reset before p1 rises put the cells into reset whatever that fallback left. The cause has not been found.
 - The forced points first ran with p1 low at the start, so the reset devices were on for the first ten points and sank about 100 uA from each node. p1 is now held high in that run.
