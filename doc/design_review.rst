@@ -14,11 +14,12 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R3  | In-rush ratio out of reach with a fast phase II edge        | high     | supn2 falls through a 0.42/4 NMOS foot (about 2 ns)           | inrush bench (both peaks, supn2 fall), CI run              |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R4  | Static-saddle offset does not predict power-up              | high     | offset taken at the decision point of a power-up from reset   | agree bench at tt x 2: 94.5 and 96.5 % against 95, missed  |
-|     |                                                             |          | (row supply and common mode from a phase I transient of one   | in sample 2 and listed in signoff/pending; full-supply     |
-|     |                                                             |          | row, model/decision.py)                                       | point 55 to 58 % and static saddle 62 to 64 % in the same  |
-|     |                                                             |          |                                                               | runs; grid in doc/tables/agree_points.md. Phase I current  |
-|     |                                                             |          |                                                               | halved and doubled not run                                 |
+| R4  | Static-saddle offset does not predict power-up              | high     | offset taken at the decision point of a power-up from reset   | agree bench at tt x 2 (CI): 98.4 and 95.3 % against 95,    |
+|     |                                                             |          | (row supply and common mode from a phase I transient of one   | met; DC offset alone 96.5 and 94.5 %, full-supply point 55 |
+|     |                                                             |          | row, model/decision.py), plus the split each cell carries out | to 58 % and static saddle 62 to 64 % in the same runs;     |
+|     |                                                             |          | of the reset release (model bench's release run)              | grid in doc/tables/agree_points.md; fault                  |
+|     |                                                             |          |                                                               | datan_junction.patch caught by model_agreement. Phase I    |
+|     |                                                             |          |                                                               | current halved and doubled not run                         |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R5  | Leakage 1 to 2.5 times the limit                            | high     | long phase II and precharge devices, idle with precharge off  | leak bench by path, CI run                                 |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+

@@ -620,9 +620,10 @@ class Datasheet:
         self.paragraph("Each row is judged at every corner and sample that it names. The worst value is the one "
                        "nearest to its limit, or furthest beyond it. The view says what was simulated: the extracted "
                        "core is tk_core extracted from its layout (capacitance only) with the replica, read path, "
-                       "drivers and rows 1 to 15 as schematic. signoff prints these rows as met or missed on the "
-                       "schematic, which is a labelling fault of the tool (section 9), so the netlist of every run "
-                       "folder of these benches was checked to hold the extracted tk_core.")
+                       "drivers and rows 1 to 15 as schematic. signoff words these rows as met or missed on the "
+                       "schematic, because their benches hold cells without a layout, and names those cells in a "
+                       "note of the same run. The netlist of every run folder of these benches was checked to hold "
+                       "the extracted tk_core.")
         pending = {key for key, _ in read_pending(self.root / PENDING)}
         names = [name for name, row in self.config["rows"].items() if not row.get("stretch")]
 

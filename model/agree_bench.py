@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import decision  # noqa: E402
 import model_bench  # noqa: E402
+import puf  # noqa: E402
 import spice  # noqa: E402
 
 STEPS = ("0.05n", "0.025n")   # two power-ups; a cell that reads differently is numerically undecided
@@ -58,25 +59,30 @@ def forcing(nodes, forced):
     return lines
 
 
-def instance_check():
-    """Mismatch draws of a few cell devices, printed by both runs."""
-    return [f"print @m.xarr.xr{row}.x{column}.{device}.m{model}[delvto]"
+def instance_devices():
+    """A few cell devices whose mismatch draws every run prints."""
+    return [(f"xarr.xr{row}.x{column}.{device}", model)
             for row, column in ((1, 0), (8, 7), (15, 15))
-            for device, model in (("xpm0", "sky130_fd_pr__pfet_01v8"), ("xnm1", "sky130_fd_pr__nfet_01v8"))]
+            for device, model in (("xpm0", spice.PFET), ("xnm1", spice.NFET))]
 
 
-def draws(text):
-    found = re.findall(r"^@m\.(\S+)\[delvto\]\s*=\s*(\S+)", text, re.M)
-    if len(found) != len(instance_check()):
-        raise spice.SimulationError("the runs did not print every device's mismatch draw")
-    return {name: float(value) for name, value in found}
+def release_forcing(release):
+    """rst and vddv of every row held to the model's release waveforms, after a nanosecond in reset."""
+    times = np.concatenate(([0.0], release.time + model_bench.RELEASE_HOLD))
+    rst = np.concatenate(([release.rst[0]], release.rst))
+    vddv = np.concatenate(([release.vddv[0]], release.vddv))
+    lines = ["vfr frst 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, rst)) + ")",
+             "vfv fvdd 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, vddv)) + ")"]
+    for row in range(spice.ROWS):
+        lines += [f"rfr{row} rst{row} frst 1m", f"rfv{row} xarr.vddv{row} fvdd 1m"]
+    return lines, times[-1]
 
 
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(run, point, study):
+def simulate(run, point, release, study):
     """Power-ups, then the forced points on the same deck with its forcing branches.
 
     The two runs are separate ngspice sessions on the same devices in the same
@@ -101,8 +107,27 @@ def simulate(run, point, study):
                 columns.append(f"s{row}_{column}")
             deck.append(f"wrdata {tag}_split{row}.txt " + " ".join(columns))
         deck.append("destroy all")
-    deck += instance_check() + [".endc", ".end"]
-    first = draws(run.simulate("agree_powerup", deck))
+    deck += spice.draw_lines(instance_devices()) + [".endc", ".end"]
+    first = spice.read_draws(run.simulate("agree_powerup", deck), instance_devices())
+
+    # The model's reset release: rst and vddv of every row follow the row
+    # waveforms that the model bench applies to its own cells, and the cells'
+    # nodes are left free.
+    lines, end = release_forcing(release)
+    deck = [f"* agree bench reset release at {run.corner}"] + circuit + lines
+    deck += [".control", "option method=gear",
+             "save " + " ".join(n for pair in nodes for n in pair),
+             f"tran {model_bench.RELEASE_STEP} {end:.6g} uic",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for row in range(spice.ROWS):
+        columns = []
+        for column in range(spice.COLUMNS):
+            data, datan = nodes[16 * row + column]
+            deck.append(f"let r{row}_{column} = v({data}) - v({datan})")
+            columns.append(f"r{row}_{column}")
+        deck.append(f"wrdata release{row}.txt " + " ".join(columns))
+    deck += spice.draw_lines(instance_devices()) + [".endc", ".end"]
+    spice.same_draws(first, spice.read_draws(run.simulate("agree_release", deck), instance_devices()))
 
     # The forced points run as a transient from zero, so no operating point of
     # the whole array is solved, and Gear damps the steps at the forced nodes.
@@ -116,10 +141,8 @@ def simulate(run, point, study):
     for row in range(spice.ROWS):
         names = " ".join(f"i(vmd{c}) i(vmn{c})" for c in range(16 * row, 16 * row + 16))
         deck.append(f"wrdata forced{row}.txt {names}")
-    deck += instance_check() + [".endc", ".end"]
-    second = draws(run.simulate("agree_forced", deck))
-    if first.keys() != second.keys() or any(abs(first[k] - second[k]) > 1e-6 * abs(first[k]) for k in first):
-        raise spice.SimulationError("the two runs drew different mismatch instances")
+    deck += spice.draw_lines(instance_devices()) + [".endc", ".end"]
+    spice.same_draws(first, spice.read_draws(run.simulate("agree_forced", deck), instance_devices()))
     return forced
 
 
@@ -130,6 +153,16 @@ def read_bits(run, tag):
         for column in range(spice.COLUMNS):
             bits[16 * row + column] = int(table[f"s{row}_{column}"][-1] > 0)
     return bits
+
+
+def read_release(run):
+    """Split that each cell carries out of the model's reset release (V)."""
+    split = np.zeros(256)
+    for row in range(spice.ROWS):
+        table = spice.read_table(run.folder / f"release{row}.txt")
+        for column in range(spice.COLUMNS):
+            split[16 * row + column] = table[f"r{row}_{column}"][-1]
+    return split
 
 
 def read_currents(run, forced):
@@ -169,20 +202,25 @@ def saddle_delta(forced, delta, common):
 def main():
     run = spice.Run.from_environment()
     study = os.environ.get("AGREE_STUDY") == "1"
-    point = model_bench.locate(run, run.header, run.corner)
-    forced = simulate(run, point, study)
+    point, release = model_bench.locate(run, run.header, run.corner)
+    forced = simulate(run, point, release, study)
     bits, bits_fine = read_bits(run, "a"), read_bits(run, "b")
     delta, common = read_currents(run, forced)
     index = {p[0]: i for i, p in enumerate(forced)}
     gain = (delta[index["decision_step"]] - delta[index["decision"]]) / model_bench.STEP
-    offsets = delta[index["decision"]] / gain
+    released = read_release(run)
+    dc_offsets = delta[index["decision"]] / gain
+    offsets = puf.effective_offset(dc_offsets, released, release.carry)
 
     def agreement(prediction):
         return 100.0 * float(np.mean((prediction > 0).astype(int) == bits))
 
     figures = {
-        "agreement_pct": agreement(delta[index["decision"]]),
+        "agreement_pct": agreement(offsets),
         "offset_sigma_mv": float(np.std(offsets)) * 1e3,
+        "dc_agreement_pct": agreement(delta[index["decision"]]),
+        "release_split_sigma_mv": float(np.std(released)) * 1e3,
+        "release_carry": release.carry,
         "undecided_cells": int(np.sum(bits != bits_fine)),
         "ones_pct": 100.0 * float(np.mean(bits)),
         "full_supply_agreement_pct": agreement(delta[index["full_supply"]]),
@@ -192,9 +230,10 @@ def main():
         "negative_gain_cells": int(np.sum(gain <= 0)),
     }
     with open(run.folder / "cells.txt", "w") as out:
-        out.write("# cell transistor_bit fine_step_bit offset_mv\n")
+        out.write("# cell transistor_bit fine_step_bit offset_mv dc_offset_mv release_split_mv\n")
         for c in range(256):
-            out.write(f"{c} {bits[c]} {bits_fine[c]} {offsets[c] * 1e3:.4f}\n")
+            out.write(f"{c} {bits[c]} {bits_fine[c]} {offsets[c] * 1e3:.4f} {dc_offsets[c] * 1e3:.4f} "
+                      f"{released[c] * 1e3:.4f}\n")
     if study:
         with open(run.folder / "study.txt", "w") as out:
             out.write("# name vddv data datan agreement_pct\n")

@@ -58,3 +58,63 @@ def point(time, vddv, data, datan, start):
         commons.append(np.interp(onset, time, (cell_data + cell_datan) / 2))
         windows.append(resolved - onset)
     return Point(float(np.median(supplies)), float(np.median(commons)), float(np.median(windows)))
+
+
+# ------------------------------------------------------------------------------
+# Reset release
+# ------------------------------------------------------------------------------
+# As rst falls, each reset device pulls its node below ground by the charge it
+# gives up, and the two devices of a cell differ by their own mismatch, so a
+# cell leaves reset with a split of a few millivolts. Both nodes then float
+# until the pull-ups charge them, and the split waits for the race unchanged.
+
+RST_START = 0.95    # of vdd: rst starts to fall
+RST_OFF = 0.01      # of vdd: the reset devices are off
+SETTLE = 0.5e-9     # s after RST_OFF before the release split is read
+LEAD = 0.2e-9       # s of waveform kept before RST_START
+
+
+@dataclasses.dataclass
+class Release:
+    time: np.ndarray      # s, rst and vddv of the row over the release
+    rst: np.ndarray       # V
+    vddv: np.ndarray      # V
+    carry: float          # share of the release split still there when the race starts
+
+
+def release(time, rst, vddv, data, datan, vdd, race_vddv):
+    """Reset release of a row: its rst and vddv waveforms, and how much split it carries.
+
+    The carry is the least-squares slope, over the row's cells, of the split at
+    the moment vddv reaches race_vddv on the split at the end of the release.
+    Both are taken about their means over the row, so a drift that every cell
+    shares (an unequal load on every DataN, say) is not counted as carry.
+    """
+    time = np.asarray(time, dtype=float)
+    rst = np.asarray(rst, dtype=float)
+    vddv = np.asarray(vddv, dtype=float)
+    data = np.atleast_2d(np.asarray(data, dtype=float))
+    datan = np.atleast_2d(np.asarray(datan, dtype=float))
+    if len(rst) != len(time) or len(vddv) != len(time) or data.shape != datan.shape or data.shape[1] != len(time):
+        raise DecisionError("waveforms of unequal length")
+    if np.any(np.diff(time) <= 0):
+        raise DecisionError("time does not rise")
+    falling = first_above(time, -rst, -RST_START * vdd)
+    off = first_above(time, -rst, -RST_OFF * vdd)
+    if falling is None or off is None:
+        raise DecisionError("rst never falls")
+    end = off + SETTLE
+    race = first_above(time, vddv, race_vddv)
+    if race is None or race <= end:
+        raise DecisionError("vddv reaches the race before the release has settled")
+    kept = (time >= falling - LEAD) & (time <= end)
+    window = np.concatenate(([falling - LEAD], time[kept], [end]))
+    split = data - datan
+    released = np.array([np.interp(end, time, s) for s in split])
+    raced = np.array([np.interp(race, time, s) for s in split])
+    released_c, raced_c = released - released.mean(), raced - raced.mean()
+    if not np.any(released_c != 0):
+        raise DecisionError("the cells leave reset with no spread of split")
+    carry = float(np.dot(released_c, raced_c) / np.dot(released_c, released_c))   # w = cov(s_r, s_0) / var(s_0)
+    window = np.unique(window)
+    return Release(window - window[0], np.interp(window, time, rst), np.interp(window, time, vddv), carry)

@@ -18,6 +18,8 @@ CELLS = 256
 NOISE_CELLS = 16          # cells whose noise is simulated; their mean serves every cell
 STEP = 5e-3               # V on Data for the node transconductance
 BOOT_SPAN = 48e-6         # s, one boot: noise slower than this is a shift of the whole boot
+RELEASE_HOLD = 1e-9       # s in reset before the row's release waveform
+RELEASE_STEP = "0.01n"    # the rst edge lasts about 0.3 ns at tt
 
 # The mask is enrolled at production test, at the typical corner of the
 # limits file, on the same mismatch instance.
@@ -43,13 +45,13 @@ def enrol_header(run):
 
 
 def locate(run, header, tag):
-    """Decision point of one row powered through phase I."""
+    """Decision point and reset release of one row powered through phase I."""
     cells = [(f"xrow.x{c}.data", f"xrow.x{c}.datan") for c in range(spice.COLUMNS)]
     deck = [f"* decision point, {tag}", f'.include "{header}"', f'.include "{run.netlist}"',
             f'.include "{ROOT / "model" / "powerup.sp"}"', ".control",
-            "save vddv " + " ".join(n for pair in cells for n in pair), "tran 0.05n 40n",
+            "save vddv rst " + " ".join(n for pair in cells for n in pair), "tran 0.05n 40n",
             "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-    names = ["vddv"]
+    names = ["vddv", "rst"]
     for c, (d, dn) in enumerate(cells):
         deck += [f"let d{c} = v({d})", f"let n{c} = v({dn})"]
         names += [f"d{c}", f"n{c}"]
@@ -58,7 +60,50 @@ def locate(run, header, tag):
     waves = spice.read_table(run.folder / f"{tag}_powerup.txt")
     data = [waves[f"d{c}"] for c in range(spice.COLUMNS)]
     datan = [waves[f"n{c}"] for c in range(spice.COLUMNS)]
-    return decision.point(waves["time"], waves["vddv"], data, datan, start=10e-9)
+    point = decision.point(waves["time"], waves["vddv"], data, datan, start=10e-9)
+    # The race is taken to start at half the decision supply, where the
+    # pull-ups have barely turned on and the nodes still sit near ground.
+    release = decision.release(waves["time"], waves["rst"], waves["vddv"], data, datan,
+                               run.vdd, point.vddv / 2)
+    return point, release
+
+
+def cell_devices():
+    """Devices whose draws both model decks print, to show they hold one instance."""
+    return [(f"x{k}.{device}", model) for k in (0, 101, 255)
+            for device, model in (("xpm0", spice.PFET), ("xnm5", spice.NFET))]
+
+
+def release_deck(run, header, tag, release):
+    """Split that each of the 256 cells carries out of reset (V, Data minus DataN).
+
+    The cells' rst and vddv follow the row's own waveforms over the release,
+    after a nanosecond held in reset, with a step fine enough for the rst edge.
+    """
+    times = np.concatenate(([0.0], release.time + RELEASE_HOLD))
+    rst = np.concatenate(([release.rst[0]], release.rst))
+    vddv = np.concatenate(([release.vddv[0]], release.vddv))
+    deck = [f"* reset release of the cells, {tag}", f'.include "{header}"', f'.include "{run.netlist}"',
+            "vss vss 0 0", "vdda vdda 0 {vdda}",
+            "vcell vcell 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, vddv)) + ")",
+            "vrst vrst 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, rst)) + ")"]
+    deck += [f"x{k} vcell vss vdda vdda vss vrst tk_cell" for k in range(CELLS)]
+    deck += [".control", "option method=gear",
+             "save " + " ".join(f"x{k}.data x{k}.datan" for k in range(CELLS)),
+             f"tran {RELEASE_STEP} {times[-1]:.6g}",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    for row in range(spice.ROWS):
+        for k in range(16 * row, 16 * row + 16):
+            deck.append(f"let s{k} = v(x{k}.data) - v(x{k}.datan)")
+        deck.append(f"wrdata {tag}_release{row}.txt " + " ".join(f"s{k}" for k in range(16 * row, 16 * row + 16)))
+    deck += spice.draw_lines(cell_devices()) + [".endc", ".end"]
+    draws = spice.read_draws(run.simulate(f"{tag}_release", deck), cell_devices())
+    split = np.zeros(CELLS)
+    for row in range(spice.ROWS):
+        table = spice.read_table(run.folder / f"{tag}_release{row}.txt")
+        for k in range(16 * row, 16 * row + 16):
+            split[k] = table[f"s{k}"][-1]
+    return split, draws
 
 
 def cell_deck(run, header, tag, point):
@@ -83,8 +128,8 @@ def cell_deck(run, header, tag, point):
     for k in range(NOISE_CELLS):
         deck += [f"noise v(od{k},on{k}) vcd dec 10 1k 100g", f"setplot noise{2 * k + 1}",
                  f"wrdata {tag}_noise{k}.txt onoise_spectrum"]
-    deck += [".endc", ".end"]
-    run.simulate(f"{tag}_cells", deck)
+    deck += spice.draw_lines(cell_devices()) + [".endc", ".end"]
+    draws = spice.read_draws(run.simulate(f"{tag}_cells", deck), cell_devices())
 
     delta, gain = np.zeros(CELLS), np.zeros(CELLS)
     for row in range(spice.ROWS):
@@ -99,20 +144,23 @@ def cell_deck(run, header, tag, point):
     for k in range(NOISE_CELLS):
         table = spice.read_table(run.folder / f"{tag}_noise{k}.txt")
         spectra.append((table["frequency"], table["onoise_spectrum"] ** 2))
-    return delta, gain, spectra
+    return delta, gain, spectra, draws
 
 
 def analyse(run, header, tag):
-    point = locate(run, header, tag)
-    delta, gain, spectra = cell_deck(run, header, tag, point)
+    point, release = locate(run, header, tag)
+    delta, gain, spectra, draws = cell_deck(run, header, tag, point)
+    released, release_draws = release_deck(run, header, tag, release)
+    spice.same_draws(draws, release_draws)
     band = puf.bandwidth(point.window)
     low = 1.0 / (2.0 * BOOT_SPAN)
     # The noise current varies little from cell to cell, so the mean of the
     # simulated cells serves all 256, each over its own transconductance.
     noise_currents = np.array([puf.noise_current(f, s, low, band) for f, s in spectra])
-    offsets = puf.offset(delta, gain)
+    offsets = puf.effective_offset(puf.offset(delta, gain), released, release.carry)
     noise = float(np.mean(noise_currents)) / gain                          # v_n = i_n / g_m
     return {"point": point, "band": band, "offsets": offsets, "noise": noise,
+            "release_split": released, "carry": release.carry,
             "noise_current": float(np.mean(noise_currents)),
             "noise_spread": float(np.std(noise_currents) / np.mean(noise_currents)),
             "p": puf.p_one(offsets, noise)}
@@ -137,6 +185,8 @@ def main():
         "error_ppm": puf.error_ppm(here["p"]),
         "cross_error_pct": puf.cross_error_pct(enrolled["p"], here["p"]),
         "offset_sigma_mv": float(np.std(here["offsets"])) * 1e3,
+        "release_split_sigma_mv": float(np.std(here["release_split"])) * 1e3,
+        "release_carry": here["carry"],
         "noise_mv": float(np.median(here["noise"])) * 1e3,
         "noise_current_na": here["noise_current"] * 1e9,
         "noise_spread_pct": here["noise_spread"] * 1e2,

@@ -24,6 +24,15 @@ def offset(delta_current, transconductance):
     return np.asarray(delta_current, dtype=float) / transconductance        # V_os = dI / g_m
 
 
+def effective_offset(offset_volts, release_split, carry):
+    """Offset that decides the power-up: the DC offset plus the split carried out of reset."""
+    if not np.isfinite(carry) or carry < 0:
+        raise ValueError("the release carry must be a non-negative number")
+    if np.shape(offset_volts) != np.shape(release_split):
+        raise ValueError("offsets and release splits hold different cells")
+    return np.asarray(offset_volts, dtype=float) + carry * np.asarray(release_split, dtype=float)   # V_eff = V_os + w dV_rel
+
+
 def noise_current(frequency, density, low, high):
     """RMS current noise: density (A^2/Hz) integrated from low to high."""
     frequency = np.asarray(frequency, dtype=float)

@@ -36,6 +36,29 @@ def array_nodes():
     return nodes
 
 
+PFET = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def draw_lines(devices):
+    """ngspice lines that print the mismatch draw of each (instance path, model) device."""
+    return [f"print @m.{path}.m{model}[delvto]" for path, model in devices]
+
+
+def read_draws(text, devices):
+    """The draws that draw_lines printed, by device, or an error if any is missing."""
+    found = dict(re.findall(r"^@m\.(\S+)\[delvto\]\s*=\s*(\S+)", text, re.M))
+    if len(found) != len(devices):
+        raise SimulationError("the run did not print every device's mismatch draw")
+    return {name: float(value) for name, value in found.items()}
+
+
+def same_draws(first, second):
+    """Two runs hold the same mismatch instance when the printed draws are equal."""
+    if first.keys() != second.keys() or any(abs(first[k] - second[k]) > 1e-6 * abs(first[k]) for k in first):
+        raise SimulationError("the runs drew different mismatch instances")
+
+
 @dataclasses.dataclass
 class Run:
     folder: pathlib.Path

@@ -67,3 +67,51 @@ def test_saddle_interpolates_each_cell():
     common[1:, 5] = 1e-6
     with pytest.raises(spice.SimulationError):
         agree_bench.saddle_delta(forced, delta, common)
+
+
+def release_row(carried=(2e-3, -3e-3, 2e-3), grown=(0.5e-3, 0.5e-3, 0.5e-3)):
+    """rst falls from 1.8 V between 10 and 10.4 ns; each cell keeps its split, plus a drift by 15 ns."""
+    rst = np.interp(TIME, [0, 10e-9, 10.4e-9, 40e-9], [1.8, 1.8, 0.0, 0.0])
+    vddv = np.interp(TIME, [0, 11e-9, 20e-9, 40e-9], [0.0, 0.0, 0.9, 1.2])
+    data, datan = [], []
+    for split, drift in zip(carried, grown):
+        s = split * (TIME > 10.2e-9) + drift * np.clip((TIME - 12e-9) / 3e-9, 0, 1)
+        data.append(0.1 + s / 2)
+        datan.append(0.1 - s / 2)
+    return rst, vddv, data, datan
+
+
+def test_release_window_and_carry():
+    rst, vddv, data, datan = release_row(grown=(0, 0, 0))
+    found = decision.release(TIME, rst, vddv, data, datan, vdd=1.8, race_vddv=0.45)
+    # window from 0.2 ns before rst passes 95 % to 0.5 ns after it passes 1 %
+    start, off = 10e-9 + 0.4e-9 * 0.05 - 0.2e-9, 10e-9 + 0.4e-9 * 0.99
+    assert found.time[0] == 0
+    assert found.time[-1] == pytest.approx(off + 0.5e-9 - start, abs=1e-13)
+    assert found.rst[0] == pytest.approx(1.8) and found.rst[-1] == pytest.approx(0)
+    assert found.carry == pytest.approx(1.0)
+
+
+def test_release_carry_by_hand():
+    # vddv reaches 0.45 V at 15.5 ns. Splits of 2, -3 and 2 mV have grown to
+    # 2.5, -3 and 3 mV. About their means (1/3 and 5/6 mV) the products sum to
+    # 172.5/9 mV^2 against 150/9 mV^2 for the release splits alone.
+    rst, vddv, data, datan = release_row(grown=(0.5e-3, 0.0, 1e-3))
+    found = decision.release(TIME, rst, vddv, data, datan, vdd=1.8, race_vddv=0.45)
+    assert found.carry == pytest.approx(1.15, rel=1e-6)
+
+
+def test_release_carry_ignores_a_shared_drift():
+    rst, vddv, data, datan = release_row(grown=(5e-3, 5e-3, 5e-3))
+    found = decision.release(TIME, rst, vddv, data, datan, vdd=1.8, race_vddv=0.45)
+    assert found.carry == pytest.approx(1.0, rel=1e-6)
+
+
+def test_release_needs_a_falling_rst_and_a_later_race():
+    rst, vddv, data, datan = release_row()
+    with pytest.raises(decision.DecisionError):
+        decision.release(TIME, np.full_like(TIME, 1.8), vddv, data, datan, vdd=1.8, race_vddv=0.45)
+    with pytest.raises(decision.DecisionError):
+        decision.release(TIME, rst, vddv, data, datan, vdd=1.8, race_vddv=-0.1)
+    with pytest.raises(decision.DecisionError):
+        decision.release(TIME, rst[:-1], vddv, data, datan, vdd=1.8, race_vddv=0.45)

@@ -24,6 +24,14 @@ def test_offset_sign_and_scale():
     assert puf.offset([2e-6, -1e-6], [1e-4, 1e-4]) == pytest.approx([20e-3, -10e-3])
 
 
+def test_effective_offset_adds_the_carried_release_split():
+    assert puf.effective_offset([10e-3, -4e-3], [-2e-3, 6e-3], 0.5) == pytest.approx([9e-3, -1e-3])
+    with pytest.raises(ValueError):
+        puf.effective_offset([10e-3], [1e-3, 2e-3], 1.0)
+    with pytest.raises(ValueError):
+        puf.effective_offset([10e-3], [1e-3], np.nan)
+
+
 def test_offset_needs_regeneration():
     with pytest.raises(ValueError):
         puf.offset([1e-6], [0.0])
