@@ -68,14 +68,10 @@ def instance_devices():
 
 def release_forcing(release):
     """rst and vddv of every row held to the model's release waveforms, after a nanosecond in reset."""
-    times = np.concatenate(([0.0], release.time + model_bench.RELEASE_HOLD))
-    rst = np.concatenate(([release.rst[0]], release.rst))
-    vddv = np.concatenate(([release.vddv[0]], release.vddv))
-    lines = ["vfr frst 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, rst)) + ")",
-             "vfv fvdd 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, vddv)) + ")"]
+    lines, end = model_bench.release_sources(release, "frst", "fvdd")
     for row in range(spice.ROWS):
         lines += [f"rfr{row} rst{row} frst 1m", f"rfv{row} xarr.vddv{row} fvdd 1m"]
-    return lines, times[-1]
+    return lines, end
 
 
 # ------------------------------------------------------------------------------

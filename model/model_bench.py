@@ -74,23 +74,29 @@ def cell_devices():
             for device, model in (("xpm0", spice.PFET), ("xnm5", spice.NFET))]
 
 
+def release_sources(release, rst_node, vddv_node):
+    """PWL sources of the row's rst and vddv over the release, after a nanosecond held in reset."""
+    times = np.concatenate(([0.0], release.time + RELEASE_HOLD))
+    lines = []
+    for name, node, values in (("vrst", rst_node, release.rst), ("vcell", vddv_node, release.vddv)):
+        values = np.concatenate(([values[0]], values))
+        lines.append(f"{name} {node} 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, values)) + ")")
+    return lines, times[-1]
+
+
 def release_deck(run, header, tag, release):
     """Split that each of the 256 cells carries out of reset (V, Data minus DataN).
 
     The cells' rst and vddv follow the row's own waveforms over the release,
     after a nanosecond held in reset, with a step fine enough for the rst edge.
     """
-    times = np.concatenate(([0.0], release.time + RELEASE_HOLD))
-    rst = np.concatenate(([release.rst[0]], release.rst))
-    vddv = np.concatenate(([release.vddv[0]], release.vddv))
+    sources, end = release_sources(release, "vrst", "vcell")
     deck = [f"* reset release of the cells, {tag}", f'.include "{header}"', f'.include "{run.netlist}"',
-            "vss vss 0 0", "vdda vdda 0 {vdda}",
-            "vcell vcell 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, vddv)) + ")",
-            "vrst vrst 0 pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in zip(times, rst)) + ")"]
+            "vss vss 0 0", "vdda vdda 0 {vdda}"] + sources
     deck += [f"x{k} vcell vss vdda vdda vss vrst tk_cell" for k in range(CELLS)]
     deck += [".control", "option method=gear",
              "save " + " ".join(f"x{k}.data x{k}.datan" for k in range(CELLS)),
-             f"tran {RELEASE_STEP} {times[-1]:.6g}",
+             f"tran {RELEASE_STEP} {end:.6g}",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for row in range(spice.ROWS):
         for k in range(16 * row, 16 * row + 16):
