@@ -78,6 +78,19 @@ def release_forcing(release):
 # Runs
 # ------------------------------------------------------------------------------
 
+def write_splits(nodes, prefix, stem):
+    """Control lines that write Data minus DataN of every cell, one file a row."""
+    lines = []
+    for row in range(spice.ROWS):
+        columns = []
+        for column in range(spice.COLUMNS):
+            data, datan = nodes[16 * row + column]
+            lines.append(f"let {prefix}{row}_{column} = v({data}) - v({datan})")
+            columns.append(f"{prefix}{row}_{column}")
+        lines.append(f"wrdata {stem}{row}.txt " + " ".join(columns))
+    return lines
+
+
 def simulate(run, point, release, study):
     """Power-ups, then the forced points on the same deck with its forcing branches.
 
@@ -95,14 +108,7 @@ def simulate(run, point, release, study):
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for tag, step in zip(("a", "b"), STEPS):
         deck.append(f"tran {step} 100n")
-        for row in range(spice.ROWS):
-            columns = []
-            for column in range(spice.COLUMNS):
-                data, datan = nodes[16 * row + column]
-                deck.append(f"let s{row}_{column} = v({data}) - v({datan})")
-                columns.append(f"s{row}_{column}")
-            deck.append(f"wrdata {tag}_split{row}.txt " + " ".join(columns))
-        deck.append("destroy all")
+        deck += write_splits(nodes, "s", f"{tag}_split") + ["destroy all"]
     deck += spice.draw_lines(instance_devices()) + [".endc", ".end"]
     first = spice.read_draws(run.simulate("agree_powerup", deck), instance_devices())
 
@@ -115,13 +121,7 @@ def simulate(run, point, release, study):
              "save " + " ".join(n for pair in nodes for n in pair),
              f"tran {model_bench.RELEASE_STEP} {end:.6g} uic",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    for row in range(spice.ROWS):
-        columns = []
-        for column in range(spice.COLUMNS):
-            data, datan = nodes[16 * row + column]
-            deck.append(f"let r{row}_{column} = v({data}) - v({datan})")
-            columns.append(f"r{row}_{column}")
-        deck.append(f"wrdata release{row}.txt " + " ".join(columns))
+    deck += write_splits(nodes, "r", "release")
     deck += spice.draw_lines(instance_devices()) + [".endc", ".end"]
     spice.same_draws(first, spice.read_draws(run.simulate("agree_release", deck), instance_devices()))
 
