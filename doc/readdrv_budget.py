@@ -7,6 +7,7 @@
 # budget into OUT/budget.txt ("plain" leaves the meters out). ngspice is then
 # run by hand in OUT. "table OUT" prints the meters and the net-by-net budget
 # of doc/notes/readdrv.md section 3. Nothing is written outside OUT.
+import os
 import re
 import shutil
 import sys
@@ -15,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-LIBERTY = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+LIBERTY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 CELLS = 16
 
 # ------------------------------------------------------------------------------
