@@ -5,71 +5,96 @@
 # ------------------------------------------------------------------------------
 # Header and detector devices
 # ------------------------------------------------------------------------------
-# One line a device, in placement order from the row end outwards: the
-# header, the pfets and nfets of tk_det_lo, then the nfets and pfets of
-# tk_det_st, so that the two detectors meet at their bias mirrors. Nets are
-# those of tk_core; inner nets of the detectors carry a lo_ or st_ prefix.
-# The source column is drawn on the left and the drain on the right. They are
-# swapped where needed, so that g, sense, outb and idle face the middle of
-# their detector and stay short.
-# Keep each group of one type and body together; a change of group opens a
-# well gap, and a tap stands at least every 12 um. A device of long_gate or
-# longer is drawn in a second row above the tracks, wherever it stands here.
-# A device wider than 1.68 um is drawn as parallel copies of 1.68 um
-# (suffixes _a, _b, ...), which LVS merges. Every other copy is turned round,
-# so that neighbouring copies face each other with the same net.
-#   name        type  w     l     drain     gate      source    body
+# Nets are those of tk_core; inner nets of the detectors carry a lo_ or st_
+# prefix. A device longer than 2 um is drawn as series fingers, as in its
+# schematic. xpb and xna are drawn as parallel copies (suffixes _a, _b, ...),
+# which LVS merges.
+#   name          type  w     l     drain      gate       source     body
 
-set periphery {
-    hdr_xn0     nfet  1     0.15  vddv      rst       vss       vss
-    hdr_xp1     pfet  0.42  1     vddv      supn1     vdda      vdda
-    hdr_xp2     pfet  1.68  0.3   vddv      supn2     vdda      vdda
-    lo_xnb      nfet  0.42  8     lo_cut    lo_nm     lo_sense  vss
-    lo_xpbs     pfet  0.42  16    lo_bias   vss       vdda      vdda
-    lo_xpi      pfet  0.42  4     lo_idle   vrep      vdda      vdda
-    lo_xpr1     pfet  0.42  0.15  vdda      vrep      lo_rearm  vdda
-    lo_xpr2     pfet  0.42  0.15  lo_rearm  lo_outb   lo_idle   vdda
-    lo_xpen     pfet  0.42  0.15  lo_nm     lo_idle   lo_bias   vdda
-    lo_xpsw     pfet  0.84  0.15  lo_top    lo_idle   vdda      vdda
-    lo_xpa      pfet  1.26  7     lo_g      lo_g      lo_top    vdda
-    lo_xpb_a    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
-    lo_xpb_b    pfet  1.68  1     vrep      lo_g      lo_sense  vdda
-    lo_xpb_c    pfet  1.68  1     lo_sense  lo_g      vrep      vdda
-    lo_xpb_d    pfet  1.68  1     vrep      lo_g      lo_sense  vdda
-    lo_xpk      pfet  0.42  1     lo_sense  lo_outb   vdda      vdda
-    lo_xp1      pfet  0.42  1     lo_outb   lo_sense  vdda      vdda
-    lo_xp2      pfet  0.42  0.5   det_lo    lo_outb   vdda      vdda
-    lo_xn2      nfet  0.42  0.5   vss       lo_outb   det_lo    vss
-    lo_xn1      nfet  0.42  1     vss       lo_sense  lo_outb   vss
-    lo_xcut     nfet  0.84  0.15  lo_cut    lo_outb   vss       vss
-    lo_xngr     nfet  0.42  0.15  vss       lo_idle   lo_g      vss
-    lo_xnr      nfet  0.42  0.15  vss       lo_idle   lo_sense  vss
-    lo_xni      nfet  0.84  0.5   vss       vrep      lo_idle   vss
-    lo_xna      nfet  0.84  2     lo_cut    lo_nm     lo_g      vss
-    lo_xnm      nfet  0.42  2     lo_nm     lo_nm     lo_cut    vss
-    st_xnm      nfet  0.42  2     st_nm     st_nm     st_cut    vss
-    st_xnb      nfet  0.42  4     st_sense  st_nm     st_cut    vss
-    st_xna      nfet  0.84  2     st_g      st_nm     st_cut    vss
-    st_xni      nfet  0.84  0.5   st_idle   vrep      vss       vss
-    st_xnr      nfet  0.42  0.15  st_sense  st_idle   vss       vss
-    st_xngr     nfet  0.42  0.15  st_g      st_idle   vss       vss
-    st_xnfb     nfet  0.42  0.15  st_g      st_sense  st_cut    vss
-    st_xcut     nfet  0.84  0.15  st_cut    st_outb   vss       vss
-    st_xn1      nfet  0.42  1     st_outb   st_sense  vss       vss
-    st_xn2      nfet  0.42  0.5   det_st    st_outb   vss       vss
-    st_xp2      pfet  0.42  0.5   vdda      st_outb   det_st    vdda
-    st_xp1      pfet  0.42  1     vdda      st_sense  st_outb   vdda
-    st_xpk      pfet  0.42  1     vdda      st_outb   st_sense  vdda
-    st_xpb_a    pfet  1.68  1     vrep      st_g      st_sense  vdda
-    st_xpb_b    pfet  1.68  1     st_sense  st_g      vrep      vdda
-    st_xpa      pfet  0.84  1     st_top    st_g      st_g      vdda
-    st_xpsw     pfet  0.84  0.15  vdda      st_idle   st_top    vdda
-    st_xpen     pfet  0.42  0.15  st_bias   st_idle   st_nm     vdda
-    st_xpr2     pfet  0.42  0.15  st_idle   st_outb   st_rearm  vdda
-    st_xpr1     pfet  0.42  0.15  st_rearm  vrep      vdda      vdda
-    st_xpi      pfet  0.42  4     vdda      vrep      st_idle   vdda
-    st_xpbs1    pfet  0.42  16    st_mid    vss       vdda      vdda
-    st_xpbs2    pfet  0.42  16    st_bias   vss       st_mid    vdda
+set devices {
+    hdr_xn0       nfet  1     0.15  vddv       rst        vss        vss
+    hdr_xp1       pfet  0.42  1     vddv       supn1      vdda       vdda
+    hdr_xp2       pfet  1.68  0.3   vddv       supn2      vdda       vdda
+
+    lo_xpi_1      pfet  0.42  2     lo_idle    vrep       lo_pi_1    vdda
+    lo_xpi_2      pfet  0.42  2     lo_pi_1    vrep       vdda       vdda
+    lo_xni        nfet  0.84  0.5   lo_idle    vrep       vss        vss
+    lo_xpbs_1     pfet  0.42  2     lo_bias    vss        lo_pbs_1   vdda
+    lo_xpbs_2     pfet  0.42  2     lo_pbs_1   vss        lo_pbs_2   vdda
+    lo_xpbs_3     pfet  0.42  2     lo_pbs_2   vss        lo_pbs_3   vdda
+    lo_xpbs_4     pfet  0.42  2     lo_pbs_3   vss        lo_pbs_4   vdda
+    lo_xpbs_5     pfet  0.42  2     lo_pbs_4   vss        lo_pbs_5   vdda
+    lo_xpbs_6     pfet  0.42  2     lo_pbs_5   vss        lo_pbs_6   vdda
+    lo_xpbs_7     pfet  0.42  2     lo_pbs_6   vss        lo_pbs_7   vdda
+    lo_xpbs_8     pfet  0.42  2     lo_pbs_7   vss        vdda       vdda
+    lo_xpen       pfet  0.42  0.15  lo_nm      lo_idle    lo_bias    vdda
+    lo_xnm        nfet  0.42  2     lo_nm      lo_nm      lo_cut     vss
+    lo_xna_a      nfet  0.42  2     lo_g       lo_nm      lo_cut     vss
+    lo_xna_b      nfet  0.42  2     lo_g       lo_nm      lo_cut     vss
+    lo_xnb_1      nfet  0.42  2     lo_sense   lo_nm      lo_nb_1    vss
+    lo_xnb_2      nfet  0.42  2     lo_nb_1    lo_nm      lo_nb_2    vss
+    lo_xnb_3      nfet  0.42  2     lo_nb_2    lo_nm      lo_nb_3    vss
+    lo_xnb_4      nfet  0.42  2     lo_nb_3    lo_nm      lo_cut     vss
+    lo_xpsw       pfet  0.84  0.15  lo_top     lo_idle    vdda       vdda
+    lo_xpa_1      pfet  1.26  1.75  lo_g       lo_g       lo_pa_1    vdda
+    lo_xpa_2      pfet  1.26  1.75  lo_pa_1    lo_g       lo_pa_2    vdda
+    lo_xpa_3      pfet  1.26  1.75  lo_pa_2    lo_g       lo_pa_3    vdda
+    lo_xpa_4      pfet  1.26  1.75  lo_pa_3    lo_g       lo_top     vdda
+    lo_xpb_a      pfet  1.68  1     lo_sense   lo_g       vrep       vdda
+    lo_xpb_b      pfet  1.68  1     lo_sense   lo_g       vrep       vdda
+    lo_xpb_c      pfet  1.68  1     lo_sense   lo_g       vrep       vdda
+    lo_xpb_d      pfet  1.68  1     lo_sense   lo_g       vrep       vdda
+    lo_xngr       nfet  0.42  0.15  lo_g       lo_idle    vss        vss
+    lo_xcut       nfet  0.84  0.15  lo_cut     lo_outb    vss        vss
+    lo_xpk        pfet  0.42  1     lo_sense   lo_outb    vdda       vdda
+    lo_xnr        nfet  0.42  0.15  lo_sense   lo_idle    vss        vss
+    lo_xpr1       pfet  0.42  0.15  lo_rearm   vrep       vdda       vdda
+    lo_xpr2       pfet  0.42  0.15  lo_idle    lo_outb    lo_rearm   vdda
+    lo_xp1        pfet  0.42  1     lo_outb    lo_sense   vdda       vdda
+    lo_xn1        nfet  0.42  1     lo_outb    lo_sense   vss        vss
+    lo_xp2        pfet  0.42  0.5   det_lo     lo_outb    vdda       vdda
+    lo_xn2        nfet  0.42  0.5   det_lo     lo_outb    vss        vss
+
+    st_xpi_1      pfet  0.42  2     st_idle    vrep       st_pi_1    vdda
+    st_xpi_2      pfet  0.42  2     st_pi_1    vrep       vdda       vdda
+    st_xni        nfet  0.84  0.5   st_idle    vrep       vss        vss
+    st_xpbs1_1    pfet  0.42  2     st_mid     vss        st_pbs1_1  vdda
+    st_xpbs1_2    pfet  0.42  2     st_pbs1_1  vss        st_pbs1_2  vdda
+    st_xpbs1_3    pfet  0.42  2     st_pbs1_2  vss        st_pbs1_3  vdda
+    st_xpbs1_4    pfet  0.42  2     st_pbs1_3  vss        st_pbs1_4  vdda
+    st_xpbs1_5    pfet  0.42  2     st_pbs1_4  vss        st_pbs1_5  vdda
+    st_xpbs1_6    pfet  0.42  2     st_pbs1_5  vss        st_pbs1_6  vdda
+    st_xpbs1_7    pfet  0.42  2     st_pbs1_6  vss        st_pbs1_7  vdda
+    st_xpbs1_8    pfet  0.42  2     st_pbs1_7  vss        vdda       vdda
+    st_xpbs2_1    pfet  0.42  2     st_bias    vss        st_pbs2_1  vdda
+    st_xpbs2_2    pfet  0.42  2     st_pbs2_1  vss        st_pbs2_2  vdda
+    st_xpbs2_3    pfet  0.42  2     st_pbs2_2  vss        st_pbs2_3  vdda
+    st_xpbs2_4    pfet  0.42  2     st_pbs2_3  vss        st_pbs2_4  vdda
+    st_xpbs2_5    pfet  0.42  2     st_pbs2_4  vss        st_pbs2_5  vdda
+    st_xpbs2_6    pfet  0.42  2     st_pbs2_5  vss        st_pbs2_6  vdda
+    st_xpbs2_7    pfet  0.42  2     st_pbs2_6  vss        st_pbs2_7  vdda
+    st_xpbs2_8    pfet  0.42  2     st_pbs2_7  vss        st_mid     vdda
+    st_xpen       pfet  0.42  0.15  st_nm      st_idle    st_bias    vdda
+    st_xnm        nfet  0.42  2     st_nm      st_nm      st_cut     vss
+    st_xna_a      nfet  0.42  2     st_g       st_nm      st_cut     vss
+    st_xna_b      nfet  0.42  2     st_g       st_nm      st_cut     vss
+    st_xnb_1      nfet  0.42  2     st_sense   st_nm      st_nb_1    vss
+    st_xnb_2      nfet  0.42  2     st_nb_1    st_nm      st_cut     vss
+    st_xpsw       pfet  0.84  0.15  st_top     st_idle    vdda       vdda
+    st_xpa        pfet  0.84  1     st_g       st_g       st_top     vdda
+    st_xpb_a      pfet  1.68  1     st_sense   st_g       vrep       vdda
+    st_xpb_b      pfet  1.68  1     st_sense   st_g       vrep       vdda
+    st_xngr       nfet  0.42  0.15  st_g       st_idle    vss        vss
+    st_xnfb       nfet  0.42  0.15  st_g       st_sense   st_cut     vss
+    st_xcut       nfet  0.84  0.15  st_cut     st_outb    vss        vss
+    st_xpk        pfet  0.42  1     st_sense   st_outb    vdda       vdda
+    st_xnr        nfet  0.42  0.15  st_sense   st_idle    vss        vss
+    st_xpr1       pfet  0.42  0.15  st_rearm   vrep       vdda       vdda
+    st_xpr2       pfet  0.42  0.15  st_idle    st_outb    st_rearm   vdda
+    st_xp1        pfet  0.42  1     st_outb    st_sense   vdda       vdda
+    st_xn1        nfet  0.42  1     st_outb    st_sense   vss        vss
+    st_xp2        pfet  0.42  0.5   det_st     st_outb    vdda       vdda
+    st_xn2        nfet  0.42  0.5   det_st     st_outb    vss        vss
 }
 
 # ------------------------------------------------------------------------------
@@ -343,265 +368,406 @@ for {set k 0} {$k < $cells} {incr k} {
 # ------------------------------------------------------------------------------
 # Header and detectors at the right end
 # ------------------------------------------------------------------------------
-# The devices stand in one row with their gate contacts below. Each source,
-# drain and well tap rises on metal1 to its net's metal2 track above the row
-# (upper), and each gate drops to its net's track below it (lower). A device
-# of long_gate or more stands in a second row above the upper tracks, with
-# its gate contact on top and all its pins on tracks above it (far), so that
-# the 16 um bias devices do not stretch the row.
+# One block beyond the end cap, in four device rows: nfets at the bottom over
+# the vss tap rail, pfets above them with a channel for the gate contacts
+# between, the vdda tap rail, and the bias rows on top. The header stands
+# next to the row of cells, then tk_det_lo and tk_det_st, mirrored so that the
+# devices on vrep meet in the middle. Coordinates are local to the block.
 
-set track_pitch 0.46
-set y_dev       1.5
-set long_gate   8
+set block_x [expr {$row_end + $cap_width}]
 
-# A detector net named in sensitive never takes a track beside another one
-# or beside a fast net over the same stretch: the track between is left to a
-# quiet net or left empty. Sensitive nets take the tracks nearest the row.
-# In the macro, the wiring of these nets slowed the detectors' trip and
-# re-arm, and their coupling added to it.
-set sensitive {g sense outb idle nm}
-set fast      {vddv rst supn1 supn2 det_lo det_st vrep}
+# heights: rails, device rows, gate contact lines and the channel tracks
+set level [dict create \
+    vss   0.235 \
+    rst   1.13  \
+    gN    2.025 \
+    t1    2.48  \
+    t2    2.85  \
+    t3    3.22  \
+    t4    3.59  \
+    t5    3.96  \
+    gP    4.41  \
+    vddv  4.695 \
+    pl    4.94  \
+    vr    6.12  \
+    vdda  6.895 \
+    b1    7.59  \
+    gB    8.12  \
+    b2    8.65  ]
 
-proc kind_of {net} {
-    global sensitive fast
-    if {[lsearch -exact $fast $net] >= 0} { return fast }
-    if {[regexp {^[a-z]+_(.+)$} $net -> tail] && [lsearch -exact $sensitive $tail] >= 0} { return sensitive }
-    return quiet
+#   row  type-side   edge   gate contact
+# N rows are aligned at their top edge, the others at their bottom edge.
+set rows {
+    N    top     1.75   top
+    Nb   top     1.75   bottom
+    P    bottom  4.73   bottom
+    B1   bottom  7.38   top
+    B2   bottom  8.44   bottom
 }
 
-# rst drops on metal2 to the first lower track; vddv and vss rise on metal1
-set x_rst  [expr {$row_end + $cap_width + 0.4}]
-set x_vddv [expr {$x_rst + 0.5}]
-set x_vss  [expr {$x_vddv + 0.5}]
-rect m1 $row_end [expr {$y_rst - 0.115}] $x_rst [expr {$y_rst + 0.115}]
-rect m1 $row_end $y_ntap $x_vddv [expr {$y_ntap + 0.37}]
-rect m1 $row_end $y_ptap $x_vss [expr {$y_ptap + 0.37}]
-via1 $x_rst $y_rst
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+# A strip is one diffusion: nets and devices alternate, and neighbouring
+# devices share the net between them. x is the strip's left edge.
+#   row  x      strip
 
-proc tap {type x y} {
-    set diff [expr {$type eq "nfet" ? "psd" : "nsd"}]
-    set cont [expr {$type eq "nfet" ? "psc" : "nsc"}]
-    square $diff $x $y 0.205
-    square li $x $y 0.165
-    square $cont $x $y 0.085
-    mcon $x $y
+set strips {
+    N    0.50   {vss hdr_xn0 vddv}
+    P    1.60   {vdda hdr_xp1 vddv}
+    P    3.45   {vddv hdr_xp2 vdda}
+
+    P    5.00   {lo_nm lo_xpen lo_bias}
+    P    6.00   {vdda lo_xpsw lo_top}
+    P    7.00   {lo_top lo_xpa_4 lo_pa_3 lo_xpa_3 lo_pa_2 lo_xpa_2 lo_pa_1 lo_xpa_1 lo_g}
+    P    15.72  {vrep lo_xpb_a lo_sense lo_xpb_b vrep lo_xpb_c lo_sense lo_xpb_d vrep}
+    P    21.60  {lo_sense lo_xpk vdda}
+    P    23.60  {lo_outb lo_xp1 vdda lo_xp2 det_lo}
+    P    26.60  {vdda lo_xpr1 lo_rearm}
+    P    27.60  {lo_rearm lo_xpr2 lo_idle}
+    P    28.60  {lo_idle lo_xpi_1 lo_pi_1 lo_xpi_2 vdda}
+    N    5.00   {lo_nm lo_xnm lo_cut lo_xna_a lo_g lo_xna_b lo_cut lo_xnb_4 lo_nb_3 lo_xnb_3 lo_nb_2 lo_xnb_2 lo_nb_1 lo_xnb_1 lo_sense}
+    N    21.60  {lo_sense lo_xnr vss}
+    N    23.60  {lo_outb lo_xn1 vss lo_xn2 det_lo}
+    N    26.60  {vss lo_xcut lo_cut}
+    N    28.20  {vss lo_xngr lo_g}
+    N    29.50  {vss lo_xni lo_idle}
+    B1   5.00   {lo_bias lo_xpbs_1 lo_pbs_1 lo_xpbs_2 lo_pbs_2 lo_xpbs_3 lo_pbs_3 lo_xpbs_4 lo_pbs_4 lo_xpbs_5 lo_pbs_5 lo_xpbs_6 lo_pbs_6 lo_xpbs_7 lo_pbs_7 lo_xpbs_8 vdda}
+
+    P    34.20  {vdda st_xpi_2 st_pi_1 st_xpi_1 st_idle}
+    P    39.34  {st_idle st_xpr2 st_rearm}
+    P    40.34  {st_rearm st_xpr1 vdda}
+    P    41.50  {det_st st_xp2 vdda st_xp1 st_outb}
+    P    44.20  {vdda st_xpk st_sense}
+    P    46.60  {vrep st_xpb_a st_sense st_xpb_b vrep}
+    P    49.74  {st_g st_xpa st_top}
+    P    51.59  {st_top st_xpsw vdda}
+    P    57.61  {st_bias st_xpen st_nm}
+    N    37.00  {st_idle st_xni vss}
+    N    38.50  {st_g st_xngr vss}
+    N    39.80  {st_cut st_xcut vss}
+    N    41.50  {det_st st_xn2 vss st_xn1 st_outb}
+    Nb   44.49  {st_cut st_xnfb st_g}
+    N    45.49  {st_sense st_xnr vss}
+    N    46.60  {st_sense st_xnb_1 st_nb_1 st_xnb_2 st_cut st_xna_b st_g st_xna_a st_cut st_xnm st_nm}
+    B1   39.73  {st_mid st_xpbs2_8 st_pbs2_7 st_xpbs2_7 st_pbs2_6 st_xpbs2_6 st_pbs2_5 st_xpbs2_5 st_pbs2_4 st_xpbs2_4 st_pbs2_3 st_xpbs2_3 st_pbs2_2 st_xpbs2_2 st_pbs2_1 st_xpbs2_1 st_bias}
+    B2   39.73  {st_mid st_xpbs1_1 st_pbs1_1 st_xpbs1_2 st_pbs1_2 st_xpbs1_3 st_pbs1_3 st_xpbs1_4 st_pbs1_4 st_xpbs1_5 st_pbs1_5 st_xpbs1_6 st_pbs1_6 st_xpbs1_7 st_pbs1_7 st_xpbs1_8 vdda}
 }
 
-# Places a row of devices in table order from x_start, bottom edge at y, with
-# a tap at the start of each group of one type and body, at least every
-# 12 um and at the row's end. Sources, drains and taps go to the tracks of
-# sd_side, gates to those of gate_side; pins keep their height above y. With
-# draw 0 only the pins are recorded. Returns the row's end and widest device.
-proc place_row {devices y x_start contact sd_side gate_side draw} {
-    global pins
-    set x_next $x_start
-    set group  ""
-    set w_max  0
-    set wells  {}
-    set taps   {}
-    foreach {name type w l drain gate source body} $devices {
-        if {"$type $body" ne $group} {
-            if {$group ne ""} {
-                if {[lindex $group 0] eq "pfet"} { lset wells end 1 [expr {$x_last + 0.18}] }
-                set x_next [expr {$x_next + ([lindex $group 0] eq "pfet" && $type eq "pfet" ? 1.4 : 0.3)}]
-            }
-            if {$type eq "pfet"} { lappend wells [list [expr {$x_next - 0.18}] 0] }
-            set group "$type $body"
-            set x_tap [expr {$x_next + 0.205}]
-            lappend taps $type $body $x_tap
-            set x_next [expr {$x_next + 0.68}]
+set block_end 59.0
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+# Each wire is a path of points on one layer, each segment horizontal or
+# vertical. A point is a pin (device.d, .s or .g), a number, or x@y, where x
+# is a pin or a number, y a height from level, a pin or a number, and either
+# may carry an offset (lo_xnr.s+0.3). A prefix adds a contact at that point:
+# c: li to metal1, v: metal1 to metal2, cv: both.
+# Horizontal runs in the channel are metal2 on the tracks t1 to t5. Gate
+# contacts of minimum-length devices are moved aside on local interconnect
+# before a contact, because a riser beside the gate would be too close to
+# the riser of its own source or drain.
+
+set wires {
+    # header
+    li  {hdr_xn0.s hdr_xn0.s@vss}
+    li  {hdr_xn0.g 0.3@gN}
+    m1  {c:0.3@gN 0.3@rst 0@rst}
+    m1  {c:hdr_xn0.d hdr_xn0.d@vddv}
+    li  {hdr_xp1.s hdr_xp1.s@vdda}
+    li  {hdr_xp2.s hdr_xp2.s@vdda}
+    li  {hdr_xp1.g hdr_xp1.g@t5}
+    li  {hdr_xp2.g hdr_xp2.g@t5}
+
+    # tk_det_lo: mirror and bias
+    li  {lo_xnm.g lo_xnb_1.g}
+    m1  {c:lo_xpen.d c:lo_xnm.d}
+    m1  {lo_xnm.d@gN c:lo_xnm.g-0.6}
+    li  {lo_xpen.s lo_xpen.s@5.6}
+    m2  {cv:lo_xpen.s@5.6 lo_xpen.s@b1 cv:lo_xpbs_1.d}
+    li  {lo_xpbs_1.g lo_xpbs_8.g}
+    li  {lo_xpbs_8.s lo_xpbs_8.s@vdda}
+
+    # tk_det_lo: idle
+    li  {lo_xpen.g lo_xpsw.g}
+    m1  {c:lo_xpen.g+0.5 lo_xpen.g+0.5@t1}
+    li  {lo_xnr.g lo_xnr.s+0.3@gN}
+    m1  {c:lo_xnr.s+0.3@gN lo_xnr.s+0.3@t1}
+    li  {lo_xngr.g lo_xpr2.d@gN}
+    m1  {c:lo_xpr2.d@gN c:lo_xpr2.d}
+    li  {lo_xpr2.d lo_xpi_1.d}
+    m1  {c:lo_xni.d lo_xni.d@t1}
+    m2  {v:lo_xpen.g+0.5@t1 v:lo_xnr.s+0.3@t1 v:lo_xpr2.d@t1 v:lo_xni.d@t1}
+
+    # tk_det_lo: cut
+    m1  {c:lo_xnm.s lo_xnm.s@t2}
+    m1  {c:lo_xna_b.s lo_xna_b.s@t2}
+    m1  {c:lo_xcut.d lo_xcut.d@t2}
+    m2  {v:lo_xnm.s@t2 v:lo_xna_b.s@t2 v:lo_xcut.d@t2}
+
+    # tk_det_lo: sense
+    m1  {c:lo_xpb_a.d@pl c:lo_xpb_c.d@pl c:lo_xpk.d}
+    m1  {c:lo_xpk.d c:lo_xnr.d}
+    m1  {c:lo_xnb_1.d lo_xnr.d}
+    li  {lo_xp1.g lo_xn1.g}
+    m2  {v:lo_xpk.d@t3 cv:lo_xp1.g@t3}
+
+    # tk_det_lo: g
+    li  {lo_xpa_4.g lo_xpb_d.g}
+    m1  {c:lo_xna_a.d c:lo_xna_a.d@gP}
+    m1  {c:lo_xpa_1.d c:lo_xpa_1.d@gP}
+    m1  {c:lo_xngr.d lo_xngr.d@t4}
+    m2  {v:lo_xngr.d@t4 v:lo_xpb_d.g@t4}
+    m1  {lo_xpb_d.g@t4 c:lo_xpb_d.g}
+
+    # tk_det_lo: outb, top, rearm and the output
+    m1  {c:lo_xp1.d c:lo_xn1.d}
+    li  {lo_xp2.g lo_xn2.g}
+    m1  {c:lo_xpk.g+0.45 lo_xpk.g+0.45@t5}
+    li  {lo_xcut.g lo_xcut.g-0.45@gN}
+    m1  {c:lo_xcut.g-0.45@gN lo_xcut.g-0.45@t5}
+    li  {lo_xpr2.g lo_xpr2.g-0.5@gP}
+    m1  {c:lo_xpr2.g-0.5@gP lo_xpr2.g-0.5@t5}
+    m2  {v:lo_xpk.g+0.45@t5 v:lo_xp1.d@t5 cv:lo_xp2.g@t5 v:lo_xcut.g-0.45@t5 v:lo_xpr2.g-0.5@t5}
+    li  {lo_xpsw.d@pl lo_xpa_4.s@pl}
+    li  {lo_xpr1.d lo_xpr2.s}
+    m1  {c:lo_xp2.d c:lo_xn2.d}
+
+    # tk_det_lo: vdda and vss
+    li  {lo_xpsw.s lo_xpsw.s@vdda}
+    li  {lo_xpk.s lo_xpk.s@vdda}
+    li  {lo_xp1.s lo_xp1.s@vdda}
+    li  {lo_xpr1.s lo_xpr1.s@vdda}
+    li  {lo_xpi_2.s lo_xpi_2.s@vdda}
+    li  {lo_xnr.s lo_xnr.s@vss}
+    li  {lo_xn1.s lo_xn1.s@vss}
+    li  {lo_xcut.s lo_xcut.s@vss}
+    li  {lo_xngr.s lo_xngr.s@vss}
+    li  {lo_xni.s lo_xni.s@vss}
+
+    # tk_det_st: mirror and bias
+    li  {st_xnb_1.g st_xnm.g}
+    m1  {c:st_xpen.d c:st_xnm.d}
+    m1  {st_xnm.d@gN c:st_xnm.g+0.6}
+    li  {st_xpen.s st_xpen.s@5.6}
+    m2  {cv:st_xpen.s@5.6 st_xpen.s@b1 cv:st_xpbs2_1.d}
+    m1  {c:st_xpbs2_8.s c:st_xpbs1_1.d}
+    li  {st_xpbs2_8.g st_xpbs2_1.g}
+    m1  {c:st_xpbs1_8.s st_xpbs1_8.s+0.4@b2 st_xpbs1_8.s+0.4@vdda}
+
+    # tk_det_st: idle
+    li  {st_xpsw.g st_xpen.g}
+    m1  {c:st_xpsw.g+0.6 st_xpsw.g+0.6@t1}
+    m1  {c:st_xni.d st_xni.d@t1}
+    li  {st_xngr.g st_xpr2.d@gN}
+    m1  {c:st_xpr2.d@gN c:st_xpr2.d}
+    li  {st_xpi_1.d st_xpr2.d}
+    li  {st_xnr.g st_xnr.s+0.3@gN}
+    m1  {c:st_xnr.s+0.3@gN st_xnr.s+0.3@t1}
+    m2  {v:st_xni.d@t1 v:st_xpr2.d@t1 v:st_xnr.s+0.3@t1 v:st_xpsw.g+0.6@t1}
+
+    # tk_det_st: cut
+    m1  {c:st_xcut.d st_xcut.d@t2}
+    m1  {c:st_xnfb.s st_xnfb.s@t2}
+    m1  {c:st_xnb_2.s st_xnb_2.s@t2}
+    m1  {c:st_xnm.s st_xnm.s@t2}
+    m2  {v:st_xcut.d@t2 v:st_xnfb.s@t2 v:st_xnb_2.s@t2 v:st_xnm.s@t2}
+
+    # tk_det_st: sense
+    m1  {c:st_xpb_a.d@pl c:st_xpk.d}
+    m1  {c:st_xpk.d c:st_xnr.d}
+    m1  {c:st_xnb_1.d st_xnr.d}
+    li  {st_xnr.d st_xnr.d@st_xnfb.g st_xnfb.g}
+    li  {st_xp1.g st_xn1.g}
+    m2  {v:st_xpk.d@t3 cv:st_xp1.g@t3}
+
+    # tk_det_st: g
+    li  {st_xpb_a.g st_xpa.g}
+    m1  {c:st_xpa.d c:st_xpa.d@gP}
+    m1  {c:st_xngr.d st_xngr.d@t4}
+    m1  {c:st_xnfb.d st_xnfb.d@t4}
+    m1  {c:st_xna_a.d st_xna_a.d@t4}
+    m1  {st_xpa.g+0.3@t4 c:st_xpa.g+0.3}
+    m2  {v:st_xngr.d@t4 v:st_xnfb.d@t4 v:st_xpa.g+0.3@t4 v:st_xna_a.d@t4}
+
+    # tk_det_st: outb, top, rearm and the output
+    m1  {c:st_xp1.d c:st_xn1.d}
+    li  {st_xp2.g st_xn2.g}
+    m1  {c:st_xpk.g-0.41 st_xpk.g-0.41@t5}
+    li  {st_xpr2.g st_xpr2.g+0.5@gP}
+    m1  {c:st_xpr2.g+0.5@gP st_xpr2.g+0.5@t5}
+    li  {st_xcut.g st_xcut.g+0.6@gN}
+    m1  {c:st_xcut.g+0.6@gN st_xcut.g+0.6@t5}
+    m2  {v:st_xpr2.g+0.5@t5 v:st_xcut.g+0.6@t5 cv:st_xp2.g@t5 v:st_xp1.d@t5 v:st_xpk.g-0.41@t5}
+    li  {st_xpa.s@pl st_xpsw.d@pl}
+    li  {st_xpr2.s st_xpr1.d}
+    m1  {c:st_xp2.d c:st_xn2.d}
+
+    # tk_det_st: vdda and vss
+    li  {st_xpi_2.s st_xpi_2.s@vdda}
+    li  {st_xpr1.s st_xpr1.s@vdda}
+    li  {st_xp1.s st_xp1.s@vdda}
+    li  {st_xpk.s st_xpk.s@vdda}
+    li  {st_xpsw.s st_xpsw.s@vdda}
+    li  {st_xni.s st_xni.s@vss}
+    li  {st_xngr.s st_xngr.s@vss}
+    li  {st_xcut.s st_xcut.s@vss}
+    li  {st_xn1.s st_xn1.s@vss}
+    li  {st_xnr.s st_xnr.s@vss}
+
+    # vrep: both detectors' xpb sources, the enable gates and the re-arm gates
+    li  {lo_xpi_1.g lo_xpi_2.g}
+    m1  {c:lo_xni.g c:lo_xni.g@gP lo_xni.g@vr}
+    m1  {c:lo_xpr1.g lo_xpr1.g@vr}
+    li  {st_xpi_2.g st_xpi_1.g}
+    m1  {c:st_xni.g c:st_xni.g@gP st_xni.g@vr}
+    m1  {c:st_xpr1.g st_xpr1.g@vr}
+    m2  {cv:lo_xpb_a.s@vr cv:lo_xpb_b.s@vr cv:lo_xpb_d.s@vr v:lo_xpr1.g@vr v:lo_xni.g@vr v:st_xni.g@vr v:st_xpr1.g@vr cv:st_xpb_a.s@vr cv:st_xpb_b.s@vr}
+
+    # bias gates to vss, down the left edge of the block
+    li  {lo_xpbs_8.g st_xpbs2_8.g}
+    li  {lo_xpbs_1.g 4.6@gB}
+    m2  {cv:4.6@gB v:4.6@vss}
+}
+
+# ------------------------------------------------------------------------------
+# Drawing the block
+# ------------------------------------------------------------------------------
+
+load tk_core
+
+array set device {}
+foreach {name type w l drain gate source body} $devices {
+    set device($name) [list $type $w $l $drain $gate $source $body]
+}
+array set row_of {}
+foreach {row side edge contact} $rows { set row_of($row) [list $side $edge $contact] }
+
+# Places one strip and records the pins of its devices. Each device's
+# source and drain must be the nets on either side of it.
+array set pin {}
+proc place_strip {row x_left items} {
+    global device row_of pin block_x
+    lassign $row_of($row) side edge contact
+    set x $x_left
+    for {set k 1} {$k < [llength $items]} {incr k 2} {
+        set left  [lindex $items [expr {$k - 1}]]
+        set name  [lindex $items $k]
+        set right [lindex $items [expr {$k + 1}]]
+        lassign $device($name) type w l drain gate source body
+        if {$left eq $drain && $right eq $source} {
+            set pins {d s}
+        } elseif {$left eq $source && $right eq $drain} {
+            set pins {s d}
+        } else {
+            error "$name stands between $left and $right, not $drain and $source"
         }
-        set half [expr {$l / 2.0 + 0.29}]
-        if {$x_next + 2 * $half - $x_tap > 12} {
-            set x_tap [expr {$x_next + 0.205}]
-            lappend taps $type $body $x_tap
-            set x_next [expr {$x_next + 0.68}]
+        if {$body ne [expr {$type eq "nfet" ? "vss" : "vdda"}]} { error "$name has its body on $body" }
+        set y [expr {$side eq "top" ? $edge - $w : $edge}]
+        set xc [expr {$x + 0.29 + $l / 2.0}]
+        mos $name $type $w $l [expr {$block_x + $xc}] $y $contact
+        set pin($name.[lindex $pins 0]) [list [expr {$x + 0.145}] [expr {$y + $w / 2.0}]]
+        set pin($name.[lindex $pins 1]) [list [expr {$x + $l + 0.435}] [expr {$y + $w / 2.0}]]
+        set pin($name.g) [list $xc [gate_y $type $y $w $contact]]
+        set x [expr {$x + $l + 0.29}]
+    }
+}
+
+foreach {row x items} $strips { place_strip $row $x $items }
+
+# one coordinate of a point: a number, a pin or a level, with an offset
+proc coordinate {text axis} {
+    global pin level
+    if {[string is double -strict $text]} { return $text }
+    if {![regexp {^([A-Za-z][A-Za-z0-9_.]*?)([+-][0-9.]+)?$} $text -> base offset]} { error "bad point $text" }
+    if {$offset eq ""} { set offset 0 }
+    if {[info exists pin($base)]} {
+        set value [lindex $pin($base) [expr {$axis eq "x" ? 0 : 1}]]
+    } elseif {$axis eq "y" && [dict exists $level $base]} {
+        set value [dict get $level $base]
+    } else {
+        error "unknown pin or level $base"
+    }
+    return [expr {$value + $offset}]
+}
+
+proc resolve {text} {
+    if {[regexp {^(.*)@(.*)$} $text -> a b]} {
+        return [list [coordinate $a x] [coordinate $b y]]
+    }
+    regsub {[+-][0-9.]+$} $text "" base
+    return [list [coordinate $text x] [coordinate $base y]]
+}
+
+set half_width [dict create li 0.085 m1 0.07 m2 0.07]
+
+proc wire {layer points} {
+    global block_x half_width
+    set hw [dict get $half_width $layer]
+    set last {}
+    foreach item $points {
+        set mark ""
+        regexp {^(cv|c|v):(.*)$} $item -> mark item
+        lassign [resolve $item] x y
+        set x [expr {$x + $block_x}]
+        if {$mark eq "c" || $mark eq "cv"} { mcon $x $y }
+        if {$mark eq "v" || $mark eq "cv"} { via1 $x $y }
+        if {$last ne ""} {
+            lassign $last x0 y0
+            if {abs($x - $x0) > 1e-6 && abs($y - $y0) > 1e-6} { error "diagonal segment to $item" }
+            rect $layer [expr {min($x, $x0) - $hw}] [expr {min($y, $y0) - $hw}] [expr {max($x, $x0) + $hw}] [expr {max($y, $y0) + $hw}]
         }
-        set x [expr {$x_next + $half}]
-        if {$draw} { mos $name $type $w $l $x $y $contact }
-        set w_max [expr {max($w_max, $w)}]
-        lappend pins $sd_side $source [sd_left $x $l] [expr {$w / 2.0}] $sd_side $drain [sd_right $x $l] [expr {$w / 2.0}]
-        lappend pins $gate_side $gate $x [expr {[gate_y $type $y $w $contact] - $y}]
-        set x_last [expr {$x + $half}]
-        set x_next [expr {$x_last + 0.27}]
+        set last [list $x $y]
     }
-    lappend taps [lindex $group 0] [lindex $group 1] [expr {$x_next + 0.205}]
-    set x_next [expr {$x_next + 0.68}]
-    if {[lindex $group 0] eq "pfet"} { lset wells end 1 [expr {$x_next - 0.27 + 0.18}] }
-    foreach {type body x_tap} $taps {
-        if {$draw} { tap $type $x_tap [expr {$y + 0.21}] }
-        lappend pins $sd_side $body $x_tap 0.21
-    }
-    if {$draw} {
-        set low  [expr {$contact eq "bottom" ? 0.55 : 0.35}]
-        set high [expr {$contact eq "bottom" ? 0.35 : 0.55}]
-        foreach well $wells {
-            rect nwell [lindex $well 0] [expr {$y - $low}] [lindex $well 1] [expr {$y + $w_max + $high}]
-        }
-    }
-    return [list $x_next $w_max]
 }
 
-set main {}
-set long {}
-foreach {name type w l drain gate source body} $periphery {
-    set device [list $name $type $w $l $drain $gate $source $body]
-    if {$l >= $long_gate} { lappend long {*}$device } else { lappend main {*}$device }
-}
-set x_start [expr {$x_vss + 0.7}]
-set pins {}
-lassign [place_row $main $y_dev $x_start bottom upper lower 1] x_main w_max
-lassign [place_row $long 0 $x_start top far far 0] x_long w_long
+foreach {layer points} [regsub -all -line {^\s*#.*$} $wires ""] { wire $layer $points }
 
-# A net on more than one side rises once, on metal1, where no riser of
-# another net is near: down from one of its own source or drain contacts
-# through the row, over a long device, or in a gap between groups. Risers of
-# sensitive and fast nets keep apart from each other.
-set risers [list $x_vddv vddv $x_vss vss]
-foreach {side net x dy} $pins { lappend risers $x $net }
-set x_end [expr {max($x_main, $x_long) + 2.0}]
-set sides_of {}
-foreach {side net x dy} $pins { dict lappend sides_of $net $side }
-set joins {}
-set loud_risers {}
-foreach net [dict keys $sides_of] {
-    set sides {}
-    foreach side {lower upper far} {
-        if {$side in [dict get $sides_of $net]} { lappend sides $side }
+# rails: vss taps under the nfets, vdda taps between the pfets and the bias
+# rows, one n-well over the pfets and bias rows
+set x0 $block_x
+set x9 [expr {$block_x + $block_end}]
+set y_vdda [dict get $level vdda]
+rect psd [expr {$x0 - 0.2}] $y_ptap [expr {$x9 - 0.3}] [expr {$y_ptap + 0.37}]
+rect li  $x0 [expr {$y_ptap + 0.02}] [expr {$x9 - 0.3}] [expr {$y_ptap + 0.35}]
+rect m1  $x0 $y_ptap [expr {$x9 - 0.3}] [expr {$y_ptap + 0.37}]
+rect nwell [expr {$x0 + 1.3}] [expr {[dict get $level pl] - 0.71}] $x9 [expr {[dict get $level b2] + 0.52}]
+rect nsd [expr {$x0 + 1.6}] [expr {$y_vdda - 0.185}] [expr {$x9 - 0.3}] [expr {$y_vdda + 0.185}]
+rect li  [expr {$x0 + 1.6}] [expr {$y_vdda - 0.165}] [expr {$x9 - 0.3}] [expr {$y_vdda + 0.165}]
+rect m1  [expr {$x0 + 1.6}] [expr {$y_vdda - 0.185}] [expr {$x9 - 0.3}] [expr {$y_vdda + 0.185}]
+for {set x [expr {$x0 + 0.3}]} {$x < $x9 - 0.6} {set x [expr {$x + 1.0}]} {
+    set inside [expr {$x + 0.5 < $x9 - 0.6}]
+    square psc $x [expr {$y_ptap + 0.185}] 0.085
+    if {$inside} { mcon [expr {$x + 0.5}] [expr {$y_ptap + 0.185}] }
+    if {$x > $x0 + 1.8} {
+        square nsc $x $y_vdda 0.085
+        if {$inside} { mcon [expr {$x + 0.5}] $y_vdda }
     }
-    if {[llength $sides] < 2} { continue }
-    set low 1e9; set high -1e9
-    set candidates {}
-    foreach {side2 net2 x2 dy2} $pins {
-        if {$net2 ne $net} { continue }
-        set low [expr {min($low, $x2)}]; set high [expr {max($high, $x2)}]
-        if {$side2 eq "upper" && $dy2 ne ""} { lappend candidates $x2 }
-    }
-    for {set x $x_start} {$x < $x_end} {set x [expr {$x + 0.05}]} { lappend candidates $x }
-    set centre [expr {($low + $high) / 2.0}]
-    set loud [expr {[kind_of $net] ne "quiet"}]
-    set best {}
-    foreach x $candidates {
-        set clear 1
-        foreach {r owner} $risers {
-            set gap [expr {abs($x - $r)}]
-            if {$gap < 0.5 && ($owner ne $net || $gap > 0.001)} { set clear 0; break }
-        }
-        if {$loud} {
-            foreach r $loud_risers { if {abs($x - $r) < 1.0} { set clear 0; break } }
-        }
-        if {$clear && ($best eq "" || abs($x - $centre) < abs($best - $centre))} { set best $x }
-    }
-    lappend risers $best $net
-    if {$loud} { lappend loud_risers $best }
-    lappend joins $net $best $sides
-    foreach side $sides { lappend pins $side $net $best {} }
-}
-lappend pins upper vddv $x_vddv {} upper vss $x_vss {} lower rst $x_rst -
-
-# tracks: left-edge packing, each side apart, with sensitive nets kept off
-# the tracks beside each other and beside fast nets
-array set span {}
-foreach {side net x dy} $pins {
-    set key "$side $net"
-    if {![info exists span($key)]} { set span($key) [list $x $x] }
-    set span($key) [list [expr {min([lindex $span($key) 0], $x)}] [expr {max([lindex $span($key) 1], $x)}]]
 }
 
-proc track_free {used index left right kind} {
-    if {$index < [llength $used]} {
-        foreach segment [lindex $used $index] {
-            lassign $segment x1 x2
-            if {$x1 < $right + 0.5 && $x2 > $left - 0.5} { return 0 }
-        }
-    }
-    if {$kind eq "quiet"} { return 1 }
-    foreach near [list [expr {$index - 1}] [expr {$index + 1}]] {
-        if {$near < 0 || $near >= [llength $used]} { continue }
-        foreach segment [lindex $used $near] {
-            lassign $segment x1 x2 other
-            if {$other eq "quiet" || ($other eq "fast" && $kind eq "fast")} { continue }
-            if {$x1 < $right + 1.0 && $x2 > $left - 1.0} { return 0 }
-        }
-    }
-    return 1
-}
+# vddv from the row's rail to the header drains, rst from the row's rail
+rect m1 $row_end $y_ntap [expr {$block_x + [lindex $pin(hdr_xp2.d) 0] + 0.145}] [expr {$y_ntap + 0.37}]
+mcon [expr {$block_x + [lindex $pin(hdr_xp1.d) 0]}] [expr {$y_ntap + 0.33}]
+mcon [expr {$block_x + [lindex $pin(hdr_xp2.d) 0]}] [expr {$y_ntap + 0.33}]
+rect m1 $row_end [expr {$y_rst - 0.115}] [expr {$block_x + 0.37}] [expr {$y_rst + 0.115}]
 
-array set track {}
-array set tracks {}
-foreach side {upper lower far} {
-    set order {}
-    foreach key [array names span "$side *"] {
-        set rank [lsearch -exact {sensitive fast quiet} [kind_of [lindex $key 1]]]
-        lappend order [list $rank [lindex $span($key) 0] $key]
-    }
-    set used {}
-    foreach item [lsort -integer -index 0 [lsort -real -index 1 $order]] {
-        lassign $item rank left key
-        set right [lindex $span($key) 1]
-        set kind  [kind_of [lindex $key 1]]
-        set index 0
-        while {![track_free $used $index $left $right $kind]} { incr index }
-        while {[llength $used] <= $index} { lappend used {} }
-        lset used $index [concat [lindex $used $index] [list [list $left $right $kind]]]
-        set track($key) $index
-    }
-    set tracks($side) [llength $used]
+# ports on the periphery
+proc pin_port {name layer at} {
+    global block_x
+    set mark ""
+    regexp {^(c):(.*)$} $at -> mark at
+    lassign [resolve $at] x y
+    set x [expr {$x + $block_x}]
+    if {$mark eq "c"} { mcon $x $y }
+    port_label $name $layer [expr {$x - 0.07}] [expr {$y - 0.07}] [expr {$x + 0.07}] [expr {$y + 0.07}]
 }
-
-set y_upper [expr {$y_dev + $w_max + 0.6}]
-set y_lower [expr {$y_dev - 1.0}]
-set y_long  [expr {$y_upper + ($tracks(upper) - 1) * $track_pitch + 0.9}]
-set y_far   [expr {$y_long + $w_long + 0.75}]
-set row_y(upper) $y_dev
-set row_y(lower) $y_dev
-set row_y(far)   $y_long
-proc track_y {side net} {
-    global track y_upper y_lower y_far track_pitch
-    set index $track($side $net)
-    if {$side eq "upper"} { return [expr {$y_upper + $index * $track_pitch}] }
-    if {$side eq "far"}   { return [expr {$y_far + $index * $track_pitch}] }
-    return [expr {$y_lower - $index * $track_pitch}]
-}
-
-# the long devices, now that the upper tracks are known
-set pins_kept $pins
-place_row $long $y_long $x_start top far far 1
-set pins $pins_kept
-
-foreach {net x sides} $joins {
-    set ys {}
-    foreach side $sides { lappend ys [track_y $side $net] }
-    rect m1 [expr {$x - 0.115}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.115}] [tcl::mathfunc::max {*}$ys]
-}
-rect m1 [expr {$x_vddv - 0.115}] [expr {min($y_ntap, [track_y upper vddv])}] [expr {$x_vddv + 0.115}] [expr {max($y_ntap + 0.37, [track_y upper vddv])}]
-rect m1 [expr {$x_vss - 0.115}] $y_ptap [expr {$x_vss + 0.115}] [track_y upper vss]
-rect m2 [expr {$x_rst - 0.16}] [track_y lower rst] [expr {$x_rst + 0.16}] $y_rst
-
-# stubs and track extents
-foreach {side net x dy} $pins {
-    set yt [track_y $side $net]
-    if {$dy eq "-"} { continue }
-    if {$dy ne ""} {
-        set y [expr {$row_y($side) + $dy}]
-        mcon $x $y
-        rect m1 [expr {$x - 0.115}] [expr {min($y, $yt)}] [expr {$x + 0.115}] [expr {max($y, $yt)}]
-    }
-    via1 $x $yt
-}
-foreach key [array names span] {
-    lassign $key side net
-    lassign $span($key) x1 x2
-    set yt [track_y $side $net]
-    rect m2 [expr {$x1 - 0.1}] [expr {$yt - 0.1}] [expr {$x2 + 0.1}] [expr {$yt + 0.1}]
-}
-
-# ports on the tracks
-foreach {side net} {upper vdda upper vrep upper det_lo upper det_st lower supn1 lower supn2} {
-    set x1 [lindex $span($side $net) 0]
-    set yt [track_y $side $net]
-    port_label $net m2 [expr {$x1 - 0.16}] [expr {$yt - 0.16}] [expr {$x1 + 0.16}] [expr {$yt + 0.16}]
-}
+pin_port supn1  m1 c:hdr_xp1.g@t5
+pin_port supn2  m1 c:hdr_xp2.g@t5
+pin_port det_lo m1 lo_xn2.d@t3
+pin_port det_st m1 st_xn2.d@t3
+port_label vrep m2 [expr {$block_x + [lindex $pin(lo_xpb_a.s) 0] - 0.07}] [expr {[dict get $level vr] - 0.07}] [expr {$block_x + [lindex $pin(lo_xpb_a.s) 0] + 0.07}] [expr {[dict get $level vr] + 0.07}]
+port_label vdda m1 [expr {$x0 + 1.6}] [expr {$y_vdda - 0.185}] [expr {$x0 + 2.1}] [expr {$y_vdda + 0.185}]
 
 # rail ports, at the left end
 set x1 [expr {-$cap_width}]
@@ -614,7 +780,11 @@ select top cell
 drc check
 drc catchup
 set errors [drc listall why]
-foreach {rule boxes} $errors { puts "DRC: $rule ([llength $boxes]) [lrange $boxes 0 3]" }
+foreach {rule boxes} $errors {
+    set where {}
+    foreach b [lrange $boxes 0 5] { lappend where [lmap v $b {format %.3f [expr {$v * 0.005}]}] }
+    puts "DRC: $rule ([llength $boxes]) $where"
+}
 
 file mkdir [file dirname $out_file]
 gds write $out_file
