@@ -3,8 +3,9 @@
 # plot_layout.py   Generates doc/tk_core_layout.png from the core GDS
 # ------------------------------------------------------------------------------
 # Run with $PYTHON_EXE (it has the klayout module) from the project root, after
-# make layout. The upper view is the whole core, the lower one its right end
-# at full height: the last cell, the end cap, the header and tk_det_lo.
+# make layout. The upper view is the whole core, the two lower ones its right
+# end at full height: the last cells, the header and tk_det_lo, then
+# tk_det_st.
 import os
 import sys
 
@@ -15,8 +16,8 @@ GDS = "build/layout/tk_core.gds"
 PNG = "doc/tk_core_layout.png"
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH = 1400
-UPPER = 130
-LOWER = 400
+UPPER = 150
+LOWER = 360
 
 # layers shown: well, diffusion, tap, poly, local interconnect, metal 1 and 2
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20)}
@@ -46,23 +47,25 @@ def main():
     top = layout.top_cell()
     whole = top.dbbox()
 
-    # the right end at full height: the last cell onwards
+    # the right end at full height, in two views: the last cells onwards
     cells = sorted(inst.dbbox() for inst in top.each_inst() if inst.cell.name == "tk_cell")
     bottom, height = whole.bottom - 0.3, whole.height() + 0.6
-    left = cells[-1].left - 0.5
-    right = db.DBox(left, bottom, left + height * WIDTH / LOWER, bottom + height)
+    span = height * WIDTH / LOWER
+    first = cells[-2].left - 0.5
+    second = whole.right + 0.5 - span
+    views = [view_of(whole).get_pixels_with_options(WIDTH, UPPER)]
+    for left in (first, second):
+        box = db.DBox(left, bottom, left + span, bottom + height)
+        views.append(view_of(box).get_pixels_with_options(WIDTH, LOWER))
 
-    upper = view_of(whole).get_pixels_with_options(WIDTH, UPPER)
-    lower = view_of(right).get_pixels_with_options(WIDTH, LOWER)
-
-    sheet = lay.PixelBuffer(WIDTH, UPPER + LOWER)
+    sheet = lay.PixelBuffer(WIDTH, UPPER + 2 * LOWER)
     sheet.fill(0xffffff)
-    for y in range(UPPER):
-        for x in range(WIDTH):
-            sheet.set_pixel(x, y, upper.pixel(x, y))
-    for y in range(LOWER):
-        for x in range(WIDTH):
-            sheet.set_pixel(x, UPPER + y, lower.pixel(x, y))
+    top_row = 0
+    for view in views:
+        for y in range(view.height()):
+            for x in range(WIDTH):
+                sheet.set_pixel(x, top_row + y, view.pixel(x, y))
+        top_row += view.height()
     sheet.write_png(PNG)
     print(f"wrote {PNG}, {whole.width():.1f} um x {whole.height():.1f} um")
 

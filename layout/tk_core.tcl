@@ -395,14 +395,15 @@ set level [dict create \
     gB    8.12  \
     b2    8.65  ]
 
-#   row  type-side   edge   gate contact
-# N rows are aligned at their top edge, the others at their bottom edge.
+# Nfets are aligned at their top edge, the rest at their bottom edge. Nb is
+# the nfet row for a device with its gate contact below.
+#   row  aligned  edge   gate contact
 set rows {
-    N    top     1.75   top
-    Nb   top     1.75   bottom
-    P    bottom  4.73   bottom
-    B1   bottom  7.38   top
-    B2   bottom  8.44   bottom
+    N    top      1.75   top
+    Nb   top      1.75   bottom
+    P    bottom   4.73   bottom
+    B1   bottom   7.38   top
+    B2   bottom   8.44   bottom
 }
 
 # ------------------------------------------------------------------------------

@@ -27,32 +27,65 @@ The cell is mirror-symmetric about its vertical axis: xpm1, xnm1, xnm5 and xnm4 
 | datan | 1.18 fF | 0.20 fF | 0.32 fF | 0.05 fF | 0.37 fF |
 
 The 0.07 fF more coupling of data to vddv pulls data up slightly while vddv rises. It is the one asymmetry of the drawn cell.
-
 ## 2. Floorplan
 
 The 16 cells abut in one row at a 2.32 um pitch, with bit lines vertical on metal2 and the rails (vss, wl, rst, vddv) horizontal on metal1. A 1 um end cap at each end of the row continues both tap rows and holds a dummy poly line tied to vss. Dummy poly forms no device, so LVS is unaffected.
 
-The header and both detectors stand at the right end, beyond the array's last column, in a main row of devices with their gate contacts below. Every source, drain and well tap of the main row rises on metal1 to a metal2 track of its net above the row, and every gate drops to a track below it. A device of 8 um or longer (long_gate in the script) is drawn in a second row above the upper tracks instead, with its gate contact on top and all its pins on tracks above it. These are the three 16 um bias devices, whose nets (the bias nodes, vss and vdda) are quiet, and tk_det_lo's 8 um mirror leg xnb, placed first in that row so that the pfet group after it keeps its taps within reach. rst leaves the row's rail on metal2 down to its track, and vddv and vss reach their tracks on metal1, beyond the end cap. The device groups are listed in the following table, in their order from the row end.
+The header and both detectors form one block of 59 um x 9.2 um beyond the right end cap. Its device rows, from the bottom, are listed in the following table.
 
-| Row | Group | Devices | Well or tap |
+| Row | Contents | Edge aligned | Gate contacts |
 |---|---|---|---|
-| main | nfet | header xn0 | p taps to vss |
-| main | pfets | header xp1 and xp2, then the tk_det_lo pfets | one n-well at vdda, n taps to vdda |
-| main | nfets | the tk_det_lo nfets, then the tk_det_st nfets | p taps to vss |
-| main | pfets | the tk_det_st pfets | one n-well at vdda, n taps to vdda |
-| second | pfets | tk_det_lo xpbs, tk_det_st xpbs1 and xpbs2 | one n-well at vdda, n taps to vdda |
+| vss tap rail | p taps, local interconnect and metal1, continuing the row's vss rail | | |
+| N | every nfet | top, at 1.75 um | above, into the channel |
+| channel | five metal2 tracks t1 to t5 on a 0.37 um pitch | | |
+| P | every pfet except the bias fingers | bottom, at 4.73 um | below, into the channel |
+| vdda tap rail | n taps, local interconnect and metal1 | | |
+| B1 | tk_det_lo xpbs, tk_det_st xpbs2 | bottom, at 7.38 um | above |
+| B2 | tk_det_st xpbs1, over xpbs2 | bottom, at 8.44 um | below, sharing B1's contacts |
 
-The two detectors are placed as mirror images. Each has its output inverters, keeper and cut device at its own n-well edge, its reference and sense devices next, and its enable and mirror devices outermost, so the detectors meet at their mirror masters, which carry only bias nets. The header's three devices stand next to the row of cells, which keeps vddv, rst, supn1 and supn2 within 8 um of the end cap.
+One n-well at vdda covers the P, B1 and B2 rows. It starts 1.3 um from the cells' n-well at vddv, as the schematic's bodies are separate. Both tap rails run the length of the block, so no diffusion is more than 3 um from a tap.
 
-A tap stands at the start of each group, at least every 12 um and at the end of each row. The cells' n-well at vddv and the header and detector n-wells at vdda are separate, as the schematic's bodies are. The header and detector sizes and nets are kept in one table at the top of the script, and the script draws whatever that table holds: a changed width or length, or an added device, needs no other edit. The source and drain columns of a line may be swapped, because the source is drawn on the left. A device wider than 1.68 um is drawn as parallel copies of 1.68 um (xpb of tk_det_lo as four, xpb of tk_det_st as two), which LVS merges, and every other copy is turned round so that neighbouring copies face each other with sense or vrep.
+Along the block stand the header, tk_det_lo and tk_det_st. The header's xn0 stands under the end of the row's rst rail and its two pfets next to it, so vddv, rst, supn1 and supn2 stay within 4.5 um of the end cap. Each detector has two zones. The comparator zone holds the long devices: xpen, xpsw, xpa and xpb in the P row over one diffusion strip of the mirror in the N row. The logic zone holds the keeper, the output inverters, the re-arm devices, xpi, xni, xngr, xnr and xcut. tk_det_lo is drawn comparator zone first and tk_det_st logic zone first, so that the two logic zones meet in the middle of the block. xpb, xpi, xpr1 and xni, the devices on vrep, then lie along 33.5 um of the block, between the two xpb. The zones in the N row from left to right are listed in the following table.
 
-## 3. Routing of the detectors
+| Detector | Strip | Nets and devices, left to right |
+|---|---|---|
+| tk_det_lo | mirror | nm xnm cut xna_a g xna_b cut xnb_4 nb_3 xnb_3 nb_2 xnb_2 nb_1 xnb_1 sense |
+| tk_det_lo | logic | xnr, the output inverter nfets, xcut, xngr, xni |
+| tk_det_st | logic | xni, xngr, xcut, the output inverter nfets, xnfb, xnr |
+| tk_det_st | mirror | sense xnb_1 nb_1 xnb_2 cut xna_b g xna_a cut xnm nm |
 
-The inner nets g, sense, outb, idle and nm of each detector are treated as sensitive, and vddv, rst, supn1, supn2, det_lo, det_st and vrep as fast. vrep is fast because it is the replica supply, which ramps in phase I and falls in reset. Each side's tracks are packed left to right, sensitive nets first, so that they take the tracks nearest the devices and have the shortest risers, then fast nets, then the rest. A sensitive net never takes a track beside another sensitive net or a fast net over the same stretch (with 1 um to spare at the ends). The track between holds a quiet net, most often vss, vdda, a bias net or a cut net, or is left empty. Tracks are 0.2 um wide on a 0.46 um pitch, with 0.32 um pads at the vias, so neighbouring tracks are 0.26 um apart.
+The matched devices stand side by side. Each mirror is one diffusion, xnm, the two halves of xna (0.42/2 each) and the fingers of xnb, so every leg sees the same surroundings. xpa's fingers and xpb's copies of 1.68 um stand next to each other in the P row, with one gate line of local interconnect over all of them. The output inverters' pfets stand over their nfets, and each gate pair is joined by a vertical strip of local interconnect across the channel.
 
-A net with pins on two sides (a drain above and a gate below, or a second-row device) is joined by one metal1 riser. The riser goes down from one of the net's own source or drain contacts through the row where it can, and otherwise over a long device or in a gap between groups, at least 0.5 um from every pin of another net. Risers of sensitive and fast nets stay at least 1 um apart, so no two of them run side by side. Because sensitive nets take the nearest tracks, their metal1 stubs cross few other tracks.
+A device longer than 2 um is drawn as ceil(L / 2 um) series fingers of equal length, named x<name>_1 to x<name>_N from drain to source, with inner nets <name>_1 to <name>_(N-1). The schematics, cells/tk_det_lo.spice and cells/tk_det_st.spice, carry the same fingers, so LVS compares them one to one. Fingers of one device share a source or drain, with their generator cells overlapping contact on contact. The folded devices are listed in the following table.
 
-The source and drain columns of the device table are set so that g, sense, outb and idle face the middle of their detector. With that placement, the tracks of the inner nets of tk_det_lo are 5 um (outb) to 27 um (idle) long, against 24 um to 46 um before.
+| Device | Drawn | Fingers |
+|---|---|---|
+| tk_det_lo xpbs | 0.42/16 | 8 of 0.42/2 |
+| tk_det_lo xpa | 1.26/7 | 4 of 1.26/1.75 |
+| tk_det_lo xnb | 0.42/8 | 4 of 0.42/2 |
+| tk_det_lo and tk_det_st xpi | 0.42/4 | 2 of 0.42/2 |
+| tk_det_st xpbs1 and xpbs2 | 0.42/16 each | 8 of 0.42/2 each |
+| tk_det_st xnb | 0.42/4 | 2 of 0.42/2 |
+
+The header's devices are 1 um long at most and are not folded. xpb is drawn as parallel copies of 1.68 um (four in tk_det_lo, two in tk_det_st) and xna as two copies of 0.42 um. LVS merges parallel copies.
+
+Minimum-length devices do not share diffusion. Their gate contacts are wider than the gate, and a neighbour's gate 0.29 um away would stand 0.2 um from the contact poly, against 0.21 um.
+
+## 3. Routing of the header and detectors
+
+Every wire of the block is written out in the script's wire table as a path of points on one layer. A point is a pin of a placed device (its source, drain or gate contact), a height from the script's level table, or a number, so a change of placement moves the wires with the pins. Contacts are marked on the points. Nothing is placed or routed by a program.
+
+Local interconnect carries the gate lines (mirror gates, xpa and xpb gates, the bias fingers' gates to vss), the inverter gate joins across the channel, the short jumpers between neighbouring strips (top, rearm, idle), and every source tied to a rail. Metal1 carries the vertical risers from sources, drains and gate contacts into the channel. Metal2 carries the horizontal runs, on the channel tracks, and vrep, which runs over the upper part of the P row, at 6.12 um, from tk_det_lo's xpb to tk_det_st's xpb. The tracks carry the nets listed in the following table.
+
+| Track | tk_det_lo | tk_det_st |
+|---|---|---|
+| t1 | idle, 24.6 um | idle, 15.4 um |
+| t2 | cut, 19.8 um | cut, 16.0 um |
+| t3 | sense, 2.6 um | sense, 2.6 um |
+| t4 | g, 8.4 um | g, 15.0 um |
+| t5 | outb, 4.6 um | outb, 4.4 um |
+
+A riser beside the gate contact of a minimum-length device would stand too close to the riser of the device's own source or drain. Those gate contacts are carried sideways on local interconnect, over a source column that is tied to a rail, before their contact to metal1. nm is joined on the gate line of its mirror, and its diode connection and xpen's drain meet on one riser. The bias node leaves xpen's source on local interconnect above the P row and crosses the vdda rail on metal2 to the first bias finger. The bias fingers' gate line reaches the vss rail on metal2 at the block's left edge.
 
 ## 4. Ports
 
@@ -62,41 +95,59 @@ Every port is labelled on metal in the top cell, with the schematic's name, as l
 |---|---|---|
 | vss, vddv, rst, wl | metal1 | rails, at the left end |
 | bl0 to bl15, blb0 to blb15 | metal2 | bit lines, at the bottom of each cell |
-| vdda, vrep, det_lo, det_st | metal2 | upper tracks, at their left ends |
-| supn1, supn2 | metal2 | lower tracks, at their left ends |
+| vdda | metal1 | n tap rail, at its left end |
+| vrep | metal2 | vrep line, over tk_det_lo's first xpb source |
+| det_lo, det_st | metal1 | the output inverter's riser, on track t3 |
+| supn1, supn2 | metal1 | contact on the header pfets' gates |
 
 ## 5. Area
 
-The whole core is 133.8 um x 17.2 um, 2297 um² (tk_core.area_um2 of signoff, with the detectors of doc/notes/core.md section 3). It was 130.3 um x 14.4 um (1878 um²) before tk_det_lo's xnb went to 8 um and into the second row and its xpa to 1.26/7 um. The row of cells with its end caps is 39.1 um x 5.1 um (200 um²). The first layout, with the bias devices in the main row, was 183.2 um x 9.6 um (1755 um²), 142 um of it header and detectors. The second row and the free tracks between sensitive nets add 4.8 um of height, so the area grew by 7 % while the length fell by 53 um. The header and detectors stand beyond the array's last column, so their height does not add to the array's row pitch.
+The whole core is 98.1 um x 9.2 um, 907 um² (tk_core.area_um2 of `signoff run signoff/tk_core.toml`), against 133.8 um x 17.2 um (2297 um²) for the track-routed layout before it. The row of cells with its end caps is 39.1 um x 5.1 um (200 um²), and the header and detectors take 59 um of the length, against 95 um before. The header and detectors stand beyond the array's last column, so their height does not add to the array's row pitch.
 
 ## 6. Wiring capacitance of the detectors
 
-The extracted wiring capacitance (capacitance only, from `signoff extract signoff/tk_core.toml tk_core`) of the inner nets of both detectors, before and after the routing of section 3, is given in the following table. Both columns precede the detectors' last resize (doc/notes/core.md section 3). The total includes the capacitance to vss and the substrate.
+The extracted wiring capacitance (capacitance only, `signoff extract signoff/tk_core.toml tk_core`) of the detectors' nets is given in the following table, for the track-routed layout of commit 5f2dc53 and for this layout. The total includes the capacitance to vss and the substrate. The finger nets are pi_1, pbs_1 to pbs_7, pa_1 to pa_3, nb_1 to nb_3 and mid, which the track-routed layout did not have except mid.
 
-| Net | Total before | Total after | Largest coupling before | Largest coupling to an inner or fast net after |
-|---|---|---|---|---|
-| tk_det_lo g | 22.95 fF | 12.23 fF | sense 5.34 fF | sense 1.46 fF |
-| tk_det_lo sense | 30.02 fF | 11.91 fF | outb 6.51 fF | vrep 1.98 fF |
-| tk_det_lo outb | 23.24 fF | 6.26 fF | sense 6.51 fF | sense 1.61 fF |
-| tk_det_lo idle | 18.21 fF | 9.12 fF | sense 4.11 fF | g 1.07 fF |
-| tk_det_st g | 14.79 fF | 9.43 fF | outb 3.60 fF | idle 1.28 fF |
-| tk_det_st sense | 16.41 fF | 10.93 fF | outb 3.51 fF | outb 1.32 fF |
-| tk_det_st outb | 14.91 fF | 6.60 fF | g 3.60 fF | sense 1.32 fF |
-| tk_det_st idle | 18.65 fF | 9.22 fF | vrep 3.18 fF | g 1.28 fF |
+| Net | Before | After |
+|---|---|---|
+| tk_det_lo g | 16.23 fF | 7.67 fF |
+| tk_det_lo sense | 17.40 fF | 3.55 fF |
+| tk_det_lo outb | 10.97 fF | 3.59 fF |
+| tk_det_lo idle | 12.73 fF | 5.72 fF |
+| tk_det_lo nm | 21.90 fF | 5.31 fF |
+| tk_det_lo cut | 10.66 fF | 4.25 fF |
+| tk_det_lo bias | 4.45 fF | 0.69 fF |
+| tk_det_lo top | 1.35 fF | 0.25 fF |
+| tk_det_lo rearm | 1.93 fF | 0.19 fF |
+| tk_det_lo finger nets | | 1.50 fF |
+| tk_det_st g | 9.45 fF | 5.30 fF |
+| tk_det_st sense | 11.14 fF | 3.48 fF |
+| tk_det_st outb | 7.78 fF | 3.59 fF |
+| tk_det_st idle | 10.34 fF | 5.03 fF |
+| tk_det_st nm | 8.95 fF | 3.88 fF |
+| tk_det_st cut | 6.39 fF | 4.14 fF |
+| tk_det_st bias | 5.73 fF | 0.64 fF |
+| tk_det_st top | 0.92 fF | 0.21 fF |
+| tk_det_st rearm | 1.38 fF | 0.19 fF |
+| tk_det_st finger nets and mid | 0.79 fF | 1.65 fF |
+| all inner nets of both detectors | 160.5 fF | 60.8 fF |
+| vrep | 25.38 fF | 9.42 fF |
+| det_lo, det_st | 2.50 fF, 2.54 fF | 0.69 fF, 0.68 fF |
+| vddv | 23.37 fF | 21.75 fF |
 
-What remains between the inner nets is mostly inside and beside the devices that join them (xpb from g to sense, xp1 and xpk between sense and outb, xngr and xnr between idle and g or sense), not on the tracks. The coupling of sense to det_lo fell from 4.43 fF to 0.09 fF, and of g to vrep from 3.82 fF to 0.76 fF.
+The whole core's wiring fell from 273.3 fF to 182.3 fF. The largest coupling left between two inner nets is idle to cut, 2.07 fF in tk_det_lo and 1.50 fF in tk_det_st, because the two run on neighbouring tracks, t1 and t2, for most of their length. g picks up 0.86 fF from sense and 0.65 fF from vrep, mostly at xpb, where they are the device's own terminals. The cells' storage nodes are unchanged (section 1).
 
 ## 7. Verification
 
-`signoff run signoff/tk_core.toml -j 1` gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 212 devices and 91 nets, extraction, and the planted layout fault caught by LVS. The row core_reset, on the extracted netlist with two mismatch samples a corner, is given in the following table.
+`signoff run -j 2 signoff/tk_core.toml` on commit a974c62 gave SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, extraction, and the planted layout fault caught by LVS. The row core_reset, on the extracted netlist with two mismatch samples a corner, is given in the following table. The CI run of d7f680d, with the track-routed layout, gave 0.1445 ns to 0.4502 ns.
 
 | Corner | Sample 1 | Sample 2 | Limit |
 |---|---|---|---|
-| tt | 0.155 ns | 0.162 ns | 5 ns |
-| ss | 0.247 ns | 0.241 ns | 5 ns |
-| ff | 0.119 ns | 0.119 ns | 5 ns |
-| sf | 0.168 ns | 0.176 ns | 5 ns |
-| fs | 0.151 ns | 0.146 ns | 5 ns |
+| tt | 0.218 ns | 0.235 ns | 5 ns |
+| ss | 0.424 ns | 0.458 ns | 5 ns |
+| ff | 0.140 ns | 0.152 ns | 5 ns |
+| sf | 0.257 ns | 0.310 ns | 5 ns |
+| fs | 0.201 ns | 0.235 ns | 5 ns |
 
 The bench, benches/core.sp, holds tk_core alone. Its header is driven through tk_hdrdrv and its wordline through an and2b_4, as in tk_drivers, and vrep comes from a tk_replica on its own tk_hdrdrv. Phase II starts at a fixed time from a kit buffer rather than from the tk_det_lo latch, so that the figure depends on the row and not on the detector's trip. The bit lines carry tk_precharge, driven by a buf_4. The 15 other rows of the array are not on the bit lines. benches/meas_reset.py measures the figure.
 
@@ -104,30 +155,45 @@ The planted fault, tests/faults/tk_core_missing_contact.patch, leaves out the co
 
 ## 8. Extracted core in the macro
 
-signoff/tyrkey.toml gives tk_core its layout key (capacitance only), and tk_array no longer carries row 0's estimated wire loads, so every bench that holds tk_core simulates its extracted netlist, with the replica, read path and drivers as schematic. Probes inside tk_core use the flat names of the extraction (xmac.xarr.xcore.x0_data for xmac.xarr.xcore.x0.data). The row and reset benches on the extracted core, with two mismatch samples (`signoff sim signoff/tyrkey.toml BENCH --corner CORNER`), gave the figures in the following table, for the first layout and for the layout described here. The schematic with row 0's estimated loads gave a 180 ns to 190 ns cycle at tt and 230 ns at worst at ss (README.md).
+signoff/tyrkey.toml gives tk_core its layout key (capacitance only), and tk_array carries no estimated wire loads for row 0, so every bench that holds tk_core simulates its extracted netlist, with the replica, read path and drivers as schematic. Probes inside tk_core use the flat names of the extraction (xmac.xarr.xcore.x0_data for xmac.xarr.xcore.x0.data). The row and powerup benches on the extracted core (`signoff sim signoff/tyrkey.toml BENCH --corner CORNER`, two mismatch samples) gave the figures in the following table, for the track-routed layout and for this one. The row at tt before is this worktree's run of commit 5f2dc53, which repeats the CI figures (305.2 fJ to 308.0 fJ). The powerup figures before are not rerun here.
 
-| Figure | tt, first layout | tt, this layout | ss, first layout | ss, this layout |
+| Figure | Limit | tt, before | tt, this layout | ss, this layout |
 |---|---|---|---|---|
-| row t_cycle_ns (at most 250) | 220 to 230 | 170 to 200 | 170 (order broken) | 250 to 270 |
-| row in_order (at least 1) | 1 | 0 and 1 | 0 | 1 |
-| row ph1_to_ph2_ns | 51.1 to 52.1 | 38.6 to 39.0 | -0.91 | 65.9 |
-| row ph2_to_wl_ns | 37.0 to 40.3 | -0.48 and 26.3 | 32.0 to 32.4 | 52.7 to 64.5 |
-| row decision_to_ph2_ns | 34.6 to 36.8 | 23.9 to 26.1 | -6.2 to -5.5 | 37.8 to 38.4 |
-| row headroom_mv | 237 to 251 | 170 to 237 | 1622 to 1626 | 70 to 129 |
-| row replica_unsplit (at most 0) | 0 | 0 | 16 | 0 |
-| row split_dl_min_mv | 1021 to 1023 | 1015 to 1020 | 696 to 698 | 689 to 695 |
-| row fj_per_bit | 380 to 381 | 342 to 346 | 283 to 284 | 267 to 270 |
-| reset t_reset_ns (at most 5) | | | 0.248 to 0.249 | 0.223 to 0.236 |
+| row fj_per_bit | at most 300 fJ | 305.17 to 308.02 | 280.60 to 285.81 | |
+| row e_array_fj | | 70.79 to 71.80 | 55.96 to 56.40 | |
+| row e_replica_fj | | 36.11 to 36.12 | 28.92 to 28.99 | |
+| row e_read_fj | | 93.29 to 95.67 | 90.97 to 95.95 | |
+| row e_drivers_fj | | 104.43 to 104.99 | 104.31 to 104.91 | |
+| row t_cycle_ns | at most 250 ns | 170 | 160 to 170 | |
+| row in_order | at least 1 | 1 | 1 | |
+| row ph1_to_ph2_ns | | 24.76 to 26.39 | 20.94 to 22.09 | |
+| row headroom_mv | | 302.8 to 320.9 | 267.9 to 272.0 | |
+| powerup headroom_mv | at least 60 mV | | 182.6 to 189.1 | 112.3 to 114.9 |
+| powerup decision_to_ph2_ns | at most 40 ns | | 10.41 to 11.62 | 15.72 to 16.35 |
+| powerup trip_margin_mv | | | 354.5 to 485.0 | 181.8 to 231.2 |
+| powerup st_margin_mv | | | 141.4 to 148.0 | 83.9 to 86.7 |
 
-With this layout, phase order holds at ss, because tk_det_lo re-arms 16.7 ns into the 30 ns reset. The row cycle at ss misses by up to 20 ns. Both detectors trip late there because the trip current is small. At ss, sense of tk_det_st rose at about 12 mV/ns after ph2, which is about 0.18 uA into some 15 fF (11 fF of it wiring), so the wordline came 53 ns to 64 ns after ph2 (25 ns to 34 ns on the schematic with estimated loads, row ss, 2 samples). At sf (row bench, 2 samples) phase order held, phase I to ph2 took 68.4 ns to 69.1 ns, and the cycle was 250.0 ns in both samples, at the limit (250.002 ns in sample 2 counts as a miss). The powerup bench at ss on the extracted core gave det_lo_headroom 69.9 mV to 126.7 mV (met) and decision_to_ph2 36.3 ns to 40.2 ns (missed by 0.2 ns in sample 1).
-
-The re-arm still draws a pulse from the array supply: 57 uA at its peak, 8.2 ns into reset at tt (row tt sample 1, rerun by hand with probes and a 0.2 ns largest step), against 51 uA 14 ns into reset with the first layout. It is sharper because the re-arm is faster, and it falls in reset, outside the in-rush figure.
-
-The phase-order miss at tt (sample 1, ph2_to_wl -0.48 ns) is a solver step, not the circuit. The wl_en latch output stepped from 0 V to 1.38 V within one 0.27 ns time step, while det_st, ph2 and so every input of its set path were low. The same deck, rerun by hand with a 0.2 ns largest time step, gave in_order 1, ph2_to_wl 24.3 ns and a 200 ns cycle.
-
-The figures of this section precede the detectors' last redesign: the re-arm stack in both detectors, tk_det_lo without its feedback device, and rdy held high in reset while a detector is latched. With those, the row, reset and powerup benches on the extracted core give the figures of README.md section 1, doc/tables/row_mismatch.md and doc/tables/detector_mismatch.md.
+The energy a bit fell by 22 fJ to 25 fJ, more than the 19 fJ that R27 estimated for keeping a third of the wiring. The array block, whose meter feeds tk_core with its header and detectors, fell by 15 fJ. The replica block fell by 7 fJ, because vrep carries 16 fF less wiring (about 3 fJ a bit at full swing) and tk_det_lo trips about 4 ns sooner, which ends phase I sooner. The powerup rows at ss and tt hold with the folded devices, with the headroom well above 60 mV. The row bench at ss and the other corners, and the 20-sample energy table, were not run on this layout.
 
 ## 9. Failures met
+
+### Compact block
+
+The bias finger's contact on xpen's source stood 0.135 um from the nm contact on xpen's drain (met1.2), because a via pad is 0.32 um wide and the two columns of a minimum-length device are 0.44 um apart. The bias node now rises on local interconnect above the P row to its via.
+
+Two vrep risers in tk_det_st, from xni's gate and from xpi's gate line, stood 0.07 um apart on the gate line (met1.2). xni's riser now carries on up to the vrep line, and xpi's own riser was removed. tk_det_lo was drawn the same way.
+
+The outb drop from tk_det_st xpk's gate to track t5 stood 0.115 um from the g via of xnfb on track t4 (met2.2). The drop now stands at the left end of xpk's gate contact.
+
+The contacts of supn1 and supn2 on the header pfets' gates overlapped the extension of the row's vddv rail (met1.2, and a short of supn1 to vddv). Both gate contacts are carried down on local interconnect to the height of track t5 before their contact.
+
+The tap rails' contact loop put its last contacts beyond the end of the rails (li.3, li.6), and the vss drop of the bias gates had a local interconnect contact next to a rail contact (mcon.2). The loop now stops 0.6 um inside the rail, and the drop lands on the rail's metal1 with a via alone.
+
+The vdda jog of tk_det_st's xpbs1 ended 0.025 um beyond the end of the rail's metal1 (met1.2). It now lands inside the rail.
+
+The core_reset table of the track-routed layout in these notes (0.155 ns to 0.247 ns) was older than the CI run of d7f680d (0.1445 ns to 0.4502 ns). The figures of section 7 are compared with the CI run.
+
+### Track-routed layout
 
 A poly contact 0.215 um from the pull-up diffusion failed licon.9 with psdm.5a, which asks 0.235 um from p diffusion. The gap between the pulldown and pull-up rows was widened from 0.6 um to 0.66 um.
 
