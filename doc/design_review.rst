@@ -1,7 +1,7 @@
 Tyrkey design review
 ====================
 
-The plan was reviewed before design work. The table keeps each finding, its severity, the fix taken and the run that covers it now. R9 and R10 come from a second reading of the plan, R11 to R18 from the review of the first circuit, and R19 from the static thresholds of the drawn detectors.
+The plan was reviewed before design work. The table keeps each finding, its severity, the fix taken and the run that covers it now. R9 and R10 come from a second reading of the plan, R11 to R18 from the review of the first circuit, R19 from the static thresholds of the drawn detectors, and R20 to R29 from the review of the drawn core.
 
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | ID  | Failing case                                                | Severity | Fix                                                           | Covered by                                                 |
@@ -81,4 +81,44 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | 1.397 V at sf) lies under the highest replica decision      |          | m, and a threshold nearer VDDA stalled under the detectors'   | powerup trip margins over 90 samples and four crossings    |
 |     | voltages (1.448 V at ss, 1.433 V at sf); its trip lands 110 |          | load at ss (doc/notes/core.md, section 3 and 6)               | all met; not covered by a row; README, section 3           |
 |     | to 140 mV higher only through its response delay            |          |                                                               |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R20 | tk_det_lo trips about 90 mV lower in every evaluation after | high     | not fixed: hold the settled state through reset (R26) with a  | not covered: signoff/pending detectors_alike, trip_margin  |
+|     | the first: its mirror gate nm keeps the last trip's charge  |          | static trip (R25); attempt 1 (branch det, not merged) made    | and row_margin (rows not built)                            |
+|     | through reset, and the benches measure only the first       |          | power-ups 2 and 3 alike to 0.25 mV at ss but tripped 105 mV   |                                                            |
+|     | power-up                                                    |          | above its static threshold                                    |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R21 | Energy on the drawn core 305.2 to 308.0 fJ a bit at tt      | high     | header and both detectors redrawn as one hand-placed block of | energy_per_bit, row bench at tt x 2 in CI; row bench at tt |
+|     | against 300: the header and detectors drawn in one line     |          | 59 x 9.2 um, long devices as series fingers, matched devices  | x 20, 279.6 to 288.3 fJ (doc/tables/row_mismatch.md);      |
+|     | with track routing, 159 fF of wiring on the detectors'      |          | side by side (doc/notes/layout.md); phase I length not        | detectors' wiring 160.5 fF before and 60.8 fF after        |
+|     | inner nets                                                  |          | changed                                                       | (doc/notes/layout.md)                                      |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R22 | tool_view_label is not a fault of signoff: a row is worded  | low      | row removed from signoff/pending; the README keeps its view   | signoff/pending; README, section 1                         |
+|     | on the schematic whenever its bench holds a cell without a  |          | column                                                        |                                                            |
+|     | layout, and the run's note names those cells                |          |                                                               |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R23 | CI time depends on the machine: the same commit took 998 s  | medium   | each CI record gives the core count and one reference figure  | the README's CI record                                     |
+|     | on one 8-core machine and 2559 s on another                 |          | (the row bench alone at tt)                                   |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R24 | The transistor bitmap is reproducible only to the           | medium   | the agree bench prints undecided_cells (cells that read       | agree bench at tt x 2 in CI (5 and 8 undecided cells);     |
+|     | simulator's resolution (5 to 12 of 256 bits between solver  |          | differently at 0.05 and 0.025 ns steps) beside the agreement; | doc/notes/model.md, section 3                              |
+|     | settings)                                                   |          | the runs' tolerances are stated once                          |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R25 | A static threshold inside the window cannot also be the     | high     | not fixed: attempt 1 took vrep on a gate only and tripped 105 | not covered: signoff/pending detectors_alike and           |
+|     | trip while the sense node is charged from vrep              |          | mV above its static threshold at ss, because its deciding     | trip_offset (row not built)                                |
+|     |                                                             |          | node carried only 20 to 80 nA while vrep rises about 20 mV/ns |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R26 | Clearing the detectors' bias every power-up makes them slow | high     | not fixed in the landed design; attempt 1 holds nm and g on   | not covered: signoff/pending detectors_alike               |
+|     | (70 to 115 ns at ss from 0 V)                               |          | switches from the trip through reset (branch det)             |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R27 | The energy levers of R21 reach about 289 to 296 fJ a bit,   | high     | 300 met by the compact layout (R21) with no bias added; the   | energy_per_bit in CI; doc/notes/readdrv.md, section 3      |
+|     | not 255                                                     |          | read path and drivers budgeted net by net                     |                                                            |
+|     |                                                             |          | (doc/notes/readdrv.md, section 3, an estimate), which puts    |                                                            |
+|     |                                                             |          | the best reachable figure at about 260 to 267 fJ; nothing of  |                                                            |
+|     |                                                             |          | it built                                                      |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R28 | A planted fault on the part that fixes R20 can pass the     | high     | not planted: it waits for the part that it guards             | not covered: signoff/pending fault_detector_hold           |
+|     | trip margin row on most seeds                               |          |                                                               |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R29 | row_unsplit cannot fail: row 0's vddv is 1.798 V at ph2 at  | medium   | not built: row_margin (row 0's vddv at ph2 minus its own last | not covered: signoff/pending row_margin                    |
+|     | tt while vrep is at 1.601 V                                 |          | decision voltage) with vrep printed beside it                 |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+

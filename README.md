@@ -62,9 +62,9 @@ The model's figures come from the model bench at each corner and sample: the dec
 
 Records made outside CI, each with the run that made it:
 
-- doc/tables/detector_mismatch.md: the powerup bench with 30 samples at each of ss, sf and tt on the extracted core; every sample meets the headroom, the time from decision to ph2, the 40 mV trip margin and the det_st order (least trip margin 45.2 mV at ss).
+- doc/tables/detector_mismatch.md: the powerup bench with 30 samples at each of ss, sf and tt on the extracted core (`make detector-table` on the compact layout); every sample meets the headroom, the time from decision to ph2, the 40 mV trip margin and the det_st order (least trip margin 57.9 mV at ss, 60.2 mV at sf). These are first power-ups from the operating point; later ones trip lower (R20, section 3).
 - doc/tables/crossings_powerup.md, crossings_reset.md and crossings_row.md: the powerup, reset and row benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core. Every project and locked row is met there except energy, which the limit names at tt only: the row draws 372 to 375 fJ a bit at 1.98 V and 250 to 252 fJ at 1.62 V.
-- doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core. At tt the cycle is 170 ns in all 20 and the energy 300.6 to 310.9 fJ a bit (all 20 above 300); at ss the cycle is 200 to 210 ns and the energy 236.9 to 242.2 fJ; in_order 1 and no unsplit replica cell in all 40.
+- doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core (`make row-mismatch` on the compact layout). At tt the cycle is 160 to 170 ns and the energy 279.6 to 288.3 fJ a bit, all 20 within 300; at ss the cycle is 190 ns and the energy 218.7 to 225.8 fJ; in_order 1 and no unsplit replica cell in all 40.
 - doc/tables/sense_offset.md: the offset bench at the five corners.
 - doc/tables/agree_points.md: the agree bench at tt with 2 samples and a grid of forced points (`make agree-study`, extracted core): the decision point against the full-supply point, the static saddle and supplies of 0.70 to 1.20 V with common modes of 0.05 to 0.60 V.
 
@@ -91,9 +91,9 @@ tk_core (row 0 with its 16 cells, its header and both detectors) is 133.8 um x 1
 
 signoff/pending lists every item not met or not built, each with its figure or reason. These are open:
 
-- Energy misses 300 fJ a bit at tt: 305.2 to 308.0 fJ in the CI run and 300.6 to 310.9 fJ over 20 samples, after three recorded attempts (doc/notes/readdrv.md). The same design with the schematic core drew 270.5 to 275.9 fJ; the drawn detectors' wiring takes the rest. Reaching 300, and the 255 aim, needs a denser detector layout or detectors whose inner nets swing less.
-- The row cycle is 210 ns at ss and sf against the 200 ns aim (the 250 ns limit is met).
-- tk_det_lo's static threshold (hyst bench: 1.361 V at ss, 1.397 V at sf) lies under the highest replica decision voltages of the mismatch table (1.448 V at ss, 1.433 V at sf). Its trip lands in the window 110 to 140 mV higher only through its response delay, so the margin is a race that the 90 samples and four crossings have not lost (doc/notes/core.md, section 6; design review R19).
+- The detectors are not yet alike in every evaluation (R20, R25, R26): tk_det_lo trips lower in every evaluation after the first, because its mirror gate keeps the last trip's charge through reset, and its trip follows its response delay rather than its static threshold. The benches and the detector table measure the first power-up. The rows that would bound this (trip_margin, trip_offset, row_margin) and the fault that guards the fix are not built (signoff/pending). A first redesign, with vrep on a gate only and the mirror gates held through reset, made the later power-ups alike but tripped 105 mV above its threshold at ss; it is kept on the det branch and not merged.
+- Energy meets 300 fJ a bit at tt, but the 255 aim is not reached. The net-by-net budget of the read path and drivers (doc/notes/readdrv.md, section 3, an estimate) puts the best reachable figure at about 260 to 267 fJ, and only with a limited bit-line swing that the kit cells' timing does not allow.
+- tk_det_lo's static threshold (hyst bench with the folded devices, schematic: 1.357 V at ss, 1.395 V at sf, `signoff sim signoff/tyrkey.toml hyst`) lies under the highest replica decision voltages of the detector table (1.452 V at ss, 1.455 V at sf). Its trip lands in the window only through its response delay, so the margin is a race that the 90 samples have not lost (doc/notes/core.md, section 6; design review R19).
 - The agree bench found that the reset release puts splits of tens of millivolts on some cells with a 0.2 ns time step, against 15 mV at most with 0.05 ns. The whole-macro benches run with a 1 ns step bound, so their bitmaps share that numerical uncertainty at the reset release (their read_errors compare each read with the cell's own settled state, and are not affected).
 
 ## 4. Set-up and use
