@@ -70,7 +70,7 @@ def point(time, vddv, data, datan, start):
 
 RST_START = 0.95    # of vdd: rst starts to fall
 RST_OFF = 0.01      # of vdd: the reset devices are off
-SETTLE = 0.5e-9     # s after RST_OFF before the release split is read
+SETTLE = 0.5e-9     # s after RST_OFF before the release split is read, at most
 LEAD = 0.2e-9       # s of waveform kept before RST_START
 
 
@@ -85,6 +85,8 @@ class Release:
 def release(time, rst, vddv, data, datan, vdd, race_vddv):
     """Reset release of a row: its rst and vddv waveforms, and how much split it carries.
 
+    The split is read SETTLE after the reset devices are off, or halfway from
+    then to the race where vddv rises sooner, as it does at fs.
     The carry is the least-squares slope, over the row's cells, of the split at
     the moment vddv reaches race_vddv on the split at the end of the release.
     Both are taken about their means over the row, so a drift that every cell
@@ -103,10 +105,10 @@ def release(time, rst, vddv, data, datan, vdd, race_vddv):
     off = first_above(time, -rst, -RST_OFF * vdd)
     if falling is None or off is None:
         raise DecisionError("rst never falls")
-    end = off + SETTLE
     race = first_above(time, vddv, race_vddv)
-    if race is None or race <= end:
-        raise DecisionError("vddv reaches the race before the release has settled")
+    if race is None or race <= off:
+        raise DecisionError("vddv reaches the race before the reset devices are off")
+    end = off + min(SETTLE, (race - off) / 2)
     kept = (time >= falling - LEAD) & (time <= end)
     window = np.concatenate(([falling - LEAD], time[kept], [end]))
     split = data - datan

@@ -107,6 +107,15 @@ def test_release_carry_ignores_a_shared_drift():
     assert found.carry == pytest.approx(1.0, rel=1e-6)
 
 
+def test_release_read_halfway_to_an_early_race():
+    rst, vddv, data, datan = release_row()
+    vddv = np.interp(TIME, [0, 10.4e-9, 11e-9, 40e-9], [0.0, 0.0, 0.6, 1.2])
+    found = decision.release(TIME, rst, vddv, data, datan, vdd=1.8, race_vddv=0.3)
+    # rst is off at 10.396 ns and vddv passes 0.3 V at 10.7 ns
+    start, off, race = 10e-9 + 0.4e-9 * 0.05 - 0.2e-9, 10e-9 + 0.4e-9 * 0.99, 10.7e-9
+    assert found.time[-1] == pytest.approx(off + (race - off) / 2 - start, abs=2e-13)
+
+
 def test_release_needs_a_falling_rst_and_a_later_race():
     rst, vddv, data, datan = release_row()
     with pytest.raises(decision.DecisionError):

@@ -63,7 +63,7 @@ The model's figures come from the model bench at each corner and sample: the dec
 Records made outside CI, each with the run that made it:
 
 - doc/tables/detector_mismatch.md: the powerup bench with 30 samples at each of ss, sf and tt on the extracted core (`make detector-table` on the compact layout); every sample meets the headroom, the time from decision to ph2, the 40 mV trip margin and the det_st order (least trip margin 57.9 mV at ss, 60.2 mV at sf). These are first power-ups from the operating point; later ones trip lower (R20, section 3).
-- doc/tables/crossings_powerup.md, crossings_reset.md and crossings_row.md: the powerup, reset and row benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core. Every project and locked row is met there except energy, which the limit names at tt only: the row draws 372 to 375 fJ a bit at 1.98 V and 250 to 252 fJ at 1.62 V.
+- doc/tables/crossings_powerup.md, crossings_reset.md and crossings_row.md: the powerup, reset and row benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core (`make crossings` on the compact layout). Every project and locked row is met there except energy, which the limit names at tt only: the row draws 338.8 to 346.2 fJ a bit at 1.98 V and 228.0 to 232.6 fJ at 1.62 V.
 - doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core (`make row-mismatch` on the compact layout). At tt the cycle is 160 to 170 ns and the energy 279.6 to 288.3 fJ a bit, all 20 within 300; at ss the cycle is 190 ns and the energy 218.7 to 225.8 fJ; in_order 1 and no unsplit replica cell in all 40.
 - doc/tables/sense_offset.md: the offset bench at the five corners.
 - doc/tables/agree_points.md: the agree bench at tt with 2 samples and a grid of forced points (`make agree-study`, extracted core): the decision point against the full-supply point, the static saddle and supplies of 0.70 to 1.20 V with common modes of 0.05 to 0.60 V.

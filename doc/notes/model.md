@@ -6,7 +6,7 @@ The error model (model/puf.py) gives each cell a probability of powering up to o
 
 A row powered up from reset decides on the phase I ramp, a few nanoseconds after p1 rises and some 20 ns before ph2. vddv climbs to about 0.9 V at tt before either node passes 0.3 V, so the pull-ups charge both nodes in a race while the pulldowns are still off. The decision point is taken from a transient of one row driven through tk_hdrdrv (model/powerup.sp): for each cell, the moment its split first exceeds 20 mV, with vddv and the common mode of Data and DataN at that moment, and the median over the 16 cells (model/decision.py). At tt this is vddv 0.82 V with both nodes at 0.16 V.
 
-The 256 cells of the model deck are then held there, each node through a 0 V source. A second run of the same cells in the same order, which draws the same mismatch (both runs print six devices' draws, which must be equal), takes them through the reset release alone. Their rst and vddv follow the row transient's own waveforms from just before rst falls to 0.5 ns after it is off, at a 0.01 ns step. As rst falls, each reset device pulls its node a few tens of millivolts below ground by the charge it gives up, and the two devices of a cell differ by their own mismatch, so the cell leaves reset with a split of a few millivolts (sigma 4.2 mV at tt). Both nodes then float until the pull-ups turn on, and the split waits for the race. In the row transient the split at the moment vddv reaches half the decision supply, regressed on the split at the end of the release over the row's 16 cells (each about its mean over the row, so that a drift every cell shares does not count), gives the carry w, 0.98 to 1.00 at tt. The equations are:
+The 256 cells of the model deck are then held there, each node through a 0 V source. A second run of the same cells in the same order, which draws the same mismatch (both runs print six devices' draws, which must be equal), takes them through the reset release alone. Their rst and vddv follow the row transient's own waveforms from just before rst falls to 0.5 ns after it is off (or halfway from then to the race, where vddv rises sooner, as at fs), at a 0.01 ns step. As rst falls, each reset device pulls its node a few tens of millivolts below ground by the charge it gives up, and the two devices of a cell differ by their own mismatch, so the cell leaves reset with a split of a few millivolts (sigma 4.2 mV at tt). Both nodes then float until the pull-ups turn on, and the split waits for the race. In the row transient the split at the moment vddv reaches half the decision supply, regressed on the split at the end of the release over the row's 16 cells (each about its mean over the row, so that a drift every cell shares does not count), gives the carry w, 0.98 to 1.00 at tt. The equations are:
 
 | Quantity | Equation | From |
 |---|---|---|
