@@ -84,8 +84,8 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R20 | tk_det_lo trips about 90 mV lower in every evaluation after | high     | not fixed: hold the settled state through reset (R26) with a  | not covered: signoff/pending detectors_alike, trip_margin  |
 |     | the first: its mirror gate nm keeps the last trip's charge  |          | static trip (R25); attempt 1 (branch det, not merged) made    | and row_margin (rows not built)                            |
-|     | through reset, and the benches measure only the first       |          | power-ups 2 and 3 alike to 0.25 mV at ss but tripped 105 mV   |                                                            |
-|     | power-up                                                    |          | above its static threshold                                    |                                                            |
+|     | through reset, and the benches measure only the first       |          | power-ups 2 and 3 alike to 0.04 to 0.21 mV but tripped 56 to  |                                                            |
+|     | power-up                                                    |          | 138 mV above its static threshold (doc/notes/detectors.md)    |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R21 | Energy on the drawn core 305.2 to 308.0 fJ a bit at tt      | high     | header and both detectors redrawn as one hand-placed block of | energy_per_bit, row bench at tt x 2 in CI; row bench at tt |
 |     | against 300: the header and detectors drawn in one line     |          | 59 x 9.2 um, long devices as series fingers, matched devices  | x 20, 279.6 to 288.3 fJ (doc/tables/row_mismatch.md);      |
@@ -103,9 +103,11 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | simulator's resolution (5 to 12 of 256 bits between solver  |          | differently at 0.05 and 0.025 ns steps) beside the agreement; | doc/notes/model.md, section 3                              |
 |     | settings)                                                   |          | the runs' tolerances are stated once                          |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R25 | A static threshold inside the window cannot also be the     | high     | not fixed: attempt 1 took vrep on a gate only and tripped 105 | not covered: signoff/pending detectors_alike and           |
-|     | trip while the sense node is charged from vrep              |          | mV above its static threshold at ss, because its deciding     | trip_offset (row not built)                                |
-|     |                                                             |          | node carried only 20 to 80 nA while vrep rises about 20 mV/ns |                                                            |
+| R25 | A static threshold inside the window cannot also be the     | high     | not fixed: attempt 1 took vrep on a gate only and tripped 56  | not covered: signoff/pending detectors_alike and           |
+|     | trip while the sense node is charged from vrep              |          | to 138 mV above its static threshold; attempt 2 tried six     | trip_offset (row not built)                                |
+|     |                                                             |          | single-stage structures, best lag 6.3 ns at ss, and estimates |                                                            |
+|     |                                                             |          | 30 to 50 mV of lag for any of them at today's bias            |                                                            |
+|     |                                                             |          | (doc/notes/detectors.md)                                      |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R26 | Clearing the detectors' bias every power-up makes them slow | high     | not fixed in the landed design; attempt 1 holds nm and g on   | not covered: signoff/pending detectors_alike               |
 |     | (70 to 115 ns at ss from 0 V)                               |          | switches from the trip through reset (branch det)             |                                                            |

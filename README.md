@@ -27,38 +27,38 @@ Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the de
 
 ## 1. Results
 
-The table below holds the figures of the CI run recorded in section 4 (`signoff run` on signoff/tyrkey.toml and signoff/tk_core.toml from a clean clone of commit d7f680d, ending SIGNOFF OPEN and SIGNOFF PASS). Rows with samples ran 2 fixed-seed mismatch samples at each corner named. Every bench that holds the array (reset, row, powerup, inrush, leak, macro, macro_ends) simulates tk_core extracted from its layout (capacitance only), with the replica, read path, drivers and rows 1 to 15 as schematic; that view is written "extracted core" below. The row and reset benches hold rows 1 to 15, which stay in reset there, in an idle form (each cell's access devices, the header and the wire loads), which matches the whole rows within 0.4 fJ a bit and 0.02 ns of reset time on the same draws (doc/tables/idle_rows.md). signoff words these rows "on the schematic" because their benches hold cells without a layout, and a note of the same run names those cells; the view column below says which part is extracted. wlgate holds the drivers alone.
+The table below holds the figures of the CI run recorded in section 4 (`signoff run` on signoff/tyrkey.toml and signoff/tk_core.toml from a clean clone of commit bd0086c, both ending SIGNOFF PASS). Rows with samples ran 2 fixed-seed mismatch samples at each corner named. Every bench that holds the array (reset, row, powerup, inrush, leak, macro, macro_ends) simulates tk_core extracted from its layout (capacitance only), with the replica, read path, drivers and rows 1 to 15 as schematic; that view is written "extracted core" below. The row and reset benches hold rows 1 to 15, which stay in reset there, in an idle form (each cell's access devices, the header and the wire loads), which matches the whole rows within 0.4 fJ a bit and 0.02 ns of reset time on the same draws (doc/tables/idle_rows.md). signoff words these rows "on the schematic" because their benches hold cells without a layout, and a note of the same run names those cells; the view column below says which part is extracted. wlgate holds the drivers alone.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
-| reset_discharge | at most 5 ns | 0.482 ns | ss, sample 2 | extracted core | met |
-| row_cycle | at most 250 ns | 210 ns (160 at ff, 170 at tt) | ss, sample 1, and sf | extracted core | met; the 200 ns aim is missed at ss and sf (210) |
+| reset_discharge | at most 5 ns | 0.473 ns | ss, sample 2 | extracted core | met |
+| row_cycle | at most 250 ns | 190 ns (150 to 190 over the corners) | ss, sample 1 | extracted core | met, within the 200 ns aim |
 | phase_order | 1 | 1 | all five | extracted core | met |
 | replica_decided (project) | 0 | 0 | all five | extracted core | met |
-| det_lo_headroom (project) | at least 60 mV | 103.9 mV | sf, sample 2 | extracted core | met |
-| decision_to_ph2 (project) | at most 40 ns | 25.1 ns | sf, sample 2 | extracted core | met |
+| det_lo_headroom (project) | at least 60 mV | 106.0 mV | sf, sample 2 | extracted core | met |
+| decision_to_ph2 (project) | at most 40 ns | 16.4 ns | ss, sample 1 | extracted core | met |
 | wl_gate_case (project) | at least 0.5 ns | 1.09 ns | ff | schematic (drivers) | met |
-| sense_margin (project) | at least 390 mV | 484.7 mV | sf, sample 1 | extracted core | met |
+| sense_margin (project) | at least 390 mV | 491.2 mV | sf, sample 1 | extracted core | met |
 | select_overlap (project) | 0 ns | 0 ns | all five | extracted core | met |
-| energy_per_bit | at most 300 fJ | 308.0 fJ (305.2 to 308.0) | tt, sample 1 | extracted core | missed, pending (aim 255) |
-| energy_per_bit_stretch | at most 150 fJ | 308.0 fJ | tt | extracted core | missed (stretch row) |
-| leakage | at most 200 nA | 26.0 nA | ff | extracted core | met, within the 150 nA aim |
-| inrush | at most 0.5 | 0.241 | tt, sample 2 | extracted core | met, within the 0.4 aim |
-| ones_fraction | 35 to 65 % | 52.3 to 52.7 % | tt | extracted core | met |
+| energy_per_bit | at most 300 fJ | 285.8 fJ (280.6 to 285.8) | tt, sample 2 | extracted core | met (aim 255 not reached) |
+| energy_per_bit_stretch | at most 150 fJ | 285.8 fJ | tt | extracted core | missed (stretch row) |
+| leakage | at most 200 nA | 26.1 nA | ff | extracted core | met, within the 150 nA aim |
+| inrush | at most 0.5 | 0.231 | tt, sample 2 | extracted core | met, within the 0.4 aim |
+| ones_fraction | 35 to 65 % | 50.4 to 52.7 % | tt | extracted core | met |
 | function_typical | 0 | 0 | tt | extracted core | met |
 | function_corners | 0 | 0 | all five | extracted core | met |
 | sequencer_bench, sequencer_reset | 0, 0 | 0, 0 | once | logic | met |
-| masked_fraction | at most 20 % | 8.77 % (4.98 to 8.77) | ff, sample 2 | model | met |
-| voted_error_rate | at most 1000 ppm | 94.0 ppm (51.1 to 94.0) | ff, sample 2 | model | met |
-| cross_corner_error | at most 5 % | 0.0149 % | ff, sample 2 | model | met (stretch row) |
-| model_agreement | at least 95 % | 94.5 % (96.5 in sample 1) | tt, sample 2 | model against extracted core | missed, pending |
+| masked_fraction | at most 20 % | 9.37 % (4.31 to 9.37) | ff, sample 2 | model | met |
+| voted_error_rate | at most 1000 ppm | 101.6 ppm (49.5 to 101.6) | ff, sample 2 | model | met |
+| cross_corner_error | at most 5 % | 0.086 % | ff, sample 2 | model | met (stretch row) |
+| model_agreement | at least 95 % | 96.9 % (98.4 in sample 1) | tt, sample 2 | model against extracted core | met |
 | flow_violations | 0 | 0 | slow and fast | flow | met |
 | flow_slack | at least 0 ns | 0.159 ns (hold, fast) | slow and fast, 5 % derate | flow | met |
-| core_reset (tk_core.toml) | at most 5 ns | 0.450 ns | ss, sample 2 | tk_core alone, extracted | met |
+| core_reset (tk_core.toml) | at most 5 ns | 0.458 ns | ss, sample 2 | tk_core alone, extracted | met |
 
-The planted faults are all caught in that run: stale_rdy by sequencer_bench, reset_gates_on_vss by reset_discharge, and tk_core_missing_contact by the LVS of tk_core. The in-rush peak (50.4 to 55.0 uA) falls in phase I, 29.6 to 29.9 ns before ph2, against 228.6 to 237.0 uA for phase II alone; phase II's own step is 40.8 to 42.9 uA, and the replica supply is at 1.601 to 1.612 V when ph2 latches (inrush, tt). The sense amplifier's offset sigma is 36.5 to 63.5 mV over the five corners (offset bench, 32 amplifiers in each of 2 samples, schematic, doc/tables/sense_offset.md), so the smallest split at dl (484.7 mV at sf) is 7.6 times the largest sigma.
+The planted faults are all caught in that run: stale_rdy by sequencer_bench, reset_gates_on_vss by reset_discharge, datan_junction by model_agreement (82.0 and 82.8 %), and tk_core_missing_contact by the LVS of tk_core. The in-rush peak is 45.9 and 50.8 uA against 209.5 and 219.7 uA for phase II alone. In sample 2 it falls in phase I, 23.5 ns before ph2; in sample 1 it is phase II's own step, 7.2 ns after ph2, 1.7 uA above that sample's phase I peak. The replica supply is at 1.611 to 1.618 V when ph2 latches, and row 0's at 1.786 to 1.791 V (inrush, tt). The sense amplifier's offset sigma is 36.5 to 63.5 mV over the five corners (offset bench, 32 amplifiers in each of 2 samples, schematic, doc/tables/sense_offset.md), so the smallest split at dl (491.2 mV at sf) is 7.7 times the largest sigma.
 
-The model's figures come from the model bench at each corner and sample: the decision point of a power-up from reset (row supply 0.82 V and both nodes at 0.16 V at tt, where the pull-ups lead the race), the offset current and transconductance of each of the 256 cells there, and the current noise of 16 cells from .noise, integrated over the band of the decision window (an estimate). The offset sigma is 37 to 53 mV and the noise 1.8 to 2.7 mV over the corners, so 5.0 to 8.8 % of the cells are masked and 51 to 94 ppm of the voted bits differ (doc/datasheet.md, section 7). With the mask enrolled at tt on the same instance, 0.003 to 0.015 % differ at the other corners. The agree bench powers up all 256 cells at once and compares them with the sign of each cell's offset: 96.5 % and 94.5 % agree, so model_agreement is missed in sample 2 (doc/notes/model.md, doc/tables/agree_points.md). The full-supply point and the static saddle agree on only 55 to 64 %.
+The model's figures come from the model bench at each corner and sample: the decision point of a power-up from reset (row supply 0.82 V and both nodes at 0.16 V at tt, where the pull-ups lead the race), the offset current and transconductance of each of the 256 cells there, and the current noise of 16 cells from .noise, integrated over the band of the decision window (an estimate). Each cell's offset adds the split that it carries out of the reset release (sigma about 4 mV), from a transient of the same cells on the row's own rst and vddv. The offset sigma is 36 to 54 mV and the noise 1.8 to 2.7 mV over the corners, so 4.3 to 9.4 % of the cells are masked and 49 to 102 ppm of the voted bits differ (doc/datasheet.md, section 7). With the mask enrolled at tt on the same instance, 0.004 to 0.086 % differ at the other corners. The agree bench powers up all 256 cells at once and compares them with the sign of each cell's offset: 98.4 % and 96.9 % agree, against 96.9 % and 93.0 % for the DC offset alone (doc/notes/model.md, doc/tables/agree_points.md). The full-supply point and the static saddle agree on only 55 to 64 %.
 
 Records made outside CI, each with the run that made it:
 
@@ -72,26 +72,26 @@ The energy is budgeted and measured by block as follows (fJ a bit at tt). The bu
 
 | Block (meter) | Budget | Measured |
 |---|---|---|
-| Array: row 0 with its header, both detectors, rows 1 to 15 idle | 45 | 70.8 to 71.8 |
-| Replica row and its header | 30 | 36.1 |
-| Read path (bit lines, mux, dl and sense) | 70 | 93.3 to 95.7 |
-| Drivers | 105 | 104.4 to 105.0 |
+| Array: row 0 with its header, both detectors, rows 1 to 15 idle | 45 | 56.0 to 56.4 |
+| Replica row and its header | 30 | 28.9 to 29.0 |
+| Read path (bit lines, mux, dl and sense) | 70 | 91.0 to 95.9 |
+| Drivers | 105 | 104.3 to 104.9 |
 | Margin | 50 | |
-| Total | 300 (aim 255) | 305.2 to 308.0 |
+| Total | 300 (aim 255) | 280.6 to 285.8 |
 
-The plan counts the detectors with the replica, while the bench meters them with the array, so the first two rows are best read together: 75 fJ budgeted against 106.9 to 107.9 measured.
+The plan counts the detectors with the replica, while the bench meters them with the array, so the first two rows are best read together: 75 fJ budgeted against 84.9 to 85.4 measured.
 
-The drivers' switched nets were budgeted net by net at 97.7 fJ a bit on the schematic (doc/notes/readdrv.md, section 3); the rest of the drivers' figure is their internal charge. The array and the replica together run 32 to 33 fJ a bit over their budget, and the read path 23 to 26 fJ: the drawn detectors' inner nets carry 159 fF of wiring (extracted tk_core), which comes to about 32 fJ a bit if each swings once each way across the supply an evaluation (an estimate from the netlist, doc/notes/readdrv.md, section 5).
+The header and both detectors are drawn as one compact block beside the row (doc/notes/layout.md), which took the detectors' inner-net wiring from 160.5 fF to 60.8 fF and vrep's from 25.4 fF to 9.4 fF, and the energy from 305.2 to 308.0 fJ a bit to 280.6 to 285.8 fJ at tt (279.6 to 288.3 fJ over 20 samples, doc/tables/row_mismatch.md). The read path and drivers are budgeted net by net in doc/notes/readdrv.md, section 3 (an estimate checked against meters on each cell group of a row rerun at tt): the falling bit line of each pair is the largest single item, about 58 fJ a bit, and the budget puts the best reachable total at about 260 to 267 fJ, short of the 255 aim.
 
 ## 2. Drawn core
 
-tk_core (row 0 with its 16 cells, its header and both detectors) is 133.8 um x 17.2 um (2297 um², tk_core.area_um2 of the CI run); the cell is 2.32 um x 5.06 um, mirror-symmetric about its axis (doc/notes/layout.md, doc/tk_core_layout.png). `signoff run signoff/tk_core.toml` gives zero DRC errors in the KLayout deck and Magic's rules, an LVS match, a capacitance-only extraction (273 fF of wiring), and core_reset of 0.14 to 0.45 ns at the five corners with both samples, on the extracted netlist of tk_core alone.
+tk_core (row 0 with its 16 cells, its header and both detectors) is 98.1 um x 9.2 um (907 um², tk_core.area_um2 of the CI run); the cell is 2.32 um x 5.06 um, mirror-symmetric about its axis, and the header and both detectors form one hand-placed block of 59 um x 9.2 um beside the row, with long devices as series fingers and each comparator's matched devices side by side (doc/notes/layout.md, doc/tk_core_layout.png). `signoff run signoff/tk_core.toml` gives zero DRC errors in the KLayout deck and Magic's rules, an LVS match, a capacitance-only extraction (182 fF of wiring), and core_reset of 0.14 to 0.46 ns at the five corners with both samples, on the extracted netlist of tk_core alone.
 
 ## 3. Open items
 
 signoff/pending lists every item not met or not built, each with its figure or reason. These are open:
 
-- The detectors are not yet alike in every evaluation (R20, R25, R26): tk_det_lo trips lower in every evaluation after the first, because its mirror gate keeps the last trip's charge through reset, and its trip follows its response delay rather than its static threshold. The benches and the detector table measure the first power-up. The rows that would bound this (trip_margin, trip_offset, row_margin) and the fault that guards the fix are not built (signoff/pending). A first redesign, with vrep on a gate only and the mirror gates held through reset, made the later power-ups alike but tripped 105 mV above its threshold at ss; it is kept on the det branch and not merged.
+- The detectors are not yet alike in every evaluation (R20, R25, R26): tk_det_lo trips lower in every evaluation after the first, because its mirror gate keeps the last trip's charge through reset, and its trip follows its response delay rather than its static threshold. The benches and the detector table measure the first power-up. The rows that would bound this (trip_margin, trip_offset, row_margin) and the fault that guards the fix are not built (signoff/pending). Two redesigns are recorded in doc/notes/detectors.md and kept on the det branch, not merged. The first made the later power-ups alike but tripped 56 to 138 mV above its threshold and leaked 171 nA at ff. The second tried six single-stage structures, and the analysis puts 30 to 50 mV of lag at ss on any of them at today's bias, against the 15 mV that trip_offset allows.
 - Energy meets 300 fJ a bit at tt, but the 255 aim is not reached. The net-by-net budget of the read path and drivers (doc/notes/readdrv.md, section 3, an estimate) puts the best reachable figure at about 260 to 267 fJ, and only with a limited bit-line swing that the kit cells' timing does not allow.
 - tk_det_lo's static threshold (hyst bench with the folded devices, schematic: 1.357 V at ss, 1.395 V at sf, `signoff sim signoff/tyrkey.toml hyst`) lies under the highest replica decision voltages of the detector table (1.452 V at ss, 1.455 V at sf). Its trip lands in the window only through its response delay, so the margin is a race that the 90 samples have not lost (doc/notes/core.md, section 6; design review R19).
 - The agree bench found that the reset release puts splits of tens of millivolts on some cells with a 0.2 ns time step, against 15 mV at most with 0.05 ns. The whole-macro benches run with a 1 ns step bound, so their bitmaps share that numerical uncertainty at the reset release (their read_errors compare each read with the cell's own settled state, and are not affected).
@@ -115,15 +115,15 @@ The project needs `signoff`, the sign-off command of this machine, with ngspice 
 
 cells/tk_array.spice, cells/tk_macro.spice, benches/tk_macro_metered.spice and benches/tk_array_idle.spice are generated by cells/gen_levels.py. Every deck writes its waveforms for a post script (benches/meas_*.py), whose measurements have known-answer tests under tests/.
 
-The CI record of one whole run of .ci/run on a clean clone of commit d7f680d with an empty HOME, on this machine with nothing else running, is given below; .ci/run prints the same lines at its end. The commits after it regenerate the datasheet and its plots from that run and share the command benches' figure printing between the model and agree benches. .ci/run on a clean clone of that last code commit (89234ef) also exited 0, with the same figures, in 1427 s wall and 7298 s of CPU (122 core-minutes) at the same peak memory. The reference figure is one row bench run alone at tt on the same machine (`signoff sim signoff/tyrkey.toml row --corner tt -j 1`, 2 samples one after the other), because the same commit has taken very different times on different machines.
+The CI record of one whole run of .ci/run on a clean clone of commit bd0086c with an empty HOME is given below; .ci/run prints the same lines at its end. For its first ten minutes two simulations of another worktree shared the machine, so its wall time is a little long. The commits after it change only documents, tables made outside CI and the datasheet generated from that run. The reference figure is one row bench run alone at tt on the same machine (`signoff sim signoff/tyrkey.toml row --corner tt -j 1`, 2 samples one after the other), because the same commit has taken very different times on different machines.
 
 | Figure | Value |
 |---|---|
-| Wall time | 1584 s (26.4 min), within the 30-minute aim |
-| CPU time (user) | 8293 s (138 core-minutes), within the 150 core-minute budget |
-| Peak memory | 15.1 GB resident in CI's own processes, 15.5 GB in use on the machine |
+| Wall time | 1938 s (32.3 min), over the 30-minute aim |
+| CPU time (user) | 9136 s (152 core-minutes), at the 150 core-minute budget |
+| Peak memory | 15.3 GB resident in CI's own processes, 16.2 GB in use on the machine |
 | Cores | 8 (tyrkey on 6, tk_core on 2) |
-| Reference | row bench at tt, 2 samples on one core: 132 s wall, 130 s user |
-| Flow | about 7 minutes of the wall time, on 2 cores (doc/notes/flow.md) |
+| Reference | row bench at tt, 2 samples on one core: 115 s wall, 113 s user (132 s wall for d7f680d) |
+| Flow | about 8 minutes of the wall time, on 2 cores (doc/notes/flow.md) |
 
-The CI run of the commit before (cb05f5b), on the same machine, took 1229 s wall and 6379 s of CPU; it failed only because two samples of macro_ends at tt printed equal figures, which the macro measurement now answers with the mean time for the cells to resolve. The earlier record of 2559 s (commit 8a04fc1) came from the same benches without the model, agree and flow benches; the whole-macro runs took about 20 minutes each this time (run folders' file times) against 34. They now hold the array ahead of the drivers in the netlist, and the machine was otherwise idle, but the share of each has not been measured, so the comparison is left at that. On a machine with two cores, the Makefile gives tyrkey both and tk_core's short run shares one; CI was not run that way here, and from its CPU time it would take about 70 minutes there, inside the 120-minute limit.
+The run before it, of commit 17e2fc7, took 1994 s wall and 9006 s of CPU with more of the machine taken by other work; it failed because the model bench stopped at fs, where the row's supply reaches the race within 0.5 ns of the reset release, which bd0086c answers. The earlier record, of d7f680d, was 1584 s wall and 8293 s of CPU. The CPU added since comes mostly from the datan_junction fault, which reruns the agree bench at tt with 2 samples (about 11 core-minutes), and from the model's release runs. The wall time is set by the two whole-macro runs at tt, about 20 minutes each; splitting each into two runs of the same instance is the next step if the aim is to be kept on this machine. On a machine with two cores, the Makefile gives tyrkey both and tk_core's short run shares one; CI was not run that way here, and from its CPU time it would take about 70 minutes there, inside the 120-minute limit.

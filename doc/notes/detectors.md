@@ -1,0 +1,123 @@
+# Detector notes
+
+The circuits, benches and tests of both attempts are on branch det (commit e5fb6b7). They are not in the landed design, whose detectors are still those of the drawn core described in doc/notes/core.md and doc/notes/layout.md.
+
+These notes record the work on tk_det_lo and tk_det_st that follows review rows R20, R25 and R26: every evaluation must see the detectors in one state, and tk_det_lo must trip within 15 mV of its static threshold (trip_offset) with the switching current taken from VDDA and vrep on a gate only. Two attempts have been made. Neither meets trip_offset, so the cells on this branch are still those of the first attempt, and no project row or planted fault has been added for them. Every figure below is from the schematic (no layout, no extraction) and names its run.
+
+## 1. Requirement
+
+The figures that the next attempt must meet are listed below, with the check that measures each.
+
+| Figure | Limit | Check |
+|---|---|---|
+| trip_offset: vrep at the det_lo trip in power-ups 2 and 3 minus its trip on the 0.5 mV/ns ramp of the same deck | at most 15 mV at ss and sf | powerup bench |
+| trip_margin: vrep at ph2 minus the replica's decision voltage, power-ups 2 and 3 | at least 40 mV, every corner, 2 samples | powerup bench |
+| Static threshold | at least 40 mV above the highest decision voltage of the mismatch table and at least 60 mV below VDDA at ss and sf | hyst bench |
+| row_margin: row 0's vddv at ph2 minus row 0's own last decision voltage, second evaluation | at least 40 mV | row bench |
+| Detector charge per evaluation | no more than the landed detectors (section 2.2) | scratch supply split, section 2.2 |
+| Detector leakage, every row gated | 10 nA of the 200 nA limit | leak bench, ff |
+
+A comparator whose output follows the crossing of its static threshold by t_d trips slope x t_d above it. At ss the replica supply rises at about 15 mV/ns near 1.53 V (section 2.1), so trip_offset needs t_d under about 1 ns there, and under 0.77 ns for a threshold at 1.50 V.
+
+## 2. Budget
+
+### 2.1 Slope of the replica supply
+
+The table below gives the slope of vrep where it crosses each level in power-ups 2 and 3 of the powerup bench with the first attempt's detectors, whose inputs are gates only, so the slope is that of an unloaded replica. Runs: `signoff sim signoff/tyrkey.toml powerup --corner C --schematic --samples 2 -j 2`, sample 1, bench at a 0.1 ns step bound (build/a1_pu_ss, build/a1_pu_sf, build/a1_pu_tt, not committed). Power-ups 2 and 3 agree within 0.4 mV/ns.
+
+| Corner | vrep (V) | Slope (mV/ns) | vrep (V) | Slope (mV/ns) | vrep (V) | Slope (mV/ns) |
+|---|---:|---:|---:|---:|---:|---:|
+| ss, 1.62 V | 1.50 | 19.5 | 1.53 | 15.2 | 1.56 | 10.5 |
+| sf, 1.62 V | 1.50 | 19.7 | 1.53 | 15.1 | 1.56 | 10.5 |
+| tt, 1.80 V | 1.67 | 29.5 | 1.70 | 22.8 | 1.73 | 15.4 |
+
+### 2.2 Detector supply charge
+
+The detectors share VDDA with row 0 in tk_core, so their supply was split off in a scratch copy of the powerup bench (one power-up from the operating point, tk_core schematic with each detector on its own 0 V-offset copy of VDDA, mismatch seed 1 as in sample 1 of a signoff run). The table below gives the charge each detector drew from 20 to 250 ns, which covers one evaluation, and when det_lo tripped after phase I began. The landed detectors (5f2dc53) set the budget.
+
+| Detectors | Corner | det_lo charge (fC) | det_st charge (fC) | Sum (fC) | det_lo trip after phase I (ns) |
+|---|---|---:|---:|---:|---:|
+| landed | ss | 40.3 | 56.0 | 96.3 | 39.6 |
+| landed | sf | 37.2 | 49.6 | 86.8 | 42.1 |
+| landed | tt | 48.9 | 71.5 | 120.4 | 22.8 |
+| first attempt | ss | 94.8 | 82.0 | 176.8 | 65.5 |
+| first attempt | sf | 113.8 | 93.7 | 207.5 | 80.9 |
+| first attempt | tt | 104.3 | 93.8 | 198.1 | 33.1 |
+
+At tt the landed pair draws 120 fC, 13.5 fJ a bit at 1.8 V over a row of sixteen. The mean current of the landed det_lo from phase I to its trip is 0.30 uA at ss and 0.58 uA at tt, and 0.57 and 1.22 uA for det_st. The first attempt draws 1.6 to 2.4 times the landed charge, so it also breaks the rule that no bias is added.
+
+### 2.3 Device thresholds at the slow corners
+
+The gate voltages below were read from a scratch DC sweep of one nfet_01v8 and one pfet_01v8 of W = L = 1 um (nominal models, no mismatch) at the currents shown. They set what can be stacked under VDDA.
+
+| Corner | nfet Vgs at 100 nA, source at 0 V (V) | nfet Vgs at 100 nA, source at 0.7 V (V) | pfet Vsg at 100 nA (V) | pfet Vsg at 1 uA (V) | pfet diode over nfet at 0.7 V (V) |
+|---|---:|---:|---:|---:|---:|
+| ss, -20 C, 1.62 V | 0.611 | 0.748 | 1.037 | 1.185 | 1.785 |
+| sf, -20 C, 1.62 V | 0.552 | 0.688 | 1.075 | 1.220 | 1.763 |
+| tt, 27 C, 1.80 V | 0.546 | 0.685 | 0.932 | 1.098 | 1.617 |
+| fs, 85 C, 1.98 V | 0.536 | 0.678 | 0.770 | 0.959 | 1.448 |
+
+An nfet with its gate at VDDA sits with its source about 0.75 to 0.8 V below VDDA at ss. Its drain therefore stays above about 0.85 V, where a pfet from VDDA sees at most 0.77 V of gate drive and carries well under 1 nA. A pfet diode load above such an nfet needs 1.78 V at ss and 1.76 V at sf, more than the 1.62 V supply. This is the headroom that the first attempt ran out of, and that every candidate of section 4 met in one form.
+
+## 3. First attempt (commit 50b8de5)
+
+The first attempt put vrep on the gate of an nfet pair (xnin, 3.36/1 um) against an nfet with its gate on VDDA (xnref, 0.42/1 um), with the tail and a pfet load (a sixteenth of the tail) from a mirror, followed by a short pfet sense stage (xps) and the landed latch. The mirror gates nm and g are sampled while run is high and held on nfet switches from the trip through reset.
+
+The holding works: det_lo trips within 0.04 to 0.21 mV of the same vrep in power-ups 2 and 3 (trip_repeat). The trip does not follow the static threshold. The table below gives the powerup bench at a 0.1 ns step bound, 2 samples at each corner (`signoff sim signoff/tyrkey.toml powerup --corner C --schematic --samples 2 -j 2`, build/a1b_pu_ss, build/a1b_pu_sf, build/a1b_pu_tt, not committed). The lag runs from vrep crossing the slow-ramp trip to the det_lo trip, and the slope is that of vrep at the crossing.
+
+| Corner | det_lo trip, power-ups 2 and 3 (V) | Trip on the slow ramp (V) | trip_offset (mV) | Lag (ns) | Slope (mV/ns) | Headroom (mV) | det_st margin (mV) |
+|---|---|---|---:|---:|---:|---:|---:|
+| ss | 1.619 to 1.628 | 1.518 to 1.526 | 101.3 to 101.4 | 30.4 to 33.8 | 16.1 to 17.0 | -6.1 to 2.0 | -19.0 to -11.5 |
+| sf | 1.625 to 1.628 | 1.558 to 1.569 | 55.5 to 70.1 | 43.6 to 51.3 | 9.0 to 10.8 | -6.5 to -3.1 | -11.7 to -8.3 |
+| tt | 1.784 to 1.795 | 1.649 to 1.657 | 134.5 to 138.3 | 12.7 to 13.8 | 31.5 to 32.9 | 5.3 to 16.8 | -17.5 to -4.8 |
+
+At ss and sf det_lo trips only once phase I has brought vrep to within a few millivolts of VDDA, and at tt within 5 to 17 mV, so the headroom is gone and det_st trips first at every corner. The trip_offset at sf is smaller than at ss only because the slow-ramp trip there lies 51 to 62 mV under VDDA.
+
+An earlier run of the same bench (build/a1_pu_ss, build/a1_pu_sf) found no trip on the slow ramp in three of four samples at ss and sf. That was a fault of the bench, not of the detector: the phase II header cannot pull vrep below a pfet threshold once vdda_rep has fallen, so vrep stopped at 0.66 to 0.71 V during the dip, and whether the detectors re-armed depended on the sample. A switch in the deck now empties vrep during the dip.
+
+The first attempt's own commit gave 1.607 V and a trip_offset of 105 mV at ss at a 0.5 ns step bound; at 0.1 ns det_lo trips later still, within a few millivolts of VDDA. The cause is the one its commit named: the pair can pull its output o only down to its tail, about 0.85 V at ss by section 2.3 (estimate, the node was not probed in these runs), where xps sees at most 0.77 V of gate drive. The deciding node then carries only 20 to 80 nA (the first attempt's figure), and the trip waits until vrep is near VDDA. On the standalone ramp of section 4 the same cell trips 22.7 ns after vrep crosses its static threshold at ss while drawing 1.36 uA, and still 13.7 ns with the master's long pfet cut from 12 to 4 um, which doubles the detector's current to 2.70 uA, so more bias does not rescue this structure.
+
+The first attempt also leaks. The leak bench at ff (`signoff sim signoff/tyrkey.toml leak --corner ff --schematic`, build/a1_leak and build/landed_leak, not committed) gives 171.0 nA in all with the first attempt's detectors (163.9 nA in the array, which holds row 0's core) against 26.0 nA (19.0 nA in the array) with the landed ones, so the pair takes about 145 nA of the detectors' 10 nA. A scratch deck with each detector alone, held in reset for 3 us at ff after one trip, draws 64 to 82 nA a detector, falling slowly, with nm held at 0.55 V. The likely cause, not probed node by node: the held nm keeps every mirror leg on through reset, so each leg is blocked by its run switch alone, with most of VDDA across that one short nfet at 85 C. A held bias needs a stack of two off devices in every leg, or legs switched where the held gate cannot turn them on.
+
+The hyst bench on the first attempt's cells (`signoff sim signoff/tyrkey.toml hyst --corner ss,sf,tt --schematic`, build/a1_hy) gives det_lo rising thresholds of 1.502 V at ss (118 mV under VDDA), 1.540 V at sf (80 mV) and 1.635 V at tt, and det_st 28.5 to 32.5 mV above, as its commit stated.
+
+## 4. Second attempt: candidates
+
+The candidates below (A to F) were built as scratch netlists (build/s2, not committed) and run alone on a standalone ramp deck at ss with nominal models: an ideal VDDA, one buf_1 as the load, and an input that rests at 0 V, rises to 1.40 V in 25 ns and then climbs at 17 mV/ns to VDDA, falls back to 0 V and repeats, and finally climbs from VDDA - 0.3 V at 0.5 mV/ns. The lag is the time from the input crossing the slow-ramp trip to the output crossing VDDA/2 in the second fast power-up. The charge is that drawn from VDDA from 20 to 150 ns, which includes the first power-up. None of them was put into tk_core.
+
+| Candidate | Structure | Trip on the slow ramp (V) | Lag at 17 mV/ns (ns) | Charge (fC) | Cause of failure |
+|---|---|---:|---:|---:|---|
+| A | nfet pair, vrep against VDDA on gates, pfet diode and cross-coupled loads, copy pfet into a sense node | 1.328 | not valid | 57 | the loads and the pair do not fit in 1.62 V (section 2.3): the tail sat at 0.66 V and both load nodes at 0.67 to 0.85 V, so the pair ran in triode and compared nothing |
+| B | nfet followers of vrep and VDDA (1.68/0.5 and 0.42/4 um, density ratio sets the threshold), nfet pair at their 0.7 V level, pfet diode and cross-coupled loads | 1.526 | 18.0 | 121 | the static threshold is right (94 mV below VDDA), but the losing load node rests at VDDA and must fall about 1 V before the cross-coupled pfets (Vsg 1.04 V at 100 nA) regenerate, with only the pair's current |
+| C | as B with diode loads only and a pfet from the reference-side diode feeding the VDDA follower (positive feedback) | 1.332 or none | not valid | | the feedback current left the reference follower with too little current of its own, so its output latched at about 1.5 V and the detector tripped at 1.33 V on every ramp or never, depending on the sizes; with the load nodes pulled to VDDA in reset, they also took over 10 ns to come down at enable |
+| D | as B with diode loads only, a pfet copy of the vrep-side diode feeding the vrep follower (positive feedback) and a copy into the sense node | 1.345 | 8.7 | 88 | the vrep-side diode node carries almost no current until the pair nears balance and follows it with a time constant of C nVt / I, tens of nanoseconds at a few nanoamperes; left free, the copy pfet outran the sense sink on the slow ramp (the 1.345 V trip is false); held at VDDA in reset (as in C), the node had to fall about 0.8 V at the trip; left low, the copy charged the sense node at enable and tripped it at 1.08 V |
+| E | follower of vrep driving an nfet to ground against a pfet mirror of a reference nfet driven by the VDDA follower (current comparison at node q) | 1.540 | 6.3 | 110 | the static threshold is right (80 mV below VDDA), but q must swing about 1 V before the next gate switches at ss, and the mirror gate settles from each enable (1.17 to 0.57 V over 14 ns); the follower output, 0.75 V at ss, would be about 1.2 V at ff by the thresholds of section 2.3 (estimate, not run), where the nfet to ground is in strong inversion |
+| F | as E with the reference mirror gate held through reset (20:1 pfet mirror), the load current flowing only once the follower-driven nfet draws it, and an nfet clamp gated by outb between load and q | 1.526 | 6.7 | 120 | the static threshold is right (95 mV below VDDA) and nothing but the reference leg is drawn early, but the node between the load and the clamp (about 8 fF) must still fall about 0.8 V before q moves, with only the excess of the exponential current over the load |
+
+Candidate E's variant with an nfet cascode that clamps q at one nfet threshold under VDDA (1.09 V at ss) lagged by 10.0 to 10.7 ns, drew 2 to 3.5 uA and, with the reference nfet too strong, tripped at 1.376 V on the slow ramp.
+
+## 5. Analysis
+
+A detector's trip lags its static threshold by the time its slowest node takes to move far enough to switch the next stage. That node moves by C dV/I. At ss with the supply of section 2.1, meeting 15 mV at 1.53 V needs the whole chain from vrep to det_lo to settle within about 1 ns.
+
+The gain from vrep to any current in the detector is at most 1/(n Vt), about 1/30 mV at -20 C, and 0.75 of that through an nfet follower because of the body effect. On a ramp of 15 mV/ns that current grows by e every 2 ns (2.6 ns through a follower). A node driven by the difference between that current and a reference current I moves by I tau (e^x - 1 - x) in a time x tau. For a trip within 1 ns (x = 0.5, e^x - 1 - x = 0.15) a node of 2 fF that must move 0.6 V to cross a gate's threshold at ss needs I of about 4 uA at the moment of the trip. A current that grows exponentially with vrep is drawn mostly in the last few nanoseconds, so 4 uA near the trip costs about I tau, 8 fC or 13 fJ an evaluation at 1.62 V, which the energy budget can carry. The standing bias of today's detectors (section 2.2) cannot supply it. Candidates E and F draw such a current only near the trip, but the node it moves rests at VDDA and must fall about 1 V (0.8 V behind F's clamp) before the next gate switches, because a pfet there needs about 1.0 V of gate drive at ss (section 2.3); at a few microamperes on 3 to 8 fF that alone takes a few nanoseconds, which matches their lags of 6 to 7 ns.
+
+Each node of the chain from vrep to det_lo adds a time constant of C nVt / I once it carries current: 0.75 ns for 5 fF at 0.2 uA and -20 C. A follower, a regenerating pair and a readout make at least three such nodes, and today's bias of about 0.9 uA for both detectors at ss (section 2.2) leaves about 0.2 uA a node for det_lo if det_st keeps a share, so a lag of 2 to 3 ns, 30 to 50 mV at ss, is the estimate for any of these structures at today's bias. Meeting 15 mV needs about three times the current in the deciding nodes, three times less capacitance in them (the drawn core adds wiring to every node), or a current that exists only near the trip, as in candidates E and F.
+
+Positive feedback shortens the lag only if its loop is unpinned before the trip. Every loop tried here pinned one node at a rail (candidates B, E and F) or carried almost no current on the vrep side (candidate D), so the loop started only after a large swing.
+
+The following have not been tried and are open for the next attempt:
+
+- a regenerative stage in the low domain (nodes at an nfet threshold above ground) fed by followers of vrep and VDDA, whose readout does not pass through a pfet gate near VDDA; each follower costs a leg, and candidate B's figures give a budget for it;
+- lead compensation: a small capacitor from vrep into the regenerating node, which cancels a lag of C/gm to first order because both scale with the bias; the replica supply decelerates near VDDA (section 2.1), so the residual is about half the curvature times t_d squared, a few millivolts for t_d of 2 ns and about 30 mV for 5 ns;
+- a threshold placed where the replica is slower; 60 mV under VDDA is the limit, where the slope at ss is still 10.5 mV/ns, and the mismatch spread then leaves almost no headroom margin.
+
+## 6. State of the branch
+
+The cells are unchanged from the first attempt. The powerup bench now runs at a 0.1 ns step bound (2.5 minutes for 2 samples at ss on this machine, with two ngspice processes), empties vrep with a switch during the dip before the slow ramp (section 3), and its post script adds two diagnostic figures, trip_lag_ns (from vrep crossing the slow-ramp trip to the det_lo trip, worst of power-ups 2 and 3) and vrep_slope_mv_ns (the slope of vrep at that crossing). A run whose det_lo never trips on the slow ramp fails rather than report a figure. tests/test_meas_powerup.py exercises the three power-ups and the slow ramp on synthetic waveforms. benches/detector_table.py lists trip_offset and trip_repeat and counts a trip_offset over 15 mV as a miss; doc/tables/detector_mismatch.md has not been regenerated and still describes the landed detectors on the extracted core, from a single power-up.
+
+The row bench now also writes row 0's supply (vddv0) and its sixteen cells into row0.txt beside waves.txt, and meas_row.py prints vddv_row0_ph2 beside vddv_rep_ph2, the decision voltages of row 0 (v_decision_row0) and of the replica (v_decision_rep), row_margin_mv and trip_margin_mv, all from the second evaluation. The cells are probed by the flat names of the extracted tk_core (xmac.xarr.xcore.x0_data), as the reset bench does, so a run with --schematic needs the dotted names. The names were checked on a hand run of sample 1 of `signoff sim signoff/tyrkey.toml row --corner tt --schematic --samples 2` with the dotted names put in (build/row_tt_s, first attempt's detectors, schematic core, not committed): vddv_row0_ph2 is 1.800 V beside vddv_rep_ph2 at 1.778 V, row 0 decides at 1.168 V (row_margin 632 mV) and the replica at 1.353 V (trip_margin 424 mV), with 22 mV of headroom and 261.2 fJ a bit on the schematic. The same run with row 0's vectors added to the one names list made ngspice abort with a heap error after the transient, hence the second file. The extracted tk_core in this worktree (build/layout/tk_core.gds) names its cells' inner nets net_..., so the flat names could not be checked here, and the reset bench depends on the same names.
+
+The drawn tk_core (layout/tk_core.tcl) still holds the landed detectors, so the cells on this branch no longer match it: tk_core's LVS would fail, and every bench that takes the extracted core simulates the landed detectors, not these.
+
+Not run in this session: the hyst, leak and inrush benches, the row bench at other corners, the detector table and any extracted view. The trip_margin, trip_offset and row_margin rows and the planted fault on the hold have not been added, because the circuit does not meet trip_offset.
