@@ -14,12 +14,12 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R3  | In-rush ratio out of reach with a fast phase II edge        | high     | supn2 falls through a 0.42/4 NMOS foot (about 2 ns)           | inrush bench (both peaks, supn2 fall), CI run              |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R4  | Static-saddle offset does not predict power-up              | high     | offset taken at the decision point of a power-up from reset   | agree bench at tt x 2 (CI): 98.4 and 95.3 % against 95,    |
-|     |                                                             |          | (row supply and common mode from a phase I transient of one   | met; DC offset alone 96.5 and 94.5 %, full-supply point 55 |
-|     |                                                             |          | row, model/decision.py), plus the split each cell carries out | to 58 % and static saddle 62 to 64 % in the same runs;     |
-|     |                                                             |          | of the reset release (model bench's release run)              | grid in doc/tables/agree_points.md; fault                  |
-|     |                                                             |          |                                                               | datan_junction.patch caught by model_agreement. Phase I    |
-|     |                                                             |          |                                                               | current halved and doubled not run                         |
+| R4  | Static-saddle offset does not predict power-up              | high     | offset taken at the decision point of a power-up from reset   | agree bench at tt x 2 (CI run of bd0086c): 98.4 and 96.9 % |
+|     |                                                             |          | (row supply and common mode from a phase I transient of one   | against 95, met; DC offset alone 96.9 and 93.0 %, full-    |
+|     |                                                             |          | row, model/decision.py), plus the split each cell carries out | supply point 57 to 58 % and static saddle 65 % in the same |
+|     |                                                             |          | of the reset release (model bench's release run)              | runs; grid in doc/tables/agree_points.md (earlier layout); |
+|     |                                                             |          |                                                               | fault datan_junction.patch caught by model_agreement (82.0 |
+|     |                                                             |          |                                                               | and 82.8 %). Phase I current halved and doubled not run    |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R5  | Leakage 1 to 2.5 times the limit                            | high     | long phase II and precharge devices, idle with precharge off  | leak bench by path, CI run                                 |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
@@ -99,8 +99,8 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 | R23 | CI time depends on the machine: the same commit took 998 s  | medium   | each CI record gives the core count and one reference figure  | the README's CI record                                     |
 |     | on one 8-core machine and 2559 s on another                 |          | (the row bench alone at tt)                                   |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R24 | The transistor bitmap is reproducible only to the           | medium   | the agree bench prints undecided_cells (cells that read       | agree bench at tt x 2 in CI (5 and 8 undecided cells);     |
-|     | simulator's resolution (5 to 12 of 256 bits between solver  |          | differently at 0.05 and 0.025 ns steps) beside the agreement; | doc/notes/model.md, section 3                              |
+| R24 | The transistor bitmap is reproducible only to the           | medium   | the agree bench prints undecided_cells (cells that read       | agree bench at tt x 2 in CI (3 and 5 undecided cells in    |
+|     | simulator's resolution (5 to 12 of 256 bits between solver  |          | differently at 0.05 and 0.025 ns steps) beside the agreement; | the run of bd0086c); doc/notes/model.md, section 3         |
 |     | settings)                                                   |          | the runs' tolerances are stated once                          |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R25 | A static threshold inside the window cannot also be the     | high     | not fixed: attempt 1 took vrep on a gate only and tripped 56  | not covered: signoff/pending detectors_alike and           |
