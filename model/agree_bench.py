@@ -78,19 +78,6 @@ def release_forcing(release):
 # Runs
 # ------------------------------------------------------------------------------
 
-def write_splits(nodes, prefix, stem):
-    """Control lines that write Data minus DataN of every cell, one file a row."""
-    lines = []
-    for row in range(spice.ROWS):
-        columns = []
-        for column in range(spice.COLUMNS):
-            data, datan = nodes[16 * row + column]
-            lines.append(f"let {prefix}{row}_{column} = v({data}) - v({datan})")
-            columns.append(f"{prefix}{row}_{column}")
-        lines.append(f"wrdata {stem}{row}.txt " + " ".join(columns))
-    return lines
-
-
 def simulate(run, point, release, study):
     """Power-ups, then the forced points on the same deck with its forcing branches.
 
@@ -108,7 +95,7 @@ def simulate(run, point, release, study):
              "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
     for tag, step in zip(("a", "b"), STEPS):
         deck.append(f"tran {step} 100n")
-        deck += write_splits(nodes, "s", f"{tag}_split") + ["destroy all"]
+        deck += spice.split_lines(nodes, "s", f"{tag}_split") + ["destroy all"]
     deck += spice.draw_lines(instance_devices()) + [".endc", ".end"]
     first = spice.read_draws(run.simulate("agree_powerup", deck), instance_devices())
 
@@ -121,7 +108,7 @@ def simulate(run, point, release, study):
              "save " + " ".join(n for pair in nodes for n in pair),
              f"tran {model_bench.RELEASE_STEP} {end:.6g} uic",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    deck += write_splits(nodes, "r", "release")
+    deck += spice.split_lines(nodes, "r", "release")
     deck += spice.draw_lines(instance_devices()) + [".endc", ".end"]
     spice.same_draws(first, spice.read_draws(run.simulate("agree_release", deck), instance_devices()))
 
@@ -143,22 +130,7 @@ def simulate(run, point, release, study):
 
 
 def read_bits(run, tag):
-    bits = np.zeros(256, dtype=int)
-    for row in range(spice.ROWS):
-        table = spice.read_table(run.folder / f"{tag}_split{row}.txt")
-        for column in range(spice.COLUMNS):
-            bits[16 * row + column] = int(table[f"s{row}_{column}"][-1] > 0)
-    return bits
-
-
-def read_release(run):
-    """Split that each cell carries out of the model's reset release (V)."""
-    split = np.zeros(256)
-    for row in range(spice.ROWS):
-        table = spice.read_table(run.folder / f"release{row}.txt")
-        for column in range(spice.COLUMNS):
-            split[16 * row + column] = table[f"r{row}_{column}"][-1]
-    return split
+    return (spice.final_splits(run.folder, "s", f"{tag}_split") > 0).astype(int)
 
 
 def read_currents(run, forced):
@@ -204,7 +176,7 @@ def main():
     delta, common = read_currents(run, forced)
     index = {p[0]: i for i, p in enumerate(forced)}
     gain = (delta[index["decision_step"]] - delta[index["decision"]]) / model_bench.STEP
-    released = read_release(run)
+    released = spice.final_splits(run.folder, "r", "release")     # V, out of the model's reset release
     dc_offsets = delta[index["decision"]] / gain
     offsets = puf.effective_offset(dc_offsets, released, release.carry)
 

@@ -90,26 +90,19 @@ def release_deck(run, header, tag, release):
     The cells' rst and vddv follow the row's own waveforms over the release,
     after a nanosecond held in reset, with a step fine enough for the rst edge.
     """
+    nodes = [(f"x{k}.data", f"x{k}.datan") for k in range(CELLS)]
     sources, end = release_sources(release, "vrst", "vcell")
     deck = [f"* reset release of the cells, {tag}", f'.include "{header}"', f'.include "{run.netlist}"',
             "vss vss 0 0", "vdda vdda 0 {vdda}"] + sources
     deck += [f"x{k} vcell vss vdda vdda vss vrst tk_cell" for k in range(CELLS)]
     deck += [".control", "option method=gear",
-             "save " + " ".join(f"x{k}.data x{k}.datan" for k in range(CELLS)),
+             "save " + " ".join(n for pair in nodes for n in pair),
              f"tran {RELEASE_STEP} {end:.6g}",
              "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
-    for row in range(spice.ROWS):
-        for k in range(16 * row, 16 * row + 16):
-            deck.append(f"let s{k} = v(x{k}.data) - v(x{k}.datan)")
-        deck.append(f"wrdata {tag}_release{row}.txt " + " ".join(f"s{k}" for k in range(16 * row, 16 * row + 16)))
+    deck += spice.split_lines(nodes, "s", f"{tag}_release")
     deck += spice.draw_lines(cell_devices()) + [".endc", ".end"]
     draws = spice.read_draws(run.simulate(f"{tag}_release", deck), cell_devices())
-    split = np.zeros(CELLS)
-    for row in range(spice.ROWS):
-        table = spice.read_table(run.folder / f"{tag}_release{row}.txt")
-        for k in range(16 * row, 16 * row + 16):
-            split[k] = table[f"s{k}"][-1]
-    return split, draws
+    return spice.final_splits(run.folder, "s", f"{tag}_release"), draws
 
 
 def cell_deck(run, header, tag, point):

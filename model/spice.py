@@ -36,6 +36,29 @@ def array_nodes():
     return nodes
 
 
+def split_lines(nodes, prefix, stem):
+    """ngspice lines that write Data minus DataN of each cell, one file a row."""
+    lines = []
+    for row in range(ROWS):
+        names = []
+        for column in range(COLUMNS):
+            data, datan = nodes[COLUMNS * row + column]
+            lines.append(f"let {prefix}{row}_{column} = v({data}) - v({datan})")
+            names.append(f"{prefix}{row}_{column}")
+        lines.append(f"wrdata {stem}{row}.txt " + " ".join(names))
+    return lines
+
+
+def final_splits(folder, prefix, stem):
+    """Each cell's split at the end of the run, from the files of split_lines (V)."""
+    split = np.zeros(ROWS * COLUMNS)
+    for row in range(ROWS):
+        table = read_table(pathlib.Path(folder) / f"{stem}{row}.txt")
+        for column in range(COLUMNS):
+            split[COLUMNS * row + column] = table[f"{prefix}{row}_{column}"][-1]
+    return split
+
+
 PFET = "sky130_fd_pr__pfet_01v8"
 NFET = "sky130_fd_pr__nfet_01v8"
 
