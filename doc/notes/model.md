@@ -66,5 +66,6 @@ The runs share one set of tolerances, given in the following table. Every run ta
 - With a 0.2 ns time step, the reset release put splits of up to 68 mV on some cells, and sample 2 disagreed on 34 cells. With 0.05 ns the splits are 15 mV at most and the disagreement is 14 cells. The whole-macro benches run with a 1 ns step, so their bitmaps carry the same numerical uncertainty at the reset release. That is left for the CI-time work on those benches.
 - The operating point of the agree power-up deck does not converge, with or without the forcing branches (gmin and source stepping fail at xarr.vddv2), and ngspice falls back to a pseudo-transient. The 20 ns of reset before p1 rises put the cells into reset whatever that fallback left. The cause has not been found.
 - The planted DataN junction fault (tests/faults/datan_junction.patch) gives the pulldown's junction to the DataN access device in every schematic cell; the model does not see a capacitance, and model_agreement falls to 82.0 and 82.8 % in the CI run's fault check.
+- The release split was first read 0.5 ns after the reset devices were off at every corner. At fs the row's supply reaches half the decision supply 0.45 ns after the reset devices are off (sample 1 of the CI run of 17e2fc7), so the model bench stopped there. The split is now read halfway to the race where the race comes sooner.
 - The carry was first the slope of the race split on the release split through zero. With the planted DataN junction fault every cell drifted the same way in the race, and the slope came out negative in sample 1, which the model rejects. The carry is now taken about the row's means, so a shared drift is left to the offset, where it belongs.
 - The forced points first ran with p1 low at the start, so the reset devices were on for the first ten points and sank about 100 uA from each node. p1 is now held high in that run.
