@@ -287,7 +287,7 @@ Every item of signoff/pending, each not met or not built, is listed below with i
 | `row_margin` | project row not built: row 0's vddv at ph2 minus row 0's own last decision voltage, at least 40 mV, from the row bench's second evaluation, with vrep printed beside row 0's vddv; waits for detectors_alike |
 | `fault_detector_hold` | the circuit fault on the part that makes every evaluation alike (R28) is not planted; it waits for that part |
 | `energy_per_bit_stretch` | stretch goal of 150 fJ a bit missed: 280.6 to 285.8 fJ at tt (CI run of bd0086c, extracted core); the plan's 255 fJ aim is missed too. The net-by-net budget of the read path and drivers (doc/notes/readdrv.md, section 3, an estimate) puts the best reachable figure at about 260 to 267 fJ, and only with a limited bit-line swing that the kit cells' timing does not allow |
-| `ci_wall_time` | CI took 1938 s (32.3 min) on 8 cores for bd0086c against the 30-minute aim, with two other simulations on the machine for its first ten minutes; the two whole-macro runs at tt, about 20 minutes each, set it, and splitting each into two runs of the same mismatch instance is not built |
+| `ci_wall_time` | CI took 1845 s (30.8 min) on 8 cores for 5b7cf61 against the 30-minute aim, alone on the machine; the two whole-macro runs at tt, about 20 minutes each, set it, and splitting each into two runs of the same mismatch instance is not built |
 
 ## 10. Plots
 
