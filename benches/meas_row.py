@@ -17,6 +17,20 @@ def edge(waves, name, kind, number):
     return waveform.cross(waves.time, waves[name], supply / 2, kind, number)
 
 
+def last_split(waves, prefix, supply, start, end):
+    """Moment the last of sixteen cells splits by more than half its supply, or end."""
+    t = waves.time
+    latest = start
+    for cell in range(CELLS):
+        split = abs(waves[f"{prefix}_data{cell}"] - waves[f"{prefix}_datan{cell}"])
+        try:
+            moment = waveform.cross(t, split - waves[supply] / 2, 0.0, "rise", after=start)
+        except waveform.MeasureError:
+            moment = end
+        latest = max(latest, moment)
+    return latest
+
+
 def measure(waves):
     t = waves.time
     supply = waves["vdd"][0]
@@ -38,18 +52,16 @@ def measure(waves):
     # under 0.1 V counts as undecided even while vrep is still near 0 V.
     unsplit = 0
     split_min = float("inf")
-    t_decided = t_phase1
     for cell in range(CELLS):
         split = abs(waves[f"rep_data{cell}"] - waves[f"rep_datan{cell}"])
         split_ph2 = waveform.at(t, split, t_ph2)
         unsplit += split_ph2 < max(vrep_ph2 / 2, DECIDED)
         split_min = min(split_min, split_ph2)
-        decided = split - waves["vrep"] / 2
-        try:
-            t_cell = waveform.cross(t, decided, 0.0, "rise", after=t_phase1)
-        except waveform.MeasureError:
-            t_cell = t_end
-        t_decided = max(t_decided, t_cell)
+    t_decided = last_split(waves, "rep", "vrep", t_phase1, t_end)
+
+    # row 0's own cells split on row 0's supply, which runs ahead of vrep
+    vddv0_ph2 = waveform.at(t, waves["vddv0"], t_ph2)
+    t_row_decided = last_split(waves, "row", "vddv0", t_phase1, t_end)
 
     # split at the sense amplifiers' inputs when sae rises, second evaluation
     split_dl = float("inf")
@@ -70,6 +82,11 @@ def measure(waves):
         "vddv_rep_ph2": vrep_ph2,
         "headroom_mv": (analog - vrep_ph2) * 1e3,
         "vddv_rep_wl_en": waveform.at(t, waves["vrep"], t_wl_en),
+        "v_decision_rep": waveform.at(t, waves["vrep"], t_decided),
+        "trip_margin_mv": (vrep_ph2 - waveform.at(t, waves["vrep"], t_decided)) * 1e3,
+        "vddv_row0_ph2": vddv0_ph2,
+        "v_decision_row0": waveform.at(t, waves["vddv0"], t_row_decided),
+        "row_margin_mv": (vddv0_ph2 - waveform.at(t, waves["vddv0"], t_row_decided)) * 1e3,
         "replica_unsplit": float(unsplit),
         "replica_split_min_mv": split_min * 1e3,
         "split_dl_min_mv": split_dl * 1e3,
@@ -88,4 +105,4 @@ def measure(waves):
 
 
 if __name__ == "__main__":
-    waveform.main(measure)
+    waveform.main(measure, load=waveform.read_run)

@@ -10,12 +10,28 @@ vdd    vdd   0  {vdd}
 vss    vss   0  0
 vdda   vdda  0  {vdda}
 
+* The replica's own supply holds VDDA through the power-ups. It then falls to
+* 0 V and climbs back through phase II, at 0.5 mV/ns over the last 300 mV, so
+* tk_det_lo trips on a slow ramp in the same instance.
+vrsup  vdda_rep 0  pwl(0 {vdda} 450n {vdda} 470n 0 500n 0 530n {vdda - 0.3} {530n + 0.3 * 2u} {vdda}
++                      {550n + 0.3 * 2u} {vdda})
+
+* The phase II header cannot pull vrep below a pfet threshold once its source
+* has fallen, and the 0.66 to 0.71 V left on vrep did not always re-arm the
+* detectors. A switch empties vrep during the dip, so both re-arm.
+vdis   dis   0  pwl(0 0 475n 0 476n 1 495n 1 496n 0)
+sdis   vrep  0  dis 0 discharge
+.model discharge sw vt=0.5 vh=0.1 ron=1k roff=1e12
+
 * ------------------------------------------------------------------------------
 * Control inputs through std-cell buffers
 * ------------------------------------------------------------------------------
-* Row 0 and the replica power up at 20 ns and stay up to the end of the run.
+* Three power-ups of row 0 and the replica at 20, 170 and 320 ns, each after a
+* reset of two clock cycles as the sequencer gives at least. p1 then stays
+* high, so ph2 stays latched and the replica supply follows its own source.
 
-vp1   p1_src   0  pwl(0 0 20n 0 20.1n {vdd})
+vp1   p1_src   0  pwl(0 0 20n 0 20.1n {vdd} 150n {vdd} 150.1n 0 170n 0 170.1n {vdd}
++                     300n {vdd} 300.1n 0 320n 0 320.1n {vdd})
 vpre  pre_src  0  pwl(0 0 19n 0 19.1n {vdd})
 
 xbp1  p1_src  vss vss vdd vdd p1     sky130_fd_sc_hd__buf_2
@@ -48,25 +64,25 @@ xdrv vdd vss row0 row1 row2 row3 p1 wle col0 col1 col_en sae_in pre_in det_lo de
 xcore vdda vss supn1_0 supn2_0 rst0 wl0 vddv vrep det_lo det_st
 + vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda tk_core
-xrep vdda vss supn1_rep supn2_rep rst_rep vrep tk_replica
+xrep vdda_rep vss supn1_rep supn2_rep rst_rep vrep tk_replica
 
 * ------------------------------------------------------------------------------
 * Waveforms for benches/meas_powerup.py
 * ------------------------------------------------------------------------------
 
 .control
-save vdd vdda vrep det_lo det_st supn1_rep xdrv.ph2 xdrv.wl_en
+save vdd vdda vdda_rep vrep det_lo det_st supn1_rep xdrv.ph2 xdrv.wl_en
 + xrep.x0.data  xrep.x0.datan  xrep.x1.data  xrep.x1.datan  xrep.x2.data  xrep.x2.datan
 + xrep.x3.data  xrep.x3.datan  xrep.x4.data  xrep.x4.datan  xrep.x5.data  xrep.x5.datan
 + xrep.x6.data  xrep.x6.datan  xrep.x7.data  xrep.x7.datan  xrep.x8.data  xrep.x8.datan
 + xrep.x9.data  xrep.x9.datan  xrep.x10.data xrep.x10.datan xrep.x11.data xrep.x11.datan
 + xrep.x12.data xrep.x12.datan xrep.x13.data xrep.x13.datan xrep.x14.data xrep.x14.datan
 + xrep.x15.data xrep.x15.datan
-tran 0.1n 260n
+tran 0.1n 1150n
 
 let ph2 = v(xdrv.ph2)
 let wl_en = v(xdrv.wl_en)
-set names = "vdd vdda vrep det_lo det_st supn1_rep ph2 wl_en"
+set names = "vdd vdda vdda_rep vrep det_lo det_st supn1_rep ph2 wl_en"
 foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let data{$cell} = v(xrep.x{$cell}.data)
   let datan{$cell} = v(xrep.x{$cell}.datan)

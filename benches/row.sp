@@ -88,6 +88,15 @@ save vdd vdda_array i(varray) i(vreplica) i(vread) i(vdrivers) p1 sae xmac.supn1
 + xmac.xrep.x9.data xmac.xrep.x9.datan xmac.xrep.x10.data xmac.xrep.x10.datan xmac.xrep.x11.data
 + xmac.xrep.x11.datan xmac.xrep.x12.data xmac.xrep.x12.datan xmac.xrep.x13.data xmac.xrep.x13.datan
 + xmac.xrep.x14.data xmac.xrep.x14.datan xmac.xrep.x15.data xmac.xrep.x15.datan
++ xmac.xarr.vddv0
++ xmac.xarr.xcore.x0_data  xmac.xarr.xcore.x0_datan  xmac.xarr.xcore.x1_data  xmac.xarr.xcore.x1_datan
++ xmac.xarr.xcore.x2_data  xmac.xarr.xcore.x2_datan  xmac.xarr.xcore.x3_data  xmac.xarr.xcore.x3_datan
++ xmac.xarr.xcore.x4_data  xmac.xarr.xcore.x4_datan  xmac.xarr.xcore.x5_data  xmac.xarr.xcore.x5_datan
++ xmac.xarr.xcore.x6_data  xmac.xarr.xcore.x6_datan  xmac.xarr.xcore.x7_data  xmac.xarr.xcore.x7_datan
++ xmac.xarr.xcore.x8_data  xmac.xarr.xcore.x8_datan  xmac.xarr.xcore.x9_data  xmac.xarr.xcore.x9_datan
++ xmac.xarr.xcore.x10_data xmac.xarr.xcore.x10_datan xmac.xarr.xcore.x11_data xmac.xarr.xcore.x11_datan
++ xmac.xarr.xcore.x12_data xmac.xarr.xcore.x12_datan xmac.xarr.xcore.x13_data xmac.xarr.xcore.x13_datan
++ xmac.xarr.xcore.x14_data xmac.xarr.xcore.x14_datan xmac.xarr.xcore.x15_data xmac.xarr.xcore.x15_datan
 * The run stops once p1 falls the second time, which ends the measured
 * evaluation: after 335 ns, when the first reset is over at every corner and
 * crossing recorded (first fall at 205 to 265 ns, second at 365 ns or later).
@@ -122,10 +131,22 @@ foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let rep_datan{$cell} = v(xmac.xrep.x{$cell}.datan)
   set names = "$names rep_data{$cell} rep_datan{$cell}"
 end
+
+* Row 0's own cells, by the flat names of the extracted tk_core, go to a file
+* of their own. Added to the one names list, they made ngspice abort with a
+* heap error after the run.
+let vddv0 = v(xmac.xarr.vddv0)
+set rownames = "vddv0"
+foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let row_data{$cell} = v(xmac.xarr.xcore.x{$cell}_data)
+  let row_datan{$cell} = v(xmac.xarr.xcore.x{$cell}_datan)
+  set rownames = "$rownames row_data{$cell} row_datan{$cell}"
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata waves.txt $names
+wrdata row0.txt $rownames
 .endc
 
 .end

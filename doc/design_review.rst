@@ -82,10 +82,12 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | voltages (1.448 V at ss, 1.433 V at sf); its trip lands 110 |          | load at ss (doc/notes/core.md, section 3 and 6)               | all met; not covered by a row; README, section 3           |
 |     | to 140 mV higher only through its response delay            |          |                                                               |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R20 | tk_det_lo trips about 90 mV lower in every evaluation after | high     | not fixed: hold the settled state through reset (R26) with a  | not covered: signoff/pending detectors_alike, trip_margin  |
-|     | the first: its mirror gate nm keeps the last trip's charge  |          | static trip (R25); attempt 1 (branch det, not merged) made    | and row_margin (rows not built)                            |
-|     | through reset, and the benches measure only the first       |          | power-ups 2 and 3 alike to 0.04 to 0.21 mV but tripped 56 to  |                                                            |
-|     | power-up                                                    |          | 138 mV above its static threshold (doc/notes/detectors.md)    |                                                            |
+| R20 | tk_det_lo trips about 90 mV lower in every evaluation after | high     | not fixed by a circuit: the landed detectors stay. The        | trip_margin row (powerup bench, power-ups 2 and 3) at five |
+|     | the first: its mirror gate nm keeps the last trip's charge  |          | powerup bench now powers up three times and its figures are   | corners x 2 in CI; detector table on power-ups 2 and 3     |
+|     | through reset, and the benches measure only the first       |          | the worst of power-ups 2 and 3, which trip within 0.05 mV of  | (doc/tables/detector_mismatch.md); not covered: the first  |
+|     | power-up                                                    |          | each other; the first trips 74 to 106 mV higher. No hold and  | evaluation of a run, signoff/pending detectors_alike       |
+|     |                                                             |          | no warm-up evaluation is built, so a run's first evaluation   |                                                            |
+|     |                                                             |          | differs (doc/notes/detectors.md, section 7)                   |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R21 | Energy on the drawn core 305.2 to 308.0 fJ a bit at tt      | high     | header and both detectors redrawn as one hand-placed block of | energy_per_bit, row bench at tt x 2 in CI; row bench at tt |
 |     | against 300: the header and detectors drawn in one line     |          | 59 x 9.2 um, long devices as series fingers, matched devices  | x 20, 279.6 to 288.3 fJ (doc/tables/row_mismatch.md);      |
@@ -103,14 +105,14 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | simulator's resolution (5 to 12 of 256 bits between solver  |          | differently at 0.05 and 0.025 ns steps) beside the agreement; | the run of bd0086c); doc/notes/model.md, section 3         |
 |     | settings)                                                   |          | the runs' tolerances are stated once                          |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R25 | A static threshold inside the window cannot also be the     | high     | not fixed: attempt 1 took vrep on a gate only and tripped 56  | not covered: signoff/pending detectors_alike and           |
-|     | trip while the sense node is charged from vrep              |          | to 138 mV above its static threshold; attempt 2 tried six     | trip_offset (row not built)                                |
-|     |                                                             |          | single-stage structures, best lag 6.3 ns at ss, and estimates |                                                            |
-|     |                                                             |          | 30 to 50 mV of lag for any of them at today's bias            |                                                            |
-|     |                                                             |          | (doc/notes/detectors.md)                                      |                                                            |
+| R25 | A static threshold inside the window cannot also be the     | high     | not fixed: three attempts with vrep on a gate only (attempt 1 | trip_offset row at five corners x 2 in CI, unmet and       |
+|     | trip while the sense node is charged from vrep              |          | tripped 56 to 138 mV above its static threshold, attempt 2's  | listed in signoff/pending (97 to 102 mV at ss and sf on    |
+|     |                                                             |          | best lagged 6.3 ns at ss, attempt 3's best lagged 95 mV at    | the landed detectors)                                      |
+|     |                                                             |          | ss); doc/notes/detectors.md, sections 3, 4, 5 and 8           |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R26 | Clearing the detectors' bias every power-up makes them slow | high     | not fixed in the landed design; attempt 1 holds nm and g on   | not covered: signoff/pending detectors_alike               |
-|     | (70 to 115 ns at ss from 0 V)                               |          | switches from the trip through reset (branch det)             |                                                            |
+| R26 | Clearing the detectors' bias every power-up makes them slow | high     | not fixed: the landed nm is left floating from the trip       | not covered: signoff/pending detectors_alike               |
+|     | (70 to 115 ns at ss from 0 V)                               |          | through reset, not held on a switch; attempt 1 (branch det)   |                                                            |
+|     |                                                             |          | held nm and g on switches and leaked 171 nA at ff             |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R27 | The energy levers of R21 reach about 289 to 296 fJ a bit,   | high     | 300 met by the compact layout (R21) with no bias added; the   | energy_per_bit in CI; doc/notes/readdrv.md, section 3      |
 |     | not 255                                                     |          | read path and drivers budgeted net by net                     |                                                            |
@@ -121,6 +123,7 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 | R28 | A planted fault on the part that fixes R20 can pass the     | high     | not planted: it waits for the part that it guards             | not covered: signoff/pending fault_detector_hold           |
 |     | trip margin row on most seeds                               |          |                                                               |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R29 | row_unsplit cannot fail: row 0's vddv is 1.798 V at ph2 at  | medium   | not built: row_margin (row 0's vddv at ph2 minus its own last | not covered: signoff/pending row_margin                    |
-|     | tt while vrep is at 1.601 V                                 |          | decision voltage) with vrep printed beside it                 |                                                            |
+| R29 | row_unsplit cannot fail: row 0's vddv is 1.798 V at ph2 at  | medium   | row_margin built: row 0's vddv at ph2 minus row 0's own last  | row_margin row (row bench) at five corners x 2 in CI       |
+|     | tt while vrep is at 1.601 V                                 |          | decision voltage, second evaluation of the row bench, printed |                                                            |
+|     |                                                             |          | with vddv_row0_ph2 beside vddv_rep_ph2                        |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+

@@ -12,9 +12,14 @@ import meas_powerup  # noqa: E402
 import waveform  # noqa: E402
 
 NS = 1e-9
-T = np.arange(0, 200.01, 0.05) * NS
+T = np.arange(0, 1200.01, 0.05) * NS
 VDD = 1.8
 VDDA = 1.62
+PLATEAU = 1.3
+SLOPE = 8e-3
+RESETS = [150, 300]
+STARTS = [25, 175, 325]
+DIP = (450, 470, 500, 530, 1130)
 
 
 def pwl(*points):
@@ -23,99 +28,162 @@ def pwl(*points):
     return np.interp(T, times, values)
 
 
-def edge(at, high, rising=True):
-    low_high = (0.0, high) if rising else (high, 0.0)
-    return pwl((0, low_high[0]), (at, low_high[0]), (at + 0.2, low_high[1]), (200, low_high[1]))
+def pulses(edges, high):
+    """High from each (rise, fall) pair to the next, a fall of None holds to the end."""
+    out = np.zeros_like(T)
+    for rise, fall in edges:
+        if rise is None:
+            continue
+        on = T >= rise * NS
+        if fall is not None:
+            on &= T < fall * NS
+        out[on] = high
+    return out
+
+
+def vrep_in(start, ns):
+    """Replica supply in a power-up that starts at start: plateau, then a climb of 8 mV/ns."""
+    if ns < start:
+        return 0.0
+    if ns < start + 10:
+        return PLATEAU * (ns - start) / 10
+    if ns < start + 35:
+        return PLATEAU
+    return min(VDDA, PLATEAU + (ns - start - 35) * SLOPE)
+
+
+def vdda_rep():
+    return pwl((0, VDDA), (DIP[0], VDDA), (DIP[1], 0), (DIP[2], 0), (DIP[3], VDDA - 0.3), (DIP[4], VDDA), (1200, VDDA))
 
 
 def vrep():
-    # plateau at 1.3 V, then a climb of 8 mV/ns from 60 ns
-    return pwl((0, 0), (25, 0), (35, 1.3), (60, 1.3), (100, 1.62), (200, 1.62))
+    ns = T / NS
+    supply = vdda_rep()
+    values = np.zeros_like(T)
+    for index, start in enumerate(STARTS):
+        stop = RESETS[index] if index < len(RESETS) else 1200
+        inside = (ns >= start) & (ns < stop)
+        values[inside] = [min(vrep_in(start, x), s) for x, s in zip(ns[inside], supply[inside])]
+    return values
 
 
-def waves(splits, lo=80, ph2=81, st=90):
+def vrep_at(start, ns):
+    return vrep_in(start, ns)
+
+
+def ramp_time(volts):
+    """Moment the slow ramp reaches volts."""
+    return DIP[3] + (volts - (VDDA - 0.3)) / 0.3 * (DIP[4] - DIP[3])
+
+
+def waves(lo=(62, 62, 62), ph2=(1, 1, 1), st=(70, 70, 70), splits=None, ramp_trip=1.50):
+    """lo and st are trip times after each start, ph2 the delay after det_lo (None: never)."""
     supply = vrep()
+    lo_edges, ph2_edges, st_edges = [], [], []
+    for index, start in enumerate(STARTS):
+        stop = RESETS[index] + 1 if index < len(RESETS) else DIP[0] + 10
+        lo_edges.append((None if lo[index] is None else start + lo[index], stop))
+        st_edges.append((start + st[index], stop))
+        if ph2[index] is not None and lo[index] is not None:
+            ph2_edges.append((start + lo[index] + ph2[index], RESETS[index] if index < len(RESETS) else None))
+    if ramp_trip is not None:
+        lo_edges.append((ramp_time(ramp_trip), None))
+        st_edges.append((ramp_time(VDDA - 0.01), None))
     data = {
         "time": T,
         "vdd": np.full_like(T, VDD),
         "vdda": np.full_like(T, VDDA),
+        "vdda_rep": vdda_rep(),
         "vrep": supply,
-        "supn1_rep": edge(25, VDD, rising=False),
-        "det_lo": edge(lo, VDDA),
-        "det_st": edge(st, VDDA),
-        "ph2": edge(ph2, VDD) if ph2 is not None else np.zeros_like(T),
+        "supn1_rep": VDD - pulses([(s, r) for s, r in zip(STARTS, RESETS + [None])], VDD),
+        "det_lo": pulses(lo_edges, VDDA),
+        "det_st": pulses(st_edges, VDDA),
+        "ph2": pulses(ph2_edges, VDD),
     }
-    for cell, split in enumerate(splits):
-        fraction = np.zeros_like(T) if split is None else pwl((0, 0), (split, 0), (split + 1, 1), (200, 1))
+    splits = splits or [[30 - cell * 0.5 for cell in range(16)] for _ in STARTS]
+    for cell in range(16):
+        fraction = np.zeros_like(T)
+        for index, start in enumerate(STARTS):
+            stop = RESETS[index] if index < len(RESETS) else 1200
+            split = splits[index][cell]
+            if split is not None:
+                fraction = np.maximum(fraction, pwl((0, 0), (start + split, 0), (start + split + 1, 1), (1200, 1)) * (T < stop * NS))
         data[f"data{cell}"] = supply * (0.5 + fraction / 2)
         data[f"datan{cell}"] = supply * (0.5 - fraction / 2)
     return waveform.Waves(data)
 
 
-def splits(last=55, other=45, last_cell=3):
-    times = [other - cell * 0.5 for cell in range(16)]
-    times[last_cell] = last
-    return times
-
-
-def vrep_at(ns):
-    return 1.3 + (ns - 60) / 40 * 0.32 if ns > 60 else 1.3
-
-
 def test_nominal():
-    figures = meas_powerup.measure(waves(splits()))
-    assert figures["headroom_mv"] == pytest.approx((VDDA - vrep_at(81.1)) * 1e3, abs=0.2)
-    assert figures["decision_to_ph2_ns"] == pytest.approx(81.1 - 55.5, abs=0.05)
-    assert figures["v_decision"] == pytest.approx(1.3, abs=1e-3)
-    assert figures["trip_margin_mv"] == pytest.approx((vrep_at(80.1) - 1.3) * 1e3, abs=0.2)
-    assert figures["v_det_st"] == pytest.approx(vrep_at(90.1), abs=1e-3)
-    assert figures["st_margin_mv"] == pytest.approx((vrep_at(90.1) - vrep_at(80.1)) * 1e3, abs=0.2)
+    figures = meas_powerup.measure(waves())
+    start = STARTS[1]
+    assert figures["headroom_mv"] == pytest.approx((VDDA - vrep_at(start, start + 63)) * 1e3, abs=0.2)
+    assert figures["decision_to_ph2_ns"] == pytest.approx(63 - 30.5, abs=0.05)
+    assert figures["v_decision"] == pytest.approx(PLATEAU, abs=1e-3)
+    assert figures["trip_margin_mv"] == pytest.approx((vrep_at(start, start + 63) - PLATEAU) * 1e3, abs=0.2)
+    assert figures["v_det_lo"] == pytest.approx(vrep_at(start, start + 62), abs=1e-3)
+    assert figures["st_margin_mv"] == pytest.approx((vrep_at(start, start + 70) - vrep_at(start, start + 62)) * 1e3, abs=0.2)
     assert figures["replica_unsplit"] == 0
-    assert figures["replica_split_min_mv"] == pytest.approx(vrep_at(81.1) * 1e3, abs=0.5)
+    assert figures["v_det_lo_ramp"] == pytest.approx(1.50, abs=1e-3)
+    assert figures["trip_offset_mv"] == pytest.approx((vrep_at(start, start + 62) - 1.50) * 1e3, abs=0.5)
+    assert figures["trip_repeat_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["vrep_slope_mv_ns"] == pytest.approx(SLOPE * 1e3, abs=0.1)
+    static = start + 35 + (1.50 - PLATEAU) / SLOPE
+    assert figures["trip_lag_ns"] == pytest.approx(start + 62 - static, abs=0.05)
 
 
-@pytest.mark.parametrize("last_cell", [0, 15])
-def test_last_split_is_the_decision(last_cell):
-    early = meas_powerup.measure(waves(splits(last=55, other=45, last_cell=last_cell)))
-    late = meas_powerup.measure(waves(splits(last=70, other=45, last_cell=last_cell)))
-    assert early["decision_to_ph2_ns"] == pytest.approx(25.6, abs=0.05)
-    assert late["decision_to_ph2_ns"] == pytest.approx(81.1 - 70.5, abs=0.05)
+def test_first_power_up_kept_apart():
+    figures = meas_powerup.measure(waves(lo=(55, 62, 62)))
+    assert figures["v_det_lo_first"] == pytest.approx(vrep_at(STARTS[0], STARTS[0] + 55), abs=1e-3)
+    assert figures["v_det_lo"] == pytest.approx(vrep_at(STARTS[1], STARTS[1] + 62), abs=1e-3)
+    assert figures["trip_margin_first_mv"] < figures["trip_margin_mv"]
+
+
+def test_later_trip_that_moves_is_repeatability():
+    figures = meas_powerup.measure(waves(lo=(62, 60, 62)))
+    assert figures["trip_repeat_mv"] == pytest.approx(2 * SLOPE * 1e3, abs=0.2)
+    assert figures["v_det_lo"] == pytest.approx(vrep_at(STARTS[1], STARTS[1] + 60), abs=1e-3)
+    assert figures["trip_offset_mv"] == pytest.approx((vrep_at(STARTS[2], STARTS[2] + 62) - 1.50) * 1e3, abs=0.5)
+
+
+def test_ramp_trip_sets_offset():
+    low = meas_powerup.measure(waves(ramp_trip=1.45))
+    high = meas_powerup.measure(waves(ramp_trip=1.55))
+    assert low["trip_offset_mv"] - high["trip_offset_mv"] == pytest.approx(100, abs=0.5)
+    assert high["trip_lag_ns"] < low["trip_lag_ns"]
 
 
 def test_det_st_first_gives_negative_margin():
-    figures = meas_powerup.measure(waves(splits(), st=70))
+    figures = meas_powerup.measure(waves(st=(70, 50, 70)))
     assert figures["st_margin_mv"] < 0
 
 
 def test_unsplit_cell_is_counted():
-    times = splits()
-    times[9] = None
-    figures = meas_powerup.measure(waves(times))
-    assert figures["replica_unsplit"] == 1
-    assert figures["decision_to_ph2_ns"] < 0
-
-
-def test_cell_split_after_ph2_is_counted():
-    figures = meas_powerup.measure(waves(splits(last=85)))
+    splits = [[30 - cell * 0.5 for cell in range(16)] for _ in STARTS]
+    splits[1][9] = None
+    splits[2][9] = None
+    figures = meas_powerup.measure(waves(splits=splits))
     assert figures["replica_unsplit"] == 1
     assert figures["decision_to_ph2_ns"] < 0
 
 
 def test_missing_ph2_reads_as_long_wait():
-    figures = meas_powerup.measure(waves(splits(), ph2=None))
+    figures = meas_powerup.measure(waves(ph2=(1, None, 1)))
     assert figures["headroom_mv"] == 0
-    assert figures["decision_to_ph2_ns"] == pytest.approx(200 - 55.5, abs=0.05)
+    assert figures["decision_to_ph2_ns"] == pytest.approx(STARTS[2] - STARTS[1] - 30.5, abs=0.05)
+
+
+def test_later_power_up_without_trip_reads_as_vdda():
+    figures = meas_powerup.measure(waves(lo=(62, None, 62)))
+    assert figures["trip_offset_mv"] == pytest.approx((VDDA - 1.50) * 1e3, abs=0.5)
+
+
+def test_no_trip_on_slow_ramp_raises():
+    with pytest.raises(waveform.MeasureError):
+        meas_powerup.measure(waves(ramp_trip=None))
 
 
 def test_missing_vector_raises():
-    data = waves(splits())
+    data = waves()
     del data["datan7"]
-    with pytest.raises(waveform.MeasureError):
-        meas_powerup.measure(data)
-
-
-def test_detector_that_never_trips_raises():
-    data = waves(splits())
-    data["det_lo"] = np.zeros_like(T)
     with pytest.raises(waveform.MeasureError):
         meas_powerup.measure(data)

@@ -31,7 +31,8 @@ def selects(t, overlap=0.0):
     return vectors
 
 
-def row(times=TIMES, currents=(-10e-6, -5e-6, -20e-6, -30e-6), decided=250, dl_split=0.3, split_cell=None, overlap=0.0):
+def row(times=TIMES, currents=(-10e-6, -5e-6, -20e-6, -30e-6), decided=250, dl_split=0.3, split_cell=None, overlap=0.0,
+        row_decided=245, row_late_cell=None):
     t = grid(400 * NS, step=0.1 * NS)
     at = {name: value * NS for name, value in times.items()}
     vectors = {"vdd": SUPPLY, "vdda": SUPPLY}
@@ -52,6 +53,17 @@ def row(times=TIMES, currents=(-10e-6, -5e-6, -20e-6, -30e-6), decided=250, dl_s
         rising = pwl(t, [(0, 0), (at["phase1"] + 5 * NS, 0), (finish * NS, half), ((finish + 1) * NS, SUPPLY)])
         vectors[f"rep_data{cell}"] = rising
         vectors[f"rep_datan{cell}"] = 0 * t
+
+    # row 0's supply reaches 1.79 V at ph2; its cells cross vddv0/2 at
+    # 'row_decided' ns, or 20 ns later for row_late_cell
+    vectors["vddv0"] = pwl(t, [(0, 0), (at["start"], 0), (at["phase1"], 0), (at["phase1"] + 10 * NS, 1.5),
+                                (at["ph2"], 1.79), (at["ph2"] + NS, SUPPLY)])
+    for cell in range(16):
+        finish = row_decided + (20 if cell == row_late_cell else 0)
+        half = np.interp(finish * NS, t, vectors["vddv0"]) / 2
+        rising = pwl(t, [(0, 0), (at["phase1"] + 5 * NS, 0), (finish * NS, half), ((finish + 1) * NS, SUPPLY)])
+        vectors[f"row_data{cell}"] = rising
+        vectors[f"row_datan{cell}"] = 0 * t
 
     for amplifier in range(4):
         vectors[f"dl{amplifier}"] = SUPPLY + 0 * t
@@ -133,3 +145,26 @@ def test_ph2_at_phase1_start_is_out_of_order_and_unsplit():
     figures = meas_row.measure(row(early))
     assert figures["in_order"] == 0
     assert figures["replica_unsplit"] == 16
+
+
+def vddv0_at(ns):
+    return float(np.interp(ns, [0, 236, 246, 262, 263], [0, 0, 1.5, 1.79, SUPPLY]))
+
+
+def vrep_at(ns):
+    return float(np.interp(ns, [0, 236, 262, 263], [0, 0, 1.7, SUPPLY]))
+
+
+def test_row_and_replica_margins():
+    figures = meas_row.measure(row())
+    assert figures["vddv_row0_ph2"] == pytest.approx(vddv0_at(262.05), abs=2e-3)
+    assert figures["v_decision_row0"] == pytest.approx(vddv0_at(245), abs=2e-3)
+    assert figures["row_margin_mv"] == pytest.approx((vddv0_at(262.05) - vddv0_at(245)) * 1e3, abs=2)
+    assert figures["v_decision_rep"] == pytest.approx(vrep_at(250), abs=2e-3)
+    assert figures["trip_margin_mv"] == pytest.approx((vrep_at(262.05) - vrep_at(250)) * 1e3, abs=2)
+
+
+def test_row_cell_split_after_ph2_gives_negative_margin():
+    figures = meas_row.measure(row(row_late_cell=7))
+    assert figures["v_decision_row0"] > figures["vddv_row0_ph2"]
+    assert figures["row_margin_mv"] < 0

@@ -91,7 +91,7 @@ tk_core (row 0 with its 16 cells, its header and both detectors) is 98.1 um x 9.
 
 signoff/pending lists every item not met or not built, each with its figure or reason. These are open:
 
-- The detectors are not yet alike in every evaluation (R20, R25, R26): tk_det_lo trips lower in every evaluation after the first, because its mirror gate keeps the last trip's charge through reset, and its trip follows its response delay rather than its static threshold. The benches and the detector table measure the first power-up. The rows that would bound this (trip_margin, trip_offset, row_margin) and the fault that guards the fix are not built (signoff/pending). Two redesigns are recorded in doc/notes/detectors.md and kept on the det branch, not merged. The first made the later power-ups alike but tripped 56 to 138 mV above its threshold and leaked 171 nA at ff. The second tried six single-stage structures, and the analysis puts 30 to 50 mV of lag at ss on any of them at today's bias, against the 15 mV that trip_offset allows.
+- The detectors are not redesigned (R20, R25, R26). The powerup bench now powers up three times and measures power-ups 2 and 3, which trip within 0.05 mV of each other; the first power-up of a run trips 74 to 106 mV higher, and no hold or warm-up evaluation makes it alike (signoff/pending detectors_alike). trip_margin and row_margin are built and met. trip_offset is built and missed: tk_det_lo trips 97 to 102 mV above its slow-ramp trip at ss and sf and 24 to 27 mV at tt, because its trip is set by its lag, not by its static threshold. Three redesigns with vrep on a gate only are recorded in doc/notes/detectors.md (sections 3, 4 and 8); the best lagged 95 mV at ss, and the estimate there puts a 15 mV trip at about 9 to 13 uA in the deciding node at the trip. The fault that would guard a hold is not planted, since no hold is built.
 - Energy meets 300 fJ a bit at tt, but the 255 aim is not reached. The net-by-net budget of the read path and drivers (doc/notes/readdrv.md, section 3, an estimate) puts the best reachable figure at about 260 to 267 fJ, and only with a limited bit-line swing that the kit cells' timing does not allow.
 - tk_det_lo's static threshold (hyst bench with the folded devices, schematic: 1.357 V at ss, 1.395 V at sf, `signoff sim signoff/tyrkey.toml hyst`) lies under the highest replica decision voltages of the detector table (1.452 V at ss, 1.455 V at sf). Its trip lands in the window only through its response delay, so the margin is a race that the 90 samples have not lost (doc/notes/core.md, section 6; design review R19).
 - CI took 30.8 minutes on 8 cores against the 30-minute aim (section 4, ci_wall_time in signoff/pending).

@@ -1,8 +1,8 @@
 # Detector notes
 
-The circuits, benches and tests of both attempts are on branch det (commit e5fb6b7). They are not in the landed design, whose detectors are still those of the drawn core described in doc/notes/core.md and doc/notes/layout.md.
+The circuits of the first two attempts are on branch det (commit e5fb6b7), and the third attempt's candidates were scratch netlists (section 8). None is in the landed design, whose detectors are still those of the drawn core described in doc/notes/core.md and doc/notes/layout.md. The branch's benches are now on the main line: the powerup bench powers up three times and then trips tk_det_lo on a slow ramp, and the row bench prints row 0's supply and decision beside the replica's (section 7).
 
-These notes record the work on tk_det_lo and tk_det_st that follows review rows R20, R25 and R26: every evaluation must see the detectors in one state, and tk_det_lo must trip within 15 mV of its static threshold (trip_offset) with the switching current taken from VDDA and vrep on a gate only. Two attempts have been made. Neither meets trip_offset, so the cells on this branch are still those of the first attempt, and no project row or planted fault has been added for them. Every figure below is from the schematic (no layout, no extraction) and names its run.
+These notes record the work on tk_det_lo and tk_det_st that follows review rows R20, R25 and R26: every evaluation must see the detectors in one state, and tk_det_lo must trip within 15 mV of its static threshold (trip_offset) with the switching current taken from VDDA and vrep on a gate only. Three attempts have been made. None meets trip_offset, so the landed detectors stay, the trip_margin, trip_offset and row_margin rows measure them, and trip_offset is listed as unmet in signoff/pending. Sections 1 to 6 are from the schematic (no layout, no extraction); section 7 is from the extracted core; section 8 is from a standalone scratch deck. Each figure names its run.
 
 ## 1. Requirement
 
@@ -121,3 +121,49 @@ The row bench now also writes row 0's supply (vddv0) and its sixteen cells into 
 The drawn tk_core (layout/tk_core.tcl) still holds the landed detectors, so the cells on this branch no longer match it: tk_core's LVS would fail, and every bench that takes the extracted core simulates the landed detectors, not these.
 
 Not run in this session: the hyst, leak and inrush benches, the row bench at other corners, the detector table and any extracted view. The trip_margin, trip_offset and row_margin rows and the planted fault on the hold have not been added, because the circuit does not meet trip_offset.
+
+## 7. Landed detectors on the three-power-up bench
+
+The powerup bench and row bench of branch det are on the main line, and the landed detectors are measured by them on the extracted core (`signoff sim signoff/tyrkey.toml powerup --corner C --samples 2 -j 2`, 2026-12-24, build/pu3_C, not committed). Every figure is the worst of power-ups 2 and 3 unless it says first; the slow-ramp trip is det_lo's trip on the 0.5 mV/ns ramp of the same deck.
+
+| Corner | det_lo trip, power-ups 2 and 3 (V) | First power-up (V) | Slow ramp (V) | trip_offset (mV) | trip_repeat (mV) | trip_margin (mV) | Headroom (mV) |
+|---|---|---|---|---:|---:|---:|---:|
+| ss | 1.427 to 1.431 | 1.504 to 1.507 | 1.330 to 1.332 | 97.0 to 98.7 | 0.03 at most | 115.7 to 162.7 | 184.1 to 188.0 |
+| sf | 1.434 to 1.440 | 1.510 to 1.513 | 1.335 to 1.338 | 99.8 to 102.3 | 0.01 at most | 42.8 to 109.4 | 177.3 to 182.9 |
+| tt | 1.504 to 1.509 | 1.609 to 1.616 | 1.480 to 1.481 | 23.9 to 27.3 | 0.05 at most | 251.7 to 378.2 | 284.1 to 287.3 |
+| ff | 1.567 to 1.569 | 1.644 to 1.651 | 1.626 | -58.9 to -56.8 | 0.04 at most | 561.3 to 608.3 | 399.0 to 402.8 |
+| fs | 1.568 | 1.638 to 1.643 | 1.630 to 1.631 | -63.1 to -62.9 | 0.03 at most | 598.7 to 638.0 | 397.8 to 398.4 |
+
+Power-ups 2 and 3 trip within 0.05 mV of each other: nothing clears nm once xcut has opened, so every power-up that follows a tripped one starts from the same charge on it. The first power-up starts from the operating point and trips 74 to 106 mV higher. The trip is set by lag, not by the static threshold: at ss and sf the slow-ramp trip lies 290 mV under VDDA, at or below the replica's decision voltage (1.27 to 1.39 V in these runs), and the later power-ups trip 8.4 to 9.1 ns after vrep crosses it. At ff and fs the later power-ups trip 57 to 63 mV below the slow-ramp trip, because g has not settled at the trip. trip_margin is met in every run, by 2.8 mV at least (sf, sample 2); the 30-sample detector table on power-ups 2 and 3 is in doc/tables/detector_mismatch.md.
+
+The row bench at tt (`signoff sim signoff/tyrkey.toml row --corner tt --samples 2 -j 1`, build/row_tt, not committed) gives row 0's vddv at ph2 of 1.771 to 1.785 V beside vrep's 1.528 to 1.532 V, row 0 deciding at 1.216 to 1.311 V (row_margin 473.9 to 555.1 mV) and the replica at 1.181 to 1.305 V (trip_margin 223.2 to 351.6 mV), with 280.6 to 285.8 fJ a bit as in CI.
+
+## 8. Third attempt: low-domain comparators
+
+The third attempt kept vrep on gates only and moved the comparison one nfet threshold down, where pfet loads fit under 1.62 V at ss (section 2.3). Every candidate shares one front end: two equal nfet followers with their drains switched from VDDA, one with its gate on vrep (node fa) and one with its gate on VDDA (node fr), each over a sink from the master, and both pulled to ground while the replica is in reset so that they rise at enable rather than settle from above. The master's mirror gate nm is held on a switch from the trip through reset, as in the first attempt. An nfet pair compares fa and fr, and a width ratio in the pair or in the followers sets the threshold below VDDA.
+
+The candidates were scratch netlists (not committed) run alone on a standalone deck at ss with nominal models: an ideal VDDA, one buf_1 as the load, and an input that rests at 0 V, rises to 1.40 V in 25 ns and then approaches VDDA exponentially with a time constant of 6 ns, which gives the replica's 15 mV/ns at 90 mV under VDDA (section 2.1). It does so three times, and then climbs from VDDA - 0.3 V at 0.5 mV/ns. The offset is the input at the output's rise in the second and third power-ups minus the input at its rise on the slow ramp. The charge is that drawn from VDDA over the second power-up (220 to 420 ns).
+
+| Candidate | Structure | Slow-ramp trip below VDDA (mV) | Offset, power-ups 2 and 3 (mV) | Charge (fC) | Cause of failure |
+|---|---|---:|---:|---:|---|
+| G1 | pair 8:1 (repeated 0.84/0.5 um devices) with a pfet mirror load whose output o rests low and rises at the trip, o read by an nfet-input inverter | 53.0 | 49.0 | 131 | the threshold is too close to VDDA, where vrep creeps, and o must rise about 0.6 V from its rest to the inverter's threshold on the pair's excess current |
+| G1b | as G1 with four vrep followers against one | 104.0 | 95.1 to 95.2 | 140 | the threshold lies in the window, but the pair's excess current grows over 60 to 80 mV of vrep, so o reaches the inverter's threshold only near VDDA |
+| G2 | G1b with a pfet diode load on each side of the pair, cross-coupled pfets at three quarters of the diodes for gain, a sink of a quarter of the master on each load node, and a copy of the vrep-side diode into o against a sink | none | none | 259 | the cross-coupled pfet sourced three quarters of the vrep side's current into the other load node, more than its sink, so that node rose to 1.605 V and the stage never switched back |
+| G3 | G1b's loads as diodes with cross-coupled nfets from each load node to ground (0.42/2, 0.42/1, 0.84/1 and 0.84/2 um) | 99.6 (0.42/2); 628 to 675 (others) | 98.3 (0.42/2); -85 to -21 (others) | 261 to 1968 | the weakest pair added no regeneration; the others set the threshold themselves, and the stage tripped near 0.9 V on every ramp |
+| G4 | G1b with an nfet MOS capacitor from vrep to o (4, 8 and 16 um wide, 1 um long) as a lead | 42.0 and 10.8; none at 16 um | 42.0; 0.0 | 191 to 252 | o rests in the stage's high-gain range, so the capacitor's charge moved the static threshold itself towards VDDA instead of leading the trip; the power-ups tripped only at VDDA |
+
+Runs: /tmp/d3/ramp9.py with /tmp/d3/gen10.py (G1, G1b, G4) and /tmp/d3/gen11.py (G2, G3), 2026-12-24, not committed.
+
+None comes near 15 mV. G1b confirms the estimate of section 5: a pair whose output integrates its excess current is late by tens of millivolts at 15 mV/ns, because in 1 ns vrep moves only about half a subthreshold slope (28 to 37 mV at -20 C), so every current in the detector changes by less than a factor of two within the allowed lag. For a trip within 1 ns, the node that decides must carry a current that grows exponentially with vrep and reaches about 9 uA at the trip for a 2 fC swing (2 fF over 0.6 V at x = 0.4 of section 5), or 13 uA for the 0.9 V that a node resting at VDDA must fall. Drawn only near the trip this costs about 20 to 30 fC an evaluation, within the budget of section 2.2, but the pfet or mirror that carries it puts 5 to 10 fF on the deciding node, which doubles the current needed. Regeneration could supply it from VDDA, but every regenerative load tried here either pinned a node at a rail (G2) or set the threshold itself (G3).
+
+What has not been tried: a clocked comparator that samples vrep against the reference at a few hundred megahertz during phase I from a local ring, which trades the continuous comparator's lag for one sampling period (a few millivolts at 15 mV/ns for 0.3 ns) at the cost of the ring's energy; and a threshold set near VDDA - 60 mV, where vrep's slope at ss is 10.5 mV/ns, with the mismatch spread then taken out of the headroom.
+
+## 9. Failures met
+
+### A wide pfet did not copy twice a narrow one
+
+In the third attempt's first netlist a 1.68 um pfet copied a 0.84 um pfet diode 1.07 times, not twice, so its output never rose. The two widths fall in different model bins of pfet_01v8, with different thresholds. Every ratio in the later candidates is made of repeated devices of one width, as the landed cells' ratios are.
+
+### A follower clamp drew crowbar current in reset
+
+The same netlist pulled the VDDA follower's output to ground in reset while the follower's gate and drain sat on VDDA, which drew 34.6 uA through the follower in reset. A pfet switch in the followers' drain, off in reset, removed it.
