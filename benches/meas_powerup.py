@@ -128,6 +128,7 @@ def measure(waves):
     figures["v_det_lo_ramp"] = v_lo_ramp
     figures["v_det_lo_first"] = runs[0]["v_det_lo"]
     figures["trip_margin_first_mv"] = runs[0]["trip_margin_mv"]
+    figures["headroom_first_mv"] = runs[0]["headroom_mv"]
     return figures
 
 

@@ -82,12 +82,14 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | voltages (1.448 V at ss, 1.433 V at sf); its trip lands 110 |          | load at ss (doc/notes/core.md, section 3 and 6)               | all met; not covered by a row; README, section 3           |
 |     | to 140 mV higher only through its response delay            |          |                                                               |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R20 | tk_det_lo trips about 90 mV lower in every evaluation after | high     | not fixed by a circuit: the landed detectors stay. The        | trip_margin row (powerup bench, power-ups 2 and 3) at five |
-|     | the first: its mirror gate nm keeps the last trip's charge  |          | powerup bench now powers up three times and its figures are   | corners x 2 in CI; detector table on power-ups 2 and 3     |
-|     | through reset, and the benches measure only the first       |          | the worst of power-ups 2 and 3, which trip within 0.05 mV of  | (doc/tables/detector_mismatch.md); not covered: the first  |
-|     | power-up                                                    |          | each other; the first trips 74 to 106 mV higher. No hold and  | evaluation of a run, signoff/pending detectors_alike       |
-|     |                                                             |          | no warm-up evaluation is built, so a run's first evaluation   |                                                            |
-|     |                                                             |          | differs (doc/notes/detectors.md, section 7)                   |                                                            |
+| R20 | tk_det_lo trips about 90 mV lower in every evaluation after | high     | the detectors are not redesigned; every evaluation that       | trip_margin row (power-ups 2 and 3) at five corners x 2 in |
+|     | the first: its mirror gate nm keeps the last trip's charge  |          | counts follows another by 3 or 4 cycles of reset, and tk_seq  | CI; sequencer bench warm-up cases; detector table on       |
+|     | through reset, and the benches measure only the first       |          | makes the first evaluation of a run a discarded warm-up after | power-ups 2 and 3 (doc/tables/detector_mismatch.md)        |
+|     | power-up                                                    |          | 11 idle cycles or rst_n (doc/notes/seq.md, section 1.1). The  |                                                            |
+|     |                                                             |          | powerup bench powers up three times and its figures are the   |                                                            |
+|     |                                                             |          | worst of power-ups 2 and 3, which trip within 0.05 mV of each |                                                            |
+|     |                                                             |          | other; the first trips 74 to 106 mV higher                    |                                                            |
+|     |                                                             |          | (doc/notes/detectors.md, section 7)                           |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R21 | Energy on the drawn core 305.2 to 308.0 fJ a bit at tt      | high     | header and both detectors redrawn as one hand-placed block of | energy_per_bit, row bench at tt x 2 in CI; row bench at tt |
 |     | against 300: the header and detectors drawn in one line     |          | 59 x 9.2 um, long devices as series fingers, matched devices  | x 20, 279.6 to 288.3 fJ (doc/tables/row_mismatch.md);      |
@@ -110,9 +112,13 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     |                                                             |          | best lagged 6.3 ns at ss, attempt 3's best lagged 95 mV at    | the landed detectors)                                      |
 |     |                                                             |          | ss); doc/notes/detectors.md, sections 3, 4, 5 and 8           |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R26 | Clearing the detectors' bias every power-up makes them slow | high     | not fixed: the landed nm is left floating from the trip       | not covered: signoff/pending detectors_alike               |
-|     | (70 to 115 ns at ss from 0 V)                               |          | through reset, not held on a switch; attempt 1 (branch det)   |                                                            |
-|     |                                                             |          | held nm and g on switches and leaked 171 nA at ff             |                                                            |
+| R26 | Clearing the detectors' bias every power-up makes them slow | high     | nm is not cleared: it is left undriven from the trip to the   | sequencer bench warm-up cases; trip_margin row on power-   |
+|     | (70 to 115 ns at ss from 0 V)                               |          | re-arm and then decays through its own diode on the same      | ups that follow a tripped one                              |
+|     |                                                             |          | schedule in every evaluation of a run, about 20 mV of trip a  |                                                            |
+|     |                                                             |          | decade of reset time at ss (doc/notes/detectors.md, section   |                                                            |
+|     |                                                             |          | 7.1); a run's first evaluation after an idle is a discarded   |                                                            |
+|     |                                                             |          | warm-up. Attempt 1 (branch det) held nm and g on switches and |                                                            |
+|     |                                                             |          | leaked 171 nA at ff                                           |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R27 | The energy levers of R21 reach about 289 to 296 fJ a bit,   | high     | 300 met by the compact layout (R21) with no bias added; the   | energy_per_bit in CI; doc/notes/readdrv.md, section 3      |
 |     | not 255                                                     |          | read path and drivers budgeted net by net                     |                                                            |
@@ -120,8 +126,11 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     |                                                             |          | the best reachable figure at about 260 to 267 fJ; nothing of  |                                                            |
 |     |                                                             |          | it built                                                      |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R28 | A planted fault on the part that fixes R20 can pass the     | high     | not planted: it waits for the part that it guards             | not covered: signoff/pending fault_detector_hold           |
-|     | trip margin row on most seeds                               |          |                                                               |                                                            |
+| R28 | A planted fault on the part that fixes R20 can pass the     | high     | the part that makes every counted evaluation alike is         | the fault's own run in CI (spec:sequencer_bench)           |
+|     | trip margin row on most seeds                               |          | tk_seq's warm-up, and tests/faults/warm_up_counted.patch      |                                                            |
+|     |                                                             |          | counts the warm-up's reads; the sequencer bench catches it    |                                                            |
+|     |                                                             |          | with 70 failures (deterministic, no seed). No analog part was |                                                            |
+|     |                                                             |          | added, so no analog row guards one                            |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R29 | row_unsplit cannot fail: row 0's vddv is 1.798 V at ph2 at  | medium   | row_margin built: row 0's vddv at ph2 minus row 0's own last  | row_margin row (row bench) at five corners x 2 in CI       |
 |     | tt while vrep is at 1.601 V                                 |          | decision voltage, second evaluation of the row bench, printed |                                                            |

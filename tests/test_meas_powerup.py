@@ -136,6 +136,7 @@ def test_first_power_up_kept_apart():
     assert figures["v_det_lo_first"] == pytest.approx(vrep_at(STARTS[0], STARTS[0] + 55), abs=1e-3)
     assert figures["v_det_lo"] == pytest.approx(vrep_at(STARTS[1], STARTS[1] + 62), abs=1e-3)
     assert figures["trip_margin_first_mv"] < figures["trip_margin_mv"]
+    assert figures["headroom_first_mv"] > figures["headroom_mv"]
 
 
 def test_later_trip_that_moves_is_repeatability():

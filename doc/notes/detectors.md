@@ -136,6 +136,18 @@ The powerup bench and row bench of branch det are on the main line, and the land
 
 Power-ups 2 and 3 trip within 0.05 mV of each other: nothing clears nm once xcut has opened, so every power-up that follows a tripped one starts from the same charge on it. The first power-up starts from the operating point and trips 74 to 106 mV higher. The trip is set by lag, not by the static threshold: at ss and sf the slow-ramp trip lies 290 mV under VDDA, at or below the replica's decision voltage (1.27 to 1.39 V in these runs), and the later power-ups trip 8.4 to 9.1 ns after vrep crosses it. At ff and fs the later power-ups trip 57 to 63 mV below the slow-ramp trip, because g has not settled at the trip. trip_margin is met in every run, by 2.8 mV at least (sf, sample 2); the 30-sample detector table on power-ups 2 and 3 is in doc/tables/detector_mismatch.md.
 
+### 7.1 Reset length and the warm-up
+
+What the later power-ups share is not a held state but a decay on one schedule. After the trip xcut opens and nm is left undriven; once the replica falls, the re-arm closes xcut again and nm discharges through its own diode xnm for as long as the replica stays in reset. A scratch copy of the powerup bench (sample 1 at ss, the third power-up after a reset of 20, 200 or 2000 ns instead of 20, no slow ramp, a 0.5 ns step bound; build/rgap, not committed) gives the det_lo trips below.
+
+| Reset before power-up 3 (ns) | Power-up 1 (V) | Power-up 2 (V) | Power-up 3 (V) | det_st, power-up 3 (V) |
+|---:|---:|---:|---:|---:|
+| 20 | 1.5197 | 1.4551 | 1.4554 | 1.5956 |
+| 200 | 1.5197 | 1.4551 | 1.4746 | 1.5979 |
+| 2000 | 1.5197 | 1.4551 | 1.4940 | 1.5944 |
+
+The trip rises about 20 mV a decade of reset time and reaches the first power-up's 1.52 V, which starts from the operating point, after a long idle. At the 0.5 ns step bound power-up 2 trips at 1.455 V, against 1.427 to 1.431 V at the bench's 0.1 ns bound, so these runs compare reset lengths, not absolute trips. Inside a run p1 is low for 3 or 4 cycles (30 to 40 ns), which moves the trip by about 3 mV by this slope, and the macro benches' host starts raw reads back to back with p1 low for 4 cycles. tk_seq makes the first evaluation of a run a discarded warm-up when p1 has been low for 11 cycles or more, or after rst_n (doc/notes/seq.md, section 1.1), so every evaluation that counts follows another by 3 or 4 cycles of reset. The warm-up itself trips higher, as the first power-up does, and its headroom is printed by the powerup bench as the first power-up's figures (v_det_lo_first, trip_margin_first_mv, headroom_first_mv).
+
 The row bench at tt (`signoff sim signoff/tyrkey.toml row --corner tt --samples 2 -j 1`, build/row_tt, not committed) gives row 0's vddv at ph2 of 1.771 to 1.785 V beside vrep's 1.528 to 1.532 V, row 0 deciding at 1.216 to 1.311 V (row_margin 473.9 to 555.1 mV) and the replica at 1.181 to 1.305 V (trip_margin 223.2 to 351.6 mV), with 280.6 to 285.8 fJ a bit as in CI.
 
 ## 8. Third attempt: low-domain comparators
