@@ -10,8 +10,6 @@
 * ------------------------------------------------------------------------------
 * benches/meas_macro.py compares each raw read with the settled state of its
 * row's cells and counts the ones. The run stops once the host raises done.
-* The first read after rst_n follows a warm-up evaluation of its row, whose
-* reads tk_seq discards.
 
 .control
 save vdd p1 ready err done key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13

@@ -26,32 +26,19 @@ def measure(waves, bitmap=None):
     split_min = float("inf")
     resolve = []
     rows = rows_read(waves)
-    # A run's first evaluation after an idle is a warm-up whose reads tk_seq
-    # discards, so each read is the last evaluation before its ready.
-    readies = waveform.crossings(t, waves["ready"], half, "rise")
-    if len(readies) > len(rows):
-        raise waveform.MeasureError(f"{len(readies)} runs but {len(rows)} rows written")
-    falls = waveform.crossings(t, waves["p1"], half, "fall")
-    rises = waveform.crossings(t, waves["p1"], half, "rise")
-    warm_ups = 0
+    evaluations = len(waveform.crossings(t, waves["p1"], half, "fall"))
+    if evaluations > len(rows):
+        raise waveform.MeasureError(f"{evaluations} evaluations but {len(rows)} rows written")
 
     # The cells' states are taken as p1 falls, while the row is still at full
     # supply, and the key bits 15 ns after the host saw ready.
     for number, row in enumerate(rows, start=1):
         try:
-            t_ready = readies[number - 1]
-            t_before = readies[number - 2] if number > 1 else t[0]
-            run_falls = [moment for moment in falls if t_before < moment < t_ready]
-            if not run_falls:
-                raise waveform.MeasureError(f"no evaluation before ready {number}")
-            if len(run_falls) > 2:
-                raise waveform.MeasureError(f"{len(run_falls)} evaluations in raw read {number}")
-            warm_ups += len(run_falls) - 1
-            t_settled = run_falls[-1]
-            t_rise = max(moment for moment in rises if moment < t_settled)
-            t_key = t_ready + KEY_DELAY
+            t_rise = waveform.cross(t, waves["p1"], half, "rise", number)
+            t_settled = waveform.cross(t, waves["p1"], half, "fall", number)
+            t_key = waveform.cross(t, waves["ready"], half, "rise", number) + KEY_DELAY
             waveform.at(t, waves["p1"], t_key)
-        except (waveform.MeasureError, IndexError):
+        except waveform.MeasureError:
             missing += 1
             read_errors += COLUMNS
             continue
@@ -80,7 +67,6 @@ def measure(waves, bitmap=None):
         "read_errors": float(read_errors),
         "ones_pct": 100.0 * ones / cells,
         "missing_reads": float(missing),
-        "warm_ups": float(warm_ups),
         "split_min_mv": split_min * 1e3,
         "t_run_us": t[-1] * 1e6,
         "resolve_mean_ns": 1e9 * sum(resolve) / len(resolve),

@@ -108,7 +108,8 @@ def measure(waves):
 
     later = [runs[number - 1] for number in LATER]
     figures = {name: pick(run[name] for run in later) for name, pick in WORST.items()}
-    figures["trip_offset_mv"] = max(run["v_det_lo"] - v_lo_ramp for run in later) * 1e3
+    # the trip must lie within the bound of the slow-ramp trip on either side
+    figures["trip_offset_mv"] = max(abs(run["v_det_lo"] - v_lo_ramp) for run in later) * 1e3
 
     # lag behind the static trip, and the replica's slope there
     lags, slopes = [], []
@@ -125,10 +126,14 @@ def measure(waves):
     figures["trip_lag_ns"] = max(lags)
     figures["vrep_slope_mv_ns"] = max(slopes)
     figures["trip_repeat_mv"] = abs(later[1]["v_det_lo"] - later[0]["v_det_lo"]) * 1e3
+    # the first power-up starts from the operating point, the state of a long
+    # idle, and every evaluation must start both detectors from one state
+    for name, key in (("trip_alike_mv", "v_det_lo"), ("st_alike_mv", "v_det_st")):
+        trips = [run[key] for run in runs]
+        figures[name] = (max(trips) - min(trips)) * 1e3
     figures["v_det_lo_ramp"] = v_lo_ramp
     figures["v_det_lo_first"] = runs[0]["v_det_lo"]
     figures["trip_margin_first_mv"] = runs[0]["trip_margin_mv"]
-    figures["headroom_first_mv"] = runs[0]["headroom_mv"]
     return figures
 
 

@@ -15,6 +15,10 @@ xni      idle    in     vss     vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.5  ad=
 * bias
 * The enable switch sits on the drain side of the long source. Switched on
 * its source side, the channel charge of the long device pulled nm below ground.
+* nm is cleared while the replica is in reset. Left undriven from the trip, it
+* started each power-up from the charge of the last trip, decayed for as long
+* as the reset lasted, and tk_det_lo tripped 74 to 106 mV lower in every power-up
+* after the first.
 xpbs_1   bias    vss    pbs_1   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long, sets the master near 0.4 uA at ss
 xpbs_2   pbs_1   vss    pbs_2   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpbs_3   pbs_2   vss    pbs_3   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,6 +29,7 @@ xpbs_7   pbs_6   vss    pbs_7   vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=
 xpbs_8   pbs_7   vss    vdda    vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpen     nm      idle   bias    vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ enable
 xnm      nm      nm     cut     vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ mirror master, half the reference to save bias
+xnclr    nm      idle    vss     vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clears nm in reset, so every power-up starts from 0 V
 xna      g       nm     cut     vss    sky130_fd_pr__nfet_01v8 w=0.84 l=2    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference leg, twice the master
 xnb_1    sense   nm     nb_1    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ an eighth of the reference, little load on the replica
 xnb_2    nb_1    nm     nb_2    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42

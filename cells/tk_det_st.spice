@@ -15,6 +15,10 @@ xni      idle    in     vss     vss    sky130_fd_pr__nfet_01v8 w=0.84 l=0.5  ad=
 * bias
 * The enable switch sits on the drain side of the long source. Switched on
 * its source side, the channel charge of the long device pulled nm below ground.
+* nm is cleared while the replica is in reset. Left undriven from the trip, it
+* started each power-up from the charge of the last trip, decayed for as long
+* as the reset lasted, so a power-up after a long idle differed from one inside
+* a run.
 xpbs1_1  mid     vss    pbs1_1  vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long pair, sets the master near 0.2 uA at ss
 xpbs1_2  pbs1_1  vss    pbs1_2  vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpbs1_3  pbs1_2  vss    pbs1_3  vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,6 +37,7 @@ xpbs2_7  pbs2_6  vss    pbs2_7  vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=
 xpbs2_8  pbs2_7  vss    mid     vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpen     nm      idle   bias    vdda   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ enable
 xnm      nm      nm     cut     vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ mirror master
+xnclr    nm      idle    vss     vss    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ clears nm in reset, so every power-up starts from 0 V
 xna      g       nm     cut     vss    sky130_fd_pr__nfet_01v8 w=0.84 l=2    ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ reference leg, twice the master
 xnb_1    sense   nm     nb_1    vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ a quarter of the reference, trip above tk_det_lo
 xnb_2    nb_1    nm     cut     vss    sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -82,14 +82,12 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | voltages (1.448 V at ss, 1.433 V at sf); its trip lands 110 |          | load at ss (doc/notes/core.md, section 3 and 6)               | all met; not covered by a row; README, section 3           |
 |     | to 140 mV higher only through its response delay            |          |                                                               |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R20 | tk_det_lo trips about 90 mV lower in every evaluation after | high     | the detectors are not redesigned; every evaluation that       | trip_margin row (power-ups 2 and 3) at five corners x 2 in |
-|     | the first: its mirror gate nm keeps the last trip's charge  |          | counts follows another by 3 or 4 cycles of reset, and tk_seq  | CI; sequencer bench warm-up cases; detector table on       |
-|     | through reset, and the benches measure only the first       |          | makes the first evaluation of a run a discarded warm-up after | power-ups 2 and 3 (doc/tables/detector_mismatch.md)        |
-|     | power-up                                                    |          | 11 idle cycles or rst_n (doc/notes/seq.md, section 1.1). The  |                                                            |
+| R20 | tk_det_lo trips about 90 mV lower in every evaluation after | high     | fixed: an nfet in each detector clears nm in reset, so every  | trip_alike and trip_margin rows (powerup bench) at five    |
+|     | the first: its mirror gate nm keeps the last trip's charge  |          | power-up starts from one state; the later power-ups now trip  | corners x 2 in CI; row bench trip margin printed; detector |
+|     | through reset, and the benches measure only the first       |          | 103 to 136 mV higher than before, and the first trips 3 to 11 | table on power-ups 2 and 3                                 |
+|     | power-up                                                    |          | mV above them (doc/notes/detectors.md, section 7.2). The      | (doc/tables/detector_mismatch.md)                          |
 |     |                                                             |          | powerup bench powers up three times and its figures are the   |                                                            |
-|     |                                                             |          | worst of power-ups 2 and 3, which trip within 0.05 mV of each |                                                            |
-|     |                                                             |          | other; the first trips 74 to 106 mV higher                    |                                                            |
-|     |                                                             |          | (doc/notes/detectors.md, section 7)                           |                                                            |
+|     |                                                             |          | worst of power-ups 2 and 3                                    |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R21 | Energy on the drawn core 305.2 to 308.0 fJ a bit at tt      | high     | header and both detectors redrawn as one hand-placed block of | energy_per_bit, row bench at tt x 2 in CI; row bench at tt |
 |     | against 300: the header and detectors drawn in one line     |          | 59 x 9.2 um, long devices as series fingers, matched devices  | x 20, 279.6 to 288.3 fJ (doc/tables/row_mismatch.md);      |
@@ -108,17 +106,18 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | settings)                                                   |          | the runs' tolerances are stated once                          |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R25 | A static threshold inside the window cannot also be the     | high     | not fixed: three attempts with vrep on a gate only (attempt 1 | trip_offset row at five corners x 2 in CI, unmet and       |
-|     | trip while the sense node is charged from vrep              |          | tripped 56 to 138 mV above its static threshold, attempt 2's  | listed in signoff/pending (97 to 102 mV at ss and sf on    |
-|     |                                                             |          | best lagged 6.3 ns at ss, attempt 3's best lagged 95 mV at    | the landed detectors)                                      |
-|     |                                                             |          | ss); doc/notes/detectors.md, sections 3, 4, 5 and 8           |                                                            |
+|     | trip while the sense node is charged from vrep              |          | tripped 56 to 138 mV above its static threshold, attempt 2's  | listed in signoff/pending (178 to 182 mV at ss and sf with |
+|     |                                                             |          | best lagged 6.3 ns at ss, attempt 3's best lagged 95 mV at    | the reset clear, 97 to 102 mV before it)                   |
+|     |                                                             |          | ss); doc/notes/detectors.md, sections 3, 4, 5 and 8. The      |                                                            |
+|     |                                                             |          | landed detector's static threshold stays about 290 mV under   |                                                            |
+|     |                                                             |          | VDDA at ss, so its trip is set by settling                    |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R26 | Clearing the detectors' bias every power-up makes them slow | high     | nm is not cleared: it is left undriven from the trip to the   | sequencer bench warm-up cases; trip_margin row on power-   |
-|     | (70 to 115 ns at ss from 0 V)                               |          | re-arm and then decays through its own diode on the same      | ups that follow a tripped one                              |
-|     |                                                             |          | schedule in every evaluation of a run, about 20 mV of trip a  |                                                            |
-|     |                                                             |          | decade of reset time at ss (doc/notes/detectors.md, section   |                                                            |
-|     |                                                             |          | 7.1); a run's first evaluation after an idle is a discarded   |                                                            |
-|     |                                                             |          | warm-up. Attempt 1 (branch det) held nm and g on switches and |                                                            |
-|     |                                                             |          | leaked 171 nA at ff                                           |                                                            |
+| R26 | Clearing the detectors' bias every power-up makes them slow | high     | not taken as stated: nm is cleared in reset after all. On the | row_cycle and leakage rows in CI; doc/notes/detectors.md,  |
+|     | (70 to 115 ns at ss from 0 V)                               |          | compact layout phase I to ph2 grows from 35.6 to 44.9 ns at   | sections 7.2 and 9                                         |
+|     |                                                             |          | ss and the row cycle from 190 to 200 ns, within the 250 ns    |                                                            |
+|     |                                                             |          | limit; nothing is left on through reset (27.95 nA at ff).     |                                                            |
+|     |                                                             |          | Holding nm undriven left the trip about 20 mV a decade        |                                                            |
+|     |                                                             |          | dependent on the reset time                                   |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R27 | The energy levers of R21 reach about 289 to 296 fJ a bit,   | high     | 300 met by the compact layout (R21) with no bias added; the   | energy_per_bit in CI; doc/notes/readdrv.md, section 3      |
 |     | not 255                                                     |          | read path and drivers budgeted net by net                     |                                                            |
@@ -126,11 +125,11 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     |                                                             |          | the best reachable figure at about 260 to 267 fJ; nothing of  |                                                            |
 |     |                                                             |          | it built                                                      |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R28 | A planted fault on the part that fixes R20 can pass the     | high     | the part that makes every counted evaluation alike is         | the fault's own run in CI (spec:sequencer_bench)           |
-|     | trip margin row on most seeds                               |          | tk_seq's warm-up, and tests/faults/warm_up_counted.patch      |                                                            |
-|     |                                                             |          | counts the warm-up's reads; the sequencer bench catches it    |                                                            |
-|     |                                                             |          | with 70 failures (deterministic, no seed). No analog part was |                                                            |
-|     |                                                             |          | added, so no analog row guards one                            |                                                            |
+| R28 | A planted fault on the part that fixes R20 can pass the     | high     | tests/faults/lo_clear_missing.patch leaves tk_det_lo's clear  | the fault's own run in CI (spec:trip_alike)                |
+|     | trip margin row on most seeds                               |          | out of the schematic and the layout; trip_alike (the spread   |                                                            |
+|     |                                                             |          | of the trip over a first power-up from the operating point    |                                                            |
+|     |                                                             |          | and two after a tripped one) then reads 77.0 to 77.3 mV at ss |                                                            |
+|     |                                                             |          | in both samples, against 15                                   |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R29 | row_unsplit cannot fail: row 0's vddv is 1.798 V at ph2 at  | medium   | row_margin built: row 0's vddv at ph2 minus row 0's own last  | row_margin row (row bench) at five corners x 2 in CI       |
 |     | tt while vrep is at 1.601 V                                 |          | decision voltage, second evaluation of the row bench, printed |                                                            |

@@ -29,6 +29,7 @@ set devices {
     lo_xpbs_8     pfet  0.42  2     lo_pbs_7   vss        vdda       vdda
     lo_xpen       pfet  0.42  0.15  lo_nm      lo_idle    lo_bias    vdda
     lo_xnm        nfet  0.42  2     lo_nm      lo_nm      lo_cut     vss
+    lo_xnclr      nfet  0.42  0.15  lo_nm      lo_idle    vss        vss
     lo_xna_a      nfet  0.42  2     lo_g       lo_nm      lo_cut     vss
     lo_xna_b      nfet  0.42  2     lo_g       lo_nm      lo_cut     vss
     lo_xnb_1      nfet  0.42  2     lo_sense   lo_nm      lo_nb_1    vss
@@ -76,6 +77,7 @@ set devices {
     st_xpbs2_8    pfet  0.42  2     st_pbs2_7  vss        st_mid     vdda
     st_xpen       pfet  0.42  0.15  st_nm      st_idle    st_bias    vdda
     st_xnm        nfet  0.42  2     st_nm      st_nm      st_cut     vss
+    st_xnclr      nfet  0.42  0.15  st_nm      st_idle    vss        vss
     st_xna_a      nfet  0.42  2     st_g       st_nm      st_cut     vss
     st_xna_b      nfet  0.42  2     st_g       st_nm      st_cut     vss
     st_xnb_1      nfet  0.42  2     st_sense   st_nm      st_nb_1    vss
@@ -427,6 +429,7 @@ set strips {
     P    26.60  {vdda lo_xpr1 lo_rearm}
     P    27.60  {lo_rearm lo_xpr2 lo_idle}
     P    28.60  {lo_idle lo_xpi_1 lo_pi_1 lo_xpi_2 vdda}
+    N    4.00   {vss lo_xnclr lo_nm}
     N    5.00   {lo_nm lo_xnm lo_cut lo_xna_a lo_g lo_xna_b lo_cut lo_xnb_4 lo_nb_3 lo_xnb_3 lo_nb_2 lo_xnb_2 lo_nb_1 lo_xnb_1 lo_sense}
     N    21.60  {lo_sense lo_xnr vss}
     N    23.60  {lo_outb lo_xn1 vss lo_xn2 det_lo}
@@ -451,11 +454,12 @@ set strips {
     Nb   44.49  {st_cut st_xnfb st_g}
     N    45.49  {st_sense st_xnr vss}
     N    46.60  {st_sense st_xnb_1 st_nb_1 st_xnb_2 st_cut st_xna_b st_g st_xna_a st_cut st_xnm st_nm}
+    N    58.61  {st_nm st_xnclr vss}
     B1   39.73  {st_mid st_xpbs2_8 st_pbs2_7 st_xpbs2_7 st_pbs2_6 st_xpbs2_6 st_pbs2_5 st_xpbs2_5 st_pbs2_4 st_xpbs2_4 st_pbs2_3 st_xpbs2_3 st_pbs2_2 st_xpbs2_2 st_pbs2_1 st_xpbs2_1 st_bias}
     B2   39.73  {st_mid st_xpbs1_1 st_pbs1_1 st_xpbs1_2 st_pbs1_2 st_xpbs1_3 st_pbs1_3 st_xpbs1_4 st_pbs1_4 st_xpbs1_5 st_pbs1_5 st_xpbs1_6 st_pbs1_6 st_xpbs1_7 st_pbs1_7 st_xpbs1_8 vdda}
 }
 
-set block_end 59.0
+set block_end 60.0
 
 # ------------------------------------------------------------------------------
 # Wiring
@@ -499,7 +503,10 @@ set wires {
     m1  {c:lo_xpr2.d@gN c:lo_xpr2.d}
     li  {lo_xpr2.d lo_xpi_1.d}
     m1  {c:lo_xni.d lo_xni.d@t1}
-    m2  {v:lo_xpen.g+0.5@t1 v:lo_xnr.s+0.3@t1 v:lo_xpr2.d@t1 v:lo_xni.d@t1}
+    li  {lo_xnclr.d lo_xnm.d}
+    li  {lo_xnclr.g lo_xnclr.g-0.45@gN}
+    m1  {c:lo_xnclr.g-0.45@gN lo_xnclr.g-0.45@t1}
+    m2  {v:lo_xnclr.g-0.45@t1 v:lo_xpen.g+0.5@t1 v:lo_xnr.s+0.3@t1 v:lo_xpr2.d@t1 v:lo_xni.d@t1}
 
     # tk_det_lo: cut
     m1  {c:lo_xnm.s lo_xnm.s@t2}
@@ -546,6 +553,7 @@ set wires {
     li  {lo_xcut.s lo_xcut.s@vss}
     li  {lo_xngr.s lo_xngr.s@vss}
     li  {lo_xni.s lo_xni.s@vss}
+    li  {lo_xnclr.s lo_xnclr.s@vss}
 
     # tk_det_st: mirror and bias
     li  {st_xnb_1.g st_xnm.g}
@@ -566,7 +574,10 @@ set wires {
     li  {st_xpi_1.d st_xpr2.d}
     li  {st_xnr.g st_xnr.s+0.3@gN}
     m1  {c:st_xnr.s+0.3@gN st_xnr.s+0.3@t1}
-    m2  {v:st_xni.d@t1 v:st_xpr2.d@t1 v:st_xnr.s+0.3@t1 v:st_xpsw.g+0.6@t1}
+    li  {st_xnm.d st_xnclr.d}
+    li  {st_xnclr.g st_xnclr.g+0.45@gN}
+    m1  {c:st_xnclr.g+0.45@gN st_xnclr.g+0.45@t1}
+    m2  {v:st_xni.d@t1 v:st_xpr2.d@t1 v:st_xnr.s+0.3@t1 v:st_xpsw.g+0.6@t1 v:st_xnclr.g+0.45@t1}
 
     # tk_det_st: cut
     m1  {c:st_xcut.d st_xcut.d@t2}
@@ -616,6 +627,7 @@ set wires {
     li  {st_xcut.s st_xcut.s@vss}
     li  {st_xn1.s st_xn1.s@vss}
     li  {st_xnr.s st_xnr.s@vss}
+    li  {st_xnclr.s st_xnclr.s@vss}
 
     # vrep: both detectors' xpb sources, the enable gates and the re-arm gates
     li  {lo_xpi_1.g lo_xpi_2.g}
@@ -628,8 +640,8 @@ set wires {
 
     # bias gates to vss, down the left edge of the block
     li  {lo_xpbs_8.g st_xpbs2_8.g}
-    li  {lo_xpbs_1.g 4.6@gB}
-    m2  {cv:4.6@gB v:4.6@vss}
+    li  {lo_xpbs_1.g 3.3@gB}
+    m2  {cv:3.3@gB v:3.3@vss}
 }
 
 # ------------------------------------------------------------------------------

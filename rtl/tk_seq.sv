@@ -45,13 +45,6 @@ module tk_seq (
   // count is 0 on the first edge after it).
   localparam logic [4:0] WATCHDOG    = 5'd25;
 
-  // The detectors keep the state of their last trip through reset, and it
-  // decays slowly (doc/notes/detectors.md, section 7). After p1 has been low
-  // for WARM_IDLE cycles or more, or after rst_n, the first evaluation of a
-  // run is a warm-up whose reads are discarded. Inside a run p1 is low for 3
-  // or 4 cycles, and between runs started back to back for about 6.
-  localparam logic [3:0] WARM_IDLE   = 4'd10;
-
   typedef enum logic [2:0] {
     IDLE,
     RESET,
@@ -112,23 +105,6 @@ module tk_seq (
   wire start_rise = start && !start_last;
 
   // ----------------------------------------------------------------------------
-  // Detector idle time
-  // ----------------------------------------------------------------------------
-
-  // cycles with p1 low, saturating; cold once it reaches WARM_IDLE
-  logic [3:0] idle_cycles;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)
-      idle_cycles <= WARM_IDLE;
-    else if (p1)
-      idle_cycles <= '0;
-    else if (idle_cycles != WARM_IDLE)
-      idle_cycles <= idle_cycles + 4'd1;
-
-  wire cold = idle_cycles == WARM_IDLE;
-
-  // ----------------------------------------------------------------------------
   // Sequencer
   // ----------------------------------------------------------------------------
 
@@ -138,7 +114,6 @@ module tk_seq (
   logic [4:0] wait_count;
   logic [2:0] step;
   logic [1:0] read_col;
-  logic       warm_up;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -159,7 +134,6 @@ module tk_seq (
       wle        <= 1'b0;
       read_col   <= '0;
       col_en     <= 1'b0;
-      warm_up    <= 1'b0;
     end else begin
       case (state)
 
@@ -186,7 +160,6 @@ module tk_seq (
         // stale rdy can never start the reads of the next one.
         RESET:
           if (!rdy_sync) begin
-            warm_up    <= cold;
             p1         <= 1'b1;
             pre_n      <= 1'b1;
             wle        <= 1'b1;
@@ -212,7 +185,6 @@ module tk_seq (
             busy   <= 1'b0;
             p1     <= 1'b0;
             wle    <= 1'b0;
-            warm_up <= 1'b0;
             state  <= IDLE;
           end else begin
             wait_count <= wait_count + 5'd1;
@@ -226,16 +198,12 @@ module tk_seq (
           end else begin
             col_en   <= 1'b0;
             read_col <= read_col + 2'd1;
-            if (!warm_up)
-              for (int j = 0; j < 4; j++)
-                ones[16*j + 4*read_col +: 4] <= ones[16*j + 4*read_col +: 4] + {3'd0, q[j]};
+            for (int j = 0; j < 4; j++)
+              ones[16*j + 4*read_col +: 4] <= ones[16*j + 4*read_col +: 4] + {3'd0, q[j]};
             if (step == 3'd7) begin
-              p1      <= 1'b0;
-              pre_n   <= 1'b0;
-              warm_up <= 1'b0;
-              if (warm_up) begin
-                state <= RESET;
-              end else if (run_mode == MODE_RAW || evaluation == LAST_EVAL) begin
+              p1    <= 1'b0;
+              pre_n <= 1'b0;
+              if (run_mode == MODE_RAW || evaluation == LAST_EVAL) begin
                 state <= VOTE;
               end else begin
                 evaluation <= evaluation + 4'd1;

@@ -7,7 +7,6 @@
 module tk_seq_stub #(
   parameter int SEED = 11
 ) (
-  input  logic       rst_n,
   input  logic       p1,
   input  logic       pre_n,
   input  logic       wle,
@@ -31,10 +30,6 @@ module tk_seq_stub #(
   localparam realtime SETTLE_MIN  = 2.0;
   localparam realtime EPSILON     = 0.01;
   localparam int      EVALUATIONS = 15;
-  // tk_seq makes the first evaluation of a run a warm-up after rst_n or once
-  // p1 has been low for 11 cycles (WARM_IDLE = 10 counted edges before the
-  // rise); the stub keeps its own account from the times it sees
-  localparam realtime WARM_LOW    = 105.0;
 
   // responses from the file, cell i at bit i
   logic [255:0] enrol_draw [EVALUATIONS];
@@ -52,7 +47,6 @@ module tk_seq_stub #(
 
   int      failures      = 0;
   int      evaluations   = 0;
-  int      warm_ups      = 0;
   int      p1_rises      = 0;
   int      ones  [256];
   int      reads [256];
@@ -72,9 +66,6 @@ module tk_seq_stub #(
   realtime     selected_at   = -1.0e6;
   realtime     deselected_at = -1.0e6;
   bit          opened        = 1'b0;
-  bit          cold          = 1'b1;
-  bit          warming       = 1'b0;
-  int          warm_row      = -1;
 
   // the bit lines hold their split from the wordline's opening to p1 falling
   assign wordline = rdy & wle;
@@ -208,7 +199,6 @@ module tk_seq_stub #(
     for (int r = 0; r < 16; r++)
       row_evaluations[r] = 0;
     evaluations = 0;
-    warm_ups    = 0;
   endtask
 
   // ----------------------------------------------------------------------------
@@ -233,22 +223,9 @@ module tk_seq_stub #(
     read_count = 0;
     powered    = 1'b1;
 
-    // A warm-up takes no draw of its own: its cells are the complement of the
-    // row's first draw, so that a count of its reads would show in the key.
-    warming = cold || ($realtime - p1_fell >= WARM_LOW);
-    cold    = 1'b0;
-    if (warming) begin
-      warm_row = row;
-      draw     = (mode == 2'd1) ? ~enrol_draw[0] : ~boot_draw[0];
-    end else if (warm_row >= 0 && row != warm_row) begin
-      fail($sformatf("warm-up on row %0d, then row %0d evaluated", warm_row, row));
-    end
-    if (!warming)
-      warm_row = -1;
     evaluation = row_evaluations[row];
-    if (warming) begin
-      // no draw is taken
-    end else if (mode == 2'd2) begin
+    row_evaluations[row]++;
+    if (mode == 2'd2) begin
       draw = boot_draw[0];
     end else begin
       if (evaluation >= EVALUATIONS) begin
@@ -257,8 +234,6 @@ module tk_seq_stub #(
       end
       draw = (mode == 2'd1) ? enrol_draw[evaluation] : boot_draw[evaluation];
     end
-    if (!warming)
-      row_evaluations[row]++;
     cells = draw[16*row +: 16];
 
     delay      = (rdy_delay > 0.0) ? rdy_delay : RDY_MIN + RDY_SPAN * uniform();
@@ -286,22 +261,16 @@ module tk_seq_stub #(
     p1_fell     = $realtime;
     reset_start = $realtime;
     if (powered) begin
-      if (read_count == 4 && warming)
-        warm_ups++;
-      else if (read_count == 4)
+      if (read_count == 4)
         evaluations++;
       else if (!abort_ok)
         fail($sformatf("evaluation ended after %0d reads", read_count));
     end
     powered = 1'b0;
-    warming = 1'b0;
     #(CLEAR_DELAY);
     if (p1 !== 1'b1)
       rdy = 1'b0;
   end
-
-  always @(negedge rst_n)
-    cold = 1'b1;
 
   always @(negedge pre_n) begin
     pre_fell = $realtime;
@@ -335,13 +304,11 @@ module tk_seq_stub #(
     q = 4'bx;
     #(Q_DELAY);
     for (int j = 0; j < 4; j++) begin
-      index = 16*row + 4*j + col;
-      q[j]  = cells[4*j + col];
-      if (!warming) begin
-        ones[index]  += q[j];
-        reads[index] += 1;
-        last[index]  = q[j];
-      end
+      index        = 16*row + 4*j + col;
+      q[j]         = cells[4*j + col];
+      ones[index]  += q[j];
+      reads[index] += 1;
+      last[index]  = q[j];
     end
     read_count++;
     // the row cycle holds only for power-up times inside the stub's range

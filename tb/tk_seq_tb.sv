@@ -35,7 +35,6 @@ module tk_seq_tb;
   tk_seq dut (.*);
 
   tk_seq_stub stub (
-    .rst_n (rst_n),
     .p1    (p1),
     .pre_n (pre_n),
     .wle   (wle),
@@ -230,12 +229,6 @@ module tk_seq_tb;
       fail($sformatf("%s: %0d evaluations", what, stub.evaluations));
   endtask
 
-  // warm-up evaluations of the last run, as the stub counted them
-  task automatic expect_warm_ups(input int expected, input string what);
-    if (stub.warm_ups != expected)
-      fail($sformatf("%s: %0d warm-up evaluations, %0d expected", what, stub.warm_ups, expected));
-  endtask
-
   task automatic finish();
     $display("checked_bits %0d", checked);
     $display("vote histogram (cells by ones out of 15):");
@@ -280,7 +273,6 @@ module tk_seq_tb;
     // enrolment, then boot with the enrolled mask
     run(ENROL, 4'd0, "enrol");
     check_voted(ENROL, '0, "enrol");
-    expect_warm_ups(1, "enrol after reset");
     expect_held("enrol");
     enrolled = mask_o;
 
@@ -299,26 +291,11 @@ module tk_seq_tb;
     run(BOOT, 4'd0, "boot, random mask");
     check_voted(BOOT, mask_i, "boot, random mask");
 
-    // raw starts back to back, with no warm-up
+    // raw starts back to back
     for (int r = 15; r >= 0; r -= 5) begin
       run(RAW, r[3:0], $sformatf("raw row %0d", r));
       check_raw(r[3:0], $sformatf("raw row %0d", r));
-      expect_warm_ups(0, $sformatf("raw row %0d back to back", r));
     end
-
-    // a start after 12 idle cycles warms up; after 2 it does not
-    repeat (12) @(posedge clk);
-    run(RAW, 4'd6, "raw after 12 idle cycles");
-    check_raw(4'd6, "raw after 12 idle cycles");
-    expect_warm_ups(1, "raw after 12 idle cycles");
-    repeat (2) @(posedge clk);
-    run(RAW, 4'd8, "raw after 2 idle cycles");
-    check_raw(4'd8, "raw after 2 idle cycles");
-    expect_warm_ups(0, "raw after 2 idle cycles");
-    repeat (12) @(posedge clk);
-    run(BOOT, 4'd0, "boot after 12 idle cycles");
-    check_voted(BOOT, mask_i, "boot after 12 idle cycles");
-    expect_warm_ups(1, "boot after 12 idle cycles");
 
     // start while busy is ignored
     mask_i = enrolled;

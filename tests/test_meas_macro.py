@@ -15,22 +15,18 @@ def patterns(rows):
     return {row: format((0x1234 * (row + 1)) & 0xFFFF, "016b") for row in rows}
 
 
-def run(rows, read=None, skip=(), late=None, warm=0):
+def run(rows, read=None, skip=(), late=None):
     """Raw reads of rows in order, one every 100 ns; read gives the bits the
     host captured for each row (default: the cells' states). An evaluation
-    listed in skip never raises ready. warm evaluations come first, with no
-    ready, and leave every cell of the first row split the other way."""
+    listed in skip never raises ready."""
     truth = patterns(rows)
     read = read or truth
-    offset = warm * PERIOD
-    t = grid(PERIOD * (len(rows) + 1) + offset, step=0.5e-9)
+    t = grid(PERIOD * (len(rows) + 1), step=0.5e-9)
     p1_edges, ready_edges = [], []
     keys = {bit: [(0.0, 0.0)] for bit in range(16)}
     vectors = {"vdd": SUPPLY}
-    for number in range(warm):
-        p1_edges += [number * PERIOD + 10e-9, number * PERIOD + 60e-9]
     for number, row in enumerate(rows):
-        start = number * PERIOD + offset
+        start = number * PERIOD
         p1_edges += [start + 10e-9, start + 60e-9]
         if number not in skip:
             ready_edges += [start + 70e-9, start + 80e-9]
@@ -43,8 +39,6 @@ def run(rows, read=None, skip=(), late=None, warm=0):
             high = pwl(t, [(0, 0), (start + 20e-9 + lag, 0), (start + 25e-9 + lag, SUPPLY), (top, SUPPLY),
                            (top + 1e-9, 0)])
             low = 0 * t
-            if warm and number == 0:
-                low = pwl(t, [(0, 0), (20e-9, 0), (25e-9, SUPPLY), (offset - 38e-9, SUPPLY), (offset - 37e-9, 0)])
             vectors[f"row{row}_split{bit}"] = high - low if state else low - high
     vectors["p1"] = pulses(t, 0, SUPPLY, p1_edges)
     vectors["ready"] = pulses(t, 0, SUPPLY, ready_edges)
@@ -137,20 +131,3 @@ def test_unresolved_cell_fails():
     waves_, _ = run([0, 15], late={15: 38e-9})
     with pytest.raises(waveform.MeasureError):
         meas_macro.measure(waves_)
-
-
-def test_warm_up_is_not_read():
-    waves_, truth = run([0, 15], warm=1)
-    bitmap = []
-    figures = meas_macro.measure(waves_, bitmap)
-    assert figures["warm_ups"] == 1
-    assert figures["read_errors"] == 0
-    assert figures["missing_reads"] == 0
-    assert bitmap == [(row, truth[row]) for row in (0, 15)]
-
-
-def test_second_warm_up_in_a_read_is_missing():
-    waves_, _ = run([0, 15], warm=2)
-    figures = meas_macro.measure(waves_)
-    assert figures["missing_reads"] == 1
-    assert figures["read_errors"] == 16

@@ -136,7 +136,14 @@ def test_first_power_up_kept_apart():
     assert figures["v_det_lo_first"] == pytest.approx(vrep_at(STARTS[0], STARTS[0] + 55), abs=1e-3)
     assert figures["v_det_lo"] == pytest.approx(vrep_at(STARTS[1], STARTS[1] + 62), abs=1e-3)
     assert figures["trip_margin_first_mv"] < figures["trip_margin_mv"]
-    assert figures["headroom_first_mv"] > figures["headroom_mv"]
+
+
+def test_first_power_up_sets_alike():
+    figures = meas_powerup.measure(waves(lo=(55, 62, 62)))
+    first = vrep_at(STARTS[0], STARTS[0] + 55)
+    later = vrep_at(STARTS[1], STARTS[1] + 62)
+    assert figures["trip_alike_mv"] == pytest.approx(abs(later - first) * 1e3, abs=0.5)
+    assert figures["st_alike_mv"] == pytest.approx(0, abs=0.5)
 
 
 def test_later_trip_that_moves_is_repeatability():
@@ -149,8 +156,18 @@ def test_later_trip_that_moves_is_repeatability():
 def test_ramp_trip_sets_offset():
     low = meas_powerup.measure(waves(ramp_trip=1.45))
     high = meas_powerup.measure(waves(ramp_trip=1.55))
-    assert low["trip_offset_mv"] - high["trip_offset_mv"] == pytest.approx(100, abs=0.5)
+    trip = vrep_at(STARTS[1], STARTS[1] + 62)
+    assert 1.45 < trip < 1.55
+    assert low["trip_offset_mv"] == pytest.approx((trip - 1.45) * 1e3, abs=0.5)
+    assert high["trip_offset_mv"] == pytest.approx((1.55 - trip) * 1e3, abs=0.5)
     assert high["trip_lag_ns"] < low["trip_lag_ns"]
+
+
+def test_trip_before_the_ramp_trip_counts_its_size():
+    start = STARTS[1]
+    trip = vrep_at(start, start + 62)
+    early = meas_powerup.measure(waves(ramp_trip=trip + 0.030))
+    assert early["trip_offset_mv"] == pytest.approx(30, abs=0.5)
 
 
 def test_det_st_first_gives_negative_margin():

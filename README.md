@@ -91,7 +91,7 @@ tk_core (row 0 with its 16 cells, its header and both detectors) is 98.1 um x 9.
 
 signoff/pending lists every item not met or not built, each with its figure or reason. These are open:
 
-- The detectors are not redesigned (R20, R25, R26). Every evaluation that counts follows another by 3 or 4 cycles of reset, and tk_seq makes the first evaluation of a run a discarded warm-up after 11 idle cycles or rst_n, because the state the detectors carry from their last trip decays over a long idle (doc/notes/seq.md, section 1.1; doc/notes/detectors.md, section 7). The powerup bench powers up three times and measures power-ups 2 and 3, which trip within 0.05 mV of each other. trip_margin and row_margin are built and met. trip_offset is built and missed: tk_det_lo trips 97 to 102 mV above its slow-ramp trip at ss and sf and 24 to 27 mV at tt, because its trip is set by its lag, not by its static threshold. Three redesigns with vrep on a gate only are recorded in doc/notes/detectors.md (sections 3, 4 and 8); the best lagged 95 mV at ss, and the estimate there puts a 15 mV trip at about 9 to 13 uA in the deciding node at the trip.
+- The detectors' static trip is not fixed (R25). Each detector now clears its mirror gate in reset, so every power-up starts from one state: the powerup bench's first power-up, from the operating point, trips 3 to 11 mV above the two that follow a tripped one (trip_alike), where the drawn detectors tripped 74 to 106 mV lower after the first. trip_margin, trip_alike and row_margin are built and met. trip_offset is built and missed: tk_det_lo trips 178 to 182 mV above its slow-ramp trip at ss and sf and 139 mV at tt, because its trip is set by settling, not by its static threshold, which lies about 290 mV under VDDA at ss. Three redesigns with vrep on a gate only are recorded in doc/notes/detectors.md (sections 3, 4 and 8); the best lagged 95 mV at ss, and the estimate there puts a 15 mV trip at about 9 to 13 uA in the deciding node at the trip.
 - Energy meets 300 fJ a bit at tt, but the 255 aim is not reached. The net-by-net budget of the read path and drivers (doc/notes/readdrv.md, section 3, an estimate) puts the best reachable figure at about 260 to 267 fJ, and only with a limited bit-line swing that the kit cells' timing does not allow.
 - tk_det_lo's static threshold (hyst bench with the folded devices, schematic: 1.357 V at ss, 1.395 V at sf, `signoff sim signoff/tyrkey.toml hyst`) lies under the highest replica decision voltages of the detector table (1.452 V at ss, 1.455 V at sf). Its trip lands in the window only through its response delay, so the margin is a race that the 90 samples have not lost (doc/notes/core.md, section 6; design review R19).
 - CI took 30.8 minutes on 8 cores against the 30-minute aim (section 4, ci_wall_time in signoff/pending).

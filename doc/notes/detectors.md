@@ -1,8 +1,8 @@
 # Detector notes
 
-The circuits of the first two attempts are on branch det (commit e5fb6b7), and the third attempt's candidates were scratch netlists (section 8). None is in the landed design, whose detectors are still those of the drawn core described in doc/notes/core.md and doc/notes/layout.md. The branch's benches are now on the main line: the powerup bench powers up three times and then trips tk_det_lo on a slow ramp, and the row bench prints row 0's supply and decision beside the replica's (section 7).
+The circuits of the first two attempts are on branch det (commit e5fb6b7), and the third attempt's candidates were scratch netlists (section 8). None is in the landed design. The landed detectors are those of the drawn core (doc/notes/core.md and doc/notes/layout.md) with one device added to each: an nfet that clears the mirror gate nm while the replica is in reset (section 7.2). The branch's benches are on the main line: the powerup bench powers up three times and then trips tk_det_lo on a slow ramp, and the row bench prints row 0's supply and decision beside the replica's.
 
-These notes record the work on tk_det_lo and tk_det_st that follows review rows R20, R25 and R26: every evaluation must see the detectors in one state, and tk_det_lo must trip within 15 mV of its static threshold (trip_offset) with the switching current taken from VDDA and vrep on a gate only. Three attempts have been made. None meets trip_offset, so the landed detectors stay, the trip_margin, trip_offset and row_margin rows measure them, and trip_offset is listed as unmet in signoff/pending. Sections 1 to 6 are from the schematic (no layout, no extraction); section 7 is from the extracted core; section 8 is from a standalone scratch deck. Each figure names its run.
+These notes record the work on tk_det_lo and tk_det_st that follows review rows R20, R25 and R26: every evaluation must see the detectors in one state, and tk_det_lo must trip within 15 mV of its static threshold (trip_offset) with the switching current taken from VDDA and vrep on a gate only. The reset clear makes every power-up alike, the first after a long idle included (trip_alike). Three attempts at the static trip have been made. None meets trip_offset, which is listed as unmet in signoff/pending. Sections 1 to 6 are from the schematic (no layout, no extraction); section 7 is from the extracted core unless it says otherwise; section 8 is from a standalone scratch deck. Each figure names its run.
 
 ## 1. Requirement
 
@@ -122,11 +122,13 @@ The drawn tk_core (layout/tk_core.tcl) still holds the landed detectors, so the 
 
 Not run in this session: the hyst, leak and inrush benches, the row bench at other corners, the detector table and any extracted view. The trip_margin, trip_offset and row_margin rows and the planted fault on the hold have not been added, because the circuit does not meet trip_offset.
 
-## 7. Landed detectors on the three-power-up bench
+## 7. Detectors on the three-power-up bench
 
-The powerup bench and row bench of branch det are on the main line, and the landed detectors are measured by them on the extracted core (`signoff sim signoff/tyrkey.toml powerup --corner C --samples 2 -j 2`, 2026-12-24, build/pu3_C, not committed). Every figure is the worst of power-ups 2 and 3 unless it says first; the slow-ramp trip is det_lo's trip on the 0.5 mV/ns ramp of the same deck.
+### 7.1 Without a reset clear
 
-| Corner | det_lo trip, power-ups 2 and 3 (V) | First power-up (V) | Slow ramp (V) | trip_offset (mV) | trip_repeat (mV) | trip_margin (mV) | Headroom (mV) |
+The powerup bench and row bench of branch det measured the drawn core's detectors, before the reset clear, on the extracted core (`signoff sim signoff/tyrkey.toml powerup --corner C --samples 2 -j 2`, 2026-12-24, build/pu3_C, not committed). Every figure is the worst of power-ups 2 and 3 unless it says first; the slow-ramp trip is det_lo's trip on the 0.5 mV/ns ramp of the same deck.
+
+| Corner | det_lo trip, power-ups 2 and 3 (V) | First power-up (V) | Slow ramp (V) | Trip minus slow-ramp trip (mV) | trip_repeat (mV) | trip_margin (mV) | Headroom (mV) |
 |---|---|---|---|---:|---:|---:|---:|
 | ss | 1.427 to 1.431 | 1.504 to 1.507 | 1.330 to 1.332 | 97.0 to 98.7 | 0.03 at most | 115.7 to 162.7 | 184.1 to 188.0 |
 | sf | 1.434 to 1.440 | 1.510 to 1.513 | 1.335 to 1.338 | 99.8 to 102.3 | 0.01 at most | 42.8 to 109.4 | 177.3 to 182.9 |
@@ -134,21 +136,27 @@ The powerup bench and row bench of branch det are on the main line, and the land
 | ff | 1.567 to 1.569 | 1.644 to 1.651 | 1.626 | -58.9 to -56.8 | 0.04 at most | 561.3 to 608.3 | 399.0 to 402.8 |
 | fs | 1.568 | 1.638 to 1.643 | 1.630 to 1.631 | -63.1 to -62.9 | 0.03 at most | 598.7 to 638.0 | 397.8 to 398.4 |
 
-Power-ups 2 and 3 trip within 0.05 mV of each other: nothing clears nm once xcut has opened, so every power-up that follows a tripped one starts from the same charge on it. The first power-up starts from the operating point and trips 74 to 106 mV higher. The trip is set by lag, not by the static threshold: at ss and sf the slow-ramp trip lies 290 mV under VDDA, at or below the replica's decision voltage (1.27 to 1.39 V in these runs), and the later power-ups trip 8.4 to 9.1 ns after vrep crosses it. At ff and fs the later power-ups trip 57 to 63 mV below the slow-ramp trip, because g has not settled at the trip. trip_margin is met in every run, by 2.8 mV at least (sf, sample 2); the 30-sample detector table on power-ups 2 and 3 is in doc/tables/detector_mismatch.md.
-
-### 7.1 Reset length and the warm-up
-
-What the later power-ups share is not a held state but a decay on one schedule. After the trip xcut opens and nm is left undriven; once the replica falls, the re-arm closes xcut again and nm discharges through its own diode xnm for as long as the replica stays in reset. A scratch copy of the powerup bench (sample 1 at ss, the third power-up after a reset of 20, 200 or 2000 ns instead of 20, no slow ramp, a 0.5 ns step bound; build/rgap, not committed) gives the det_lo trips below.
-
-| Reset before power-up 3 (ns) | Power-up 1 (V) | Power-up 2 (V) | Power-up 3 (V) | det_st, power-up 3 (V) |
-|---:|---:|---:|---:|---:|
-| 20 | 1.5197 | 1.4551 | 1.4554 | 1.5956 |
-| 200 | 1.5197 | 1.4551 | 1.4746 | 1.5979 |
-| 2000 | 1.5197 | 1.4551 | 1.4940 | 1.5944 |
-
-The trip rises about 20 mV a decade of reset time and reaches the first power-up's 1.52 V, which starts from the operating point, after a long idle. At the 0.5 ns step bound power-up 2 trips at 1.455 V, against 1.427 to 1.431 V at the bench's 0.1 ns bound, so these runs compare reset lengths, not absolute trips. Inside a run p1 is low for 3 or 4 cycles (30 to 40 ns), which moves the trip by about 3 mV by this slope, and the macro benches' host starts raw reads back to back with p1 low for 4 cycles. tk_seq makes the first evaluation of a run a discarded warm-up when p1 has been low for 11 cycles or more, or after rst_n (doc/notes/seq.md, section 1.1), so every evaluation that counts follows another by 3 or 4 cycles of reset. The warm-up itself trips higher, as the first power-up does, and its headroom is printed by the powerup bench as the first power-up's figures (v_det_lo_first, trip_margin_first_mv, headroom_first_mv).
+Power-ups 2 and 3 trip within 0.05 mV of each other: nothing clears nm once xcut has opened, so every power-up that follows a tripped one starts from the same charge on it. The first power-up starts from the operating point and trips 74 to 106 mV higher. The trip is set by lag, not by the static threshold: at ss and sf the slow-ramp trip lies 290 mV under VDDA, at or below the replica's decision voltage (1.27 to 1.39 V in these runs), and the later power-ups trip 8.4 to 9.1 ns after vrep crosses it. At ff and fs the later power-ups trip 57 to 63 mV below the slow-ramp trip, because g has not settled at the trip. The trip_offset row takes the size of the difference on either side, since the requirement is a trip within 15 mV of the static one; these runs printed the signed difference, before that change. trip_margin is met in every run, by 2.8 mV at least (sf, sample 2). The 30-sample detector table on power-ups 2 and 3 (benches/detector_table.py on the same circuit, 2026-12-24, not committed, since the circuit changed) missed the 40 mV trip margin in 6 of 60 samples at ss and sf: 12.3, 38.9 and 33.8 mV at ss and 5.7, 36.5 and 31.9 mV at sf, where the replica decided at 1.38 to 1.43 V. The row bench at ss (CI's two samples) gave 35.3 mV in sample 1.
 
 The row bench at tt (`signoff sim signoff/tyrkey.toml row --corner tt --samples 2 -j 1`, build/row_tt, not committed) gives row 0's vddv at ph2 of 1.771 to 1.785 V beside vrep's 1.528 to 1.532 V, row 0 deciding at 1.216 to 1.311 V (row_margin 473.9 to 555.1 mV) and the replica at 1.181 to 1.305 V (trip_margin 223.2 to 351.6 mV), with 280.6 to 285.8 fJ a bit as in CI.
+
+### 7.2 Reset clear of nm
+
+Each detector now has an nfet (xnclr, 0.42/0.15 um, gate on idle) that pulls nm to ground while the replica is in reset. Every power-up then starts both detectors from one state: nm, g and sense at 0 V, whatever the reset or idle before it. R26 estimated that charging nm from 0 V takes 70 to 115 ns at ss and ruled a clear out. On the compact layout the later power-ups reach ph2 44.4 to 44.9 ns after phase I starts at ss, against 35.6 to 35.7 ns without the clear: nm is still charging when vrep passes, so the trip lands higher, and the row cycle at ss grows by 10 ns (below). The table below is from the extracted core (`signoff sim signoff/tyrkey.toml powerup --corner C --samples 2 -j 2`, 2026-12-24, build/pn_C, not committed), every figure the worst of power-ups 2 and 3 except trip_alike, the spread of the det_lo trip over all three.
+
+| Corner | det_lo trip (V) | Headroom (mV) | Phase I to ph2 (ns) | Decision to ph2 (ns) | trip_margin (mV) | det_st margin (mV) | trip_alike (mV) | det_st spread (mV) | trip_offset (mV) |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| ss | 1.541 to 1.542 | 77.0 to 78.1 | 44.4 to 44.9 | 19.6 to 20.8 | 218.9 to 241.5 | 50.7 to 53.1 | 7.0 to 11.3 | 0.7 to 1.5 | 181.7 |
+| sf | 1.540 to 1.541 | 78.5 to 79.1 | 44.1 to 44.9 | 18.8 to 19.7 | 200.4 to 253.0 | 46.1 to 46.9 | 6.7 to 10.6 | 0.1 to 0.3 | 178.2 to 179.0 |
+| tt | 1.642 to 1.643 | 156.6 to 156.9 | 24.3 to 24.6 | 11.9 to 13.0 | 403.2 to 529.7 | 115.0 to 115.9 | 2.8 to 4.2 | 0.1 | 139.0 to 139.6 |
+| ff | 1.727 to 1.731 | 246.7 to 249.9 | 15.9 to 16.0 | 9.3 to 9.4 | 607.3 to 758.9 | 190.1 to 194.7 | 6.6 to 6.7 | 0.1 | 64.1 to 67.8 |
+| fs | 1.735 to 1.737 | 239.8 to 242.5 | 17.6 to 17.7 | 9.0 to 10.5 | 539.1 to 778.4 | 191.0 to 194.2 | 6.1 to 6.8 | 0.2 | 68.8 to 71.9 |
+
+The later power-ups trip 103 to 112 mV higher at ss and sf and 136 mV higher at tt than without the clear, so the trip margin grows by about as much and the headroom falls to 77 to 79 mV at ss and sf, above the 60 mV limit. trip_offset grows with it, because the slow-ramp trip does not move: the static threshold of this structure lies about 290 mV under VDDA at ss, and the trip is set by how far nm and g have settled when vrep passes. The first power-up, which starts from the operating point, trips 3 to 11 mV above the later ones; the rest of that difference comes from nodes that the clear leaves alone, such as the reference diode's inner nodes behind the open xpsw (not probed). On the schematic core the same spread was 2 mV at most at ss (build/pd_ss in a scratch worktree).
+
+The row bench with the clear (`signoff sim signoff/tyrkey.toml row --corner C --samples 2 -j 2`, build/n_row_C, not committed) gives at ss a row cycle of 200.0 ns (190 ns before), vrep at ph2 of 1.535 to 1.536 V, the replica deciding at 1.348 to 1.442 V, a trip margin of 93.9 to 188.2 mV (35.3 to 100.4 mV before) and a row_margin of 212.5 to 254.4 mV; at tt 277.3 to 287.3 fJ a bit (280.6 to 285.8 fJ before), a row cycle of 170 ns and a row_margin of 491.8 to 605.1 mV. The leak bench at ff gives 27.95 nA in all (26.1 nA before), since nm is at 0 V while every row is in reset.
+
+tests/faults/lo_clear_missing.patch leaves tk_det_lo's clear out of the schematic and the layout. The powerup bench at ss then gives a trip_alike of 77.0 to 77.3 mV in both samples (a clean clone with the patch applied, build/f_ss, not committed). The other corners were not run with the fault; by the figures of section 7.1 the first power-up trips 70 to 106 mV above the later ones there too.
 
 ## 8. Third attempt: low-domain comparators
 
@@ -179,3 +187,9 @@ In the third attempt's first netlist a 1.68 um pfet copied a 0.84 um pfet diode 
 ### A follower clamp drew crowbar current in reset
 
 The same netlist pulled the VDDA follower's output to ground in reset while the follower's gate and drain sat on VDDA, which drew 34.6 uA through the follower in reset. A pfet switch in the followers' drain, off in reset, removed it.
+
+### Power-ups after a tripped one tripped lower
+
+Without a reset clear, tk_det_lo's mirror gate nm kept the charge it had at the trip, decayed through its own diode for as long as the reset lasted, and started the next power-up at about 0.68 V at ss instead of the 0.25 V of the operating point. The reference leg then held g lower, and the detector tripped 74 to 106 mV lower in every power-up after the first (section 7.1), with 6 of 60 samples under the 40 mV trip margin at ss and sf. A scratch copy of the powerup bench showed the trip rising by about 20 mV a decade of reset time (20, 200 and 2000 ns before the third power-up at ss: 1.455, 1.475 and 1.494 V at a 0.5 ns step bound, build/rgap, not committed). An nfet now clears nm in reset (section 7.2).
+
+A warm-up evaluation in tk_seq, discarded after an idle of 11 cycles or more, was built first (commit 1ca415c). It left the trip some 20 mV a decade dependent on the reset time and kept the 6 trip-margin misses, so it was taken out again when the clear made every power-up alike.

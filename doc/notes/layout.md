@@ -31,7 +31,7 @@ The 0.07 fF more coupling of data to vddv pulls data up slightly while vddv rise
 
 The 16 cells abut in one row at a 2.32 um pitch, with bit lines vertical on metal2 and the rails (vss, wl, rst, vddv) horizontal on metal1. A 1 um end cap at each end of the row continues both tap rows and holds a dummy poly line tied to vss. Dummy poly forms no device, so LVS is unaffected.
 
-The header and both detectors form one block of 59 um x 9.2 um beyond the right end cap. Its device rows, from the bottom, are listed in the following table.
+The header and both detectors form one block of 60 um x 9.2 um beyond the right end cap (59 um before the reset clears of nm were added; doc/notes/detectors.md, section 7.2). Its device rows, from the bottom, are listed in the following table.
 
 | Row | Contents | Edge aligned | Gate contacts |
 |---|---|---|---|
@@ -49,12 +49,14 @@ Along the block stand the header, tk_det_lo and tk_det_st. The header's xn0 stan
 
 | Detector | Strip | Nets and devices, left to right |
 |---|---|---|
+| tk_det_lo | clear | vss xnclr nm, a strip of its own 0.27 um left of the mirror, joined to it by local interconnect |
 | tk_det_lo | mirror | nm xnm cut xna_a g xna_b cut xnb_4 nb_3 xnb_3 nb_2 xnb_2 nb_1 xnb_1 sense |
 | tk_det_lo | logic | xnr, the output inverter nfets, xcut, xngr, xni |
 | tk_det_st | logic | xni, xngr, xcut, the output inverter nfets, xnfb, xnr |
 | tk_det_st | mirror | sense xnb_1 nb_1 xnb_2 cut xna_b g xna_a cut xnm nm |
+| tk_det_st | clear | nm xnclr vss, a strip of its own 0.27 um right of the mirror, joined to it by local interconnect |
 
-The matched devices stand side by side. Each mirror is one diffusion, xnm, the two halves of xna (0.42/2 each) and the fingers of xnb, so every leg sees the same surroundings. xpa's fingers and xpb's copies of 1.68 um stand next to each other in the P row, with one gate line of local interconnect over all of them. The output inverters' pfets stand over their nfets, and each gate pair is joined by a vertical strip of local interconnect across the channel.
+Each clear has its own strip because its gate contact, drawn above the diffusion, would stand closer than the poly spacing to the mirror's 2 um gate if it shared the mirror's diffusion. The strap that ties the bias gates to vss moved from 4.6 to 3.3 um to make room for the clear's gate on track t1. The matched devices stand side by side. Each mirror is one diffusion, xnm, the two halves of xna (0.42/2 each) and the fingers of xnb, so every leg sees the same surroundings. xpa's fingers and xpb's copies of 1.68 um stand next to each other in the P row, with one gate line of local interconnect over all of them. The output inverters' pfets stand over their nfets, and each gate pair is joined by a vertical strip of local interconnect across the channel.
 
 A device longer than 2 um is drawn as ceil(L / 2 um) series fingers of equal length, named x<name>_1 to x<name>_N from drain to source, with inner nets <name>_1 to <name>_(N-1). The schematics, cells/tk_det_lo.spice and cells/tk_det_st.spice, carry the same fingers, so LVS compares them one to one. Fingers of one device share a source or drain, with their generator cells overlapping contact on contact. The folded devices are listed in the following table.
 
@@ -102,7 +104,7 @@ Every port is labelled on metal in the top cell, with the schematic's name, as l
 
 ## 5. Area
 
-The whole core is 98.1 um x 9.2 um, 907 um² (tk_core.area_um2 of `signoff run signoff/tk_core.toml`), against 133.8 um x 17.2 um (2297 um²) for the track-routed layout before it. The row of cells with its end caps is 39.1 um x 5.1 um (200 um²), and the header and detectors take 59 um of the length, against 95 um before. The header and detectors stand beyond the array's last column, so their height does not add to the array's row pitch.
+The whole core is 99.1 um x 9.2 um, 916 um² (tk_core.area_um2 of `signoff run signoff/tk_core.toml --only drc,lvs` on 2026-12-24; 907 um² before the reset clears), against 133.8 um x 17.2 um (2297 um²) for the track-routed layout before it. The row of cells with its end caps is 39.1 um x 5.1 um (200 um²), and the header and detectors take 59 um of the length, against 95 um before. The header and detectors stand beyond the array's last column, so their height does not add to the array's row pitch.
 
 ## 6. Wiring capacitance of the detectors
 

@@ -23,10 +23,6 @@ Each read takes two cycles and runs deselect, select and sense in that order. co
 | q taken | | | yes | | |
 | col | | | | moves | |
 
-### 1.1 Warm-up evaluation
-
-The detectors keep the state of their last trip through reset: tk_det_lo's mirror gate nm is left undriven once xcut opens, and it decays slowly through its own diode while the row is in reset. An evaluation that follows another by 3 or 4 cycles of reset therefore trips where the one before it did, and one that follows a long idle trips higher (doc/notes/detectors.md, section 7). tk_seq counts the cycles in which p1 is low, up to WARM_IDLE = 10, and the count starts at 10 after rst_n. If it stands at 10 when RESET raises p1, that evaluation is a warm-up: it runs and reads like any other, but its bits are not counted, and it is followed by RESET rather than by the vote or the next evaluation. The warm-up evaluates the run's first row, so it adds one evaluation (about 200 ns) to a boot, an enrolment or a raw read that starts after p1 has been low for 11 cycles or more, or after rst_n. Inside a run p1 is low for 3 or 4 cycles, and the macro benches' host starts raw reads back to back with p1 low for 4 cycles, so neither warms up.
-
 sae is an AND of a rising-edge and a falling-edge flop, which change on different edges, so it cannot glitch.
 
 p1 and sae fall together at the fourth read and pre_n falls with them. mode and raw_row are held from the start, so inputs that change during a run have no effect. mask_o is cleared at every start like key_o, so it is valid only after an enrolment with ready high.
@@ -41,7 +37,6 @@ The figures below hold at a 10 ns clock.
 |---|---|
 | Precharge before the first p1 rise of a run | 1 |
 | p1 low between evaluations of a run | 3 (handshake) |
-| p1 low before a run that starts with a warm-up | 11 or more, or any after rst_n |
 | rdy to reads, through the synchroniser | 2 to 3 |
 | Reads, rdy seen to fourth q taken | 8 |
 | Watchdog, p1 rise to abort | 26 |
@@ -67,9 +62,8 @@ The bench drives tk_seq through a behavioural stub. The stub clears rdy 0.5 ns a
 | raw and enrol under lock, mode 3 | err, no p1 rise, key_o and mask_o 0 |
 | boot under lock | every key bit |
 | ready and result held | 20 cycles after each of the main runs |
-| warm-up | one warm-up in the enrolment after rst_n, none in the raw runs started back to back, one in a raw run and in a boot started 12 idle cycles after the last ready, none in a raw run started 2 cycles after; the warm-up's cells are the complement of the row's first draw, so a counted warm-up shows in the key |
 
-The bench checks 17856 output bits in all. The reset test lowers rst_n before any clock edge and counts unknown output bits (526 in all) right after the fall and again after four clock edges under reset, and reports the sum. tests/faults/stale_rdy.patch removes the handshake from RESET. The bench then gives failures = 12211 (sae before the wordline opened, p1 low for 10 ns), against 0 for the clean design. tests/faults/warm_up_counted.patch counts the warm-up's reads, and the bench gives failures = 70, the first of them key bits of the raw read that follows the boot (the bench prints only the first 20). Both figures are from tb/seq_bench.py on 2026-12-24.
+The bench checks 16032 output bits in all. The reset test lowers rst_n before any clock edge and counts unknown output bits (526 in all) right after the fall and again after four clock edges under reset, and reports the sum. tests/faults/stale_rdy.patch removes the handshake from RESET. The bench then gives failures = 11145 (sae before the wordline opened, p1 low for 10 ns), against 0 for the clean design.
 
 ### 3.1 Response file
 
