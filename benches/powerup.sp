@@ -11,10 +11,16 @@ vss    vss   0  0
 vdda   vdda  0  {vdda}
 
 * The replica's own supply holds VDDA through the power-ups. It then falls to
-* 0 V and climbs back through phase II, at 0.5 mV/ns over the last 300 mV, so
-* tk_det_lo trips on a slow ramp in the same instance.
-vrsup  vdda_rep 0  pwl(0 {vdda} 450n {vdda} 470n 0 500n 0 530n {vdda - 0.3} {530n + 0.3 * 2u} {vdda}
-+                      {550n + 0.3 * 2u} {vdda})
+* 0 V and climbs back through phase II, at 0.5 mV/ns over the last 600 mV, so
+* tk_det_lo trips on a slow ramp in the same instance. Its slow-ramp trip lies
+* 290 mV under VDDA at ss and more than 450 mV under at ff; from 300 mV under,
+* the ramp started above it at tt, ff and fs, and it tripped on the fast rise.
+vrsup  vdda_rep 0  pwl(0 {vdda} 450n {vdda} 470n 0 500n 0 530n {vdda - 0.6} {530n + 0.6 * 2u} {vdda}
++                      {550n + 0.6 * 2u} {vdda})
+
+* slowtrip follows det_lo only on the slow ramp, and the run stops once it
+* has risen
+bslow  slowtrip 0  v = time > 530n ? v(det_lo) : 0
 
 * The phase II header cannot pull vrep below a pfet threshold once its source
 * has fallen, and the 0.66 to 0.71 V left on vrep did not always re-arm the
@@ -71,14 +77,15 @@ xrep vdda_rep vss supn1_rep supn2_rep rst_rep vrep tk_replica
 * ------------------------------------------------------------------------------
 
 .control
-save vdd vdda vdda_rep vrep det_lo det_st supn1_rep xdrv.ph2 xdrv.wl_en
+save vdd vdda vdda_rep vrep det_lo det_st slowtrip supn1_rep xdrv.ph2 xdrv.wl_en
 + xrep.x0.data  xrep.x0.datan  xrep.x1.data  xrep.x1.datan  xrep.x2.data  xrep.x2.datan
 + xrep.x3.data  xrep.x3.datan  xrep.x4.data  xrep.x4.datan  xrep.x5.data  xrep.x5.datan
 + xrep.x6.data  xrep.x6.datan  xrep.x7.data  xrep.x7.datan  xrep.x8.data  xrep.x8.datan
 + xrep.x9.data  xrep.x9.datan  xrep.x10.data xrep.x10.datan xrep.x11.data xrep.x11.datan
 + xrep.x12.data xrep.x12.datan xrep.x13.data xrep.x13.datan xrep.x14.data xrep.x14.datan
 + xrep.x15.data xrep.x15.datan
-tran 0.1n 1150n
+stop when v(slowtrip) > 1.2
+tran 0.1n 1760n
 
 let ph2 = v(xdrv.ph2)
 let wl_en = v(xdrv.wl_en)
