@@ -19,6 +19,7 @@ HEADROOM_MIN = 60
 DECISION_MAX = 40
 TRIP_MARGIN_MIN = 40
 TRIP_OFFSET_MAX = 15
+TRIP_ALIKE_MAX = 15
 COLUMNS = [
     ("headroom_mv", "Headroom (mV)"),
     ("decision_to_ph2_ns", "Decision to ph2 (ns)"),
@@ -28,6 +29,7 @@ COLUMNS = [
     ("st_margin_mv", "det_st margin (mV)"),
     ("trip_offset_mv", "Trip offset (mV)"),
     ("trip_repeat_mv", "Trip repeat (mV)"),
+    ("trip_alike_mv", "Trip alike (mV)"),
     ("replica_unsplit", "Unsplit"),
 ]
 
@@ -62,6 +64,8 @@ def verdict(values):
         misses.append("det_st order")
     if values["trip_offset_mv"] > TRIP_OFFSET_MAX:
         misses.append("trip offset")
+    if values["trip_alike_mv"] > TRIP_ALIKE_MAX:
+        misses.append("trip alike")
     return ", ".join(misses) or "met"
 
 
@@ -70,7 +74,7 @@ def section(corner):
              f"The table below lists every sample at {corner} from `{' '.join(command(corner)[:8])}`.", "",
              "| Sample | " + " | ".join(title for _, title in COLUMNS) + " | Result |",
              "|---:|" + "---:|" * len(COLUMNS) + "---|"]
-    headrooms, times, margins, orders, met = [], [], [], [], 0
+    headrooms, times, margins, orders, alike, met = [], [], [], [], [], 0
     for sample in range(1, SAMPLES + 1):
         post_log = OUT / corner / "spec" / BENCH / f"{corner}_sample_{sample}" / "post.log"
         values = figures(post_log) if post_log.is_file() else {}
@@ -81,13 +85,15 @@ def section(corner):
             times.append(values["decision_to_ph2_ns"])
             margins.append(values["trip_margin_mv"])
             orders.append(values["st_margin_mv"])
+            alike.append(values.get("trip_alike_mv", float("nan")))
             met += verdict(values) == "met"
     lines.append("")
     if headrooms:
         lines.append(f"Headroom spans {min(headrooms):.1f} to {max(headrooms):.1f} mV and the time from "
                      f"decision to ph2 spans {min(times):.1f} to {max(times):.1f} ns over "
                      f"{len(headrooms)} measured samples of {SAMPLES}. The trip margin is at least "
-                     f"{min(margins):.1f} mV, the det_st margin at least {min(orders):.1f} mV, and "
+                     f"{min(margins):.1f} mV, the det_st margin at least {min(orders):.1f} mV, the trips of the "
+                     f"three power-ups lie within {max(alike):.1f} mV of each other, and "
                      f"{met} samples of {SAMPLES} are met.")
         lines.append("")
     return lines
@@ -108,8 +114,9 @@ def main():
              f"A sample is met when the headroom is at least {HEADROOM_MIN} mV, the decision precedes ph2 "
              f"by at most {DECISION_MAX} ns, tk_det_lo trips at least {TRIP_MARGIN_MIN} mV above the "
              "decision voltage, every replica cell has split at ph2, tk_det_st trips above tk_det_lo "
-             f"and tk_det_lo trips at most {TRIP_OFFSET_MAX} mV above its own trip on the slow ramp. "
-             "Every figure is the worst of the second and third power-ups of the run.", ""]
+             f"tk_det_lo trips within {TRIP_OFFSET_MAX} mV of its own trip on the slow ramp, and its trips in the "
+             f"three power-ups lie within {TRIP_ALIKE_MAX} mV of each other (trip alike). "
+             "Every other figure is the worst of the second and third power-ups of the run.", ""]
     for corner in CORNERS:
         lines += section(corner)
     TABLE.parent.mkdir(parents=True, exist_ok=True)

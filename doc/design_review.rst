@@ -90,9 +90,9 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     |                                                             |          | worst of power-ups 2 and 3                                    |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R21 | Energy on the drawn core 305.2 to 308.0 fJ a bit at tt      | high     | header and both detectors redrawn as one hand-placed block of | energy_per_bit, row bench at tt x 2 in CI; row bench at tt |
-|     | against 300: the header and detectors drawn in one line     |          | 59 x 9.2 um, long devices as series fingers, matched devices  | x 20, 279.6 to 288.3 fJ (doc/tables/row_mismatch.md);      |
-|     | with track routing, 159 fF of wiring on the detectors'      |          | side by side (doc/notes/layout.md); phase I length not        | detectors' wiring 160.5 fF before and 60.8 fF after        |
-|     | inner nets                                                  |          | changed                                                       | (doc/notes/layout.md)                                      |
+|     | against 300: the header and detectors drawn in one line     |          | 59 x 9.2 um, long devices as series fingers, matched devices  | x 20, 277.3 to 287.3 fJ with the detectors' reset clears   |
+|     | with track routing, 159 fF of wiring on the detectors'      |          | side by side (doc/notes/layout.md); phase I length not        | (doc/tables/row_mismatch.md); detectors' wiring 160.5 fF   |
+|     | inner nets                                                  |          | changed                                                       | before and 60.8 fF after (doc/notes/layout.md)             |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R22 | tool_view_label is not a fault of signoff: a row is worded  | low      | row removed from signoff/pending; the README keeps its view   | signoff/pending; README, section 1                         |
 |     | on the schematic whenever its bench holds a cell without a  |          | column                                                        |                                                            |
@@ -106,11 +106,11 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | settings)                                                   |          | the runs' tolerances are stated once                          |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R25 | A static threshold inside the window cannot also be the     | high     | not fixed: three attempts with vrep on a gate only (attempt 1 | trip_offset row at five corners x 2 in CI, unmet and       |
-|     | trip while the sense node is charged from vrep              |          | tripped 56 to 138 mV above its static threshold, attempt 2's  | listed in signoff/pending (178 to 182 mV at ss and sf with |
-|     |                                                             |          | best lagged 6.3 ns at ss, attempt 3's best lagged 95 mV at    | the reset clear, 97 to 102 mV before it)                   |
+|     | trip while the sense node is charged from vrep              |          | tripped 56 to 138 mV above its static threshold, attempt 2's  | listed in signoff/pending (205 to 214 mV at ss and sf with |
+|     |                                                             |          | best lagged 6.3 ns at ss, attempt 3's best lagged 95 mV at    | the reset clears, 97 to 102 mV before them)                |
 |     |                                                             |          | ss); doc/notes/detectors.md, sections 3, 4, 5 and 8. The      |                                                            |
-|     |                                                             |          | landed detector's static threshold stays about 290 mV under   |                                                            |
-|     |                                                             |          | VDDA at ss, so its trip is set by settling                    |                                                            |
+|     |                                                             |          | landed detector's slow-ramp trip stays 290 mV under VDDA at   |                                                            |
+|     |                                                             |          | ss, so its trip is set by settling                            |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R26 | Clearing the detectors' bias every power-up makes them slow | high     | not taken as stated: nm is cleared in reset after all. On the | row_cycle and leakage rows in CI; doc/notes/detectors.md,  |
 |     | (70 to 115 ns at ss from 0 V)                               |          | compact layout phase I to ph2 grows from 35.6 to 44.9 ns at   | sections 7.2 and 9                                         |

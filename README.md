@@ -62,9 +62,9 @@ The model's figures come from the model bench at each corner and sample: the dec
 
 Records made outside CI, each with the run that made it:
 
-- doc/tables/detector_mismatch.md: the powerup bench with 30 samples at each of ss, sf and tt on the extracted core (`make detector-table` on the compact layout); every sample meets the headroom, the time from decision to ph2, the 40 mV trip margin and the det_st order (least trip margin 57.9 mV at ss, 60.2 mV at sf). These are first power-ups from the operating point; later ones trip lower (R20, section 3).
+- doc/tables/detector_mismatch.md: the powerup bench with 30 samples at each of ss, sf and tt on the extracted core (`make detector-table` on the compact layout with the detectors' reset clears, 2026-12-24), every figure the worst of power-ups 2 and 3. Every sample meets the headroom (73.8 mV at least, at ss), the time from decision to ph2, the 40 mV trip margin (100.4 mV at least, at sf), the det_st order and trip_alike (11.3 mV at most); every sample misses trip_offset (R25).
 - doc/tables/crossings_powerup.md, crossings_reset.md and crossings_row.md: the powerup, reset and row benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core (`make crossings` on the compact layout). Every project and locked row is met there except energy, which the limit names at tt only: the row draws 338.8 to 346.2 fJ a bit at 1.98 V and 228.0 to 232.6 fJ at 1.62 V.
-- doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core (`make row-mismatch` on the compact layout). At tt the cycle is 160 to 170 ns and the energy 279.6 to 288.3 fJ a bit, all 20 within 300; at ss the cycle is 190 ns and the energy 218.7 to 225.8 fJ; in_order 1 and no unsplit replica cell in all 40.
+- doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core (`make row-mismatch` on the compact layout with the detectors' reset clears, 2026-12-24). At tt the cycle is 170 ns and the energy 277.3 to 287.3 fJ a bit, all 20 within 300; at ss the cycle is 200.0 ns and the energy 216.4 to 222.9 fJ; in_order 1 and no unsplit replica cell in all 40.
 - doc/tables/sense_offset.md: the offset bench at the five corners.
 - doc/tables/agree_points.md: the agree bench at tt with 2 samples and a grid of forced points (`make agree-study`, extracted core): the decision point against the full-supply point, the static saddle and supplies of 0.70 to 1.20 V with common modes of 0.05 to 0.60 V.
 
@@ -81,7 +81,7 @@ The energy is budgeted and measured by block as follows (fJ a bit at tt). The bu
 
 The plan counts the detectors with the replica, while the bench meters them with the array, so the first two rows are best read together: 75 fJ budgeted against 84.9 to 85.4 measured.
 
-The header and both detectors are drawn as one compact block beside the row (doc/notes/layout.md), which took the detectors' inner-net wiring from 160.5 fF to 60.8 fF and vrep's from 25.4 fF to 9.4 fF, and the energy from 305.2 to 308.0 fJ a bit to 280.6 to 285.8 fJ at tt (279.6 to 288.3 fJ over 20 samples, doc/tables/row_mismatch.md). The read path and drivers are budgeted net by net in doc/notes/readdrv.md, section 3 (an estimate checked against meters on each cell group of a row rerun at tt): the falling bit line of each pair is the largest single item, about 58 fJ a bit, and the budget puts the best reachable total at about 260 to 267 fJ, short of the 255 aim.
+The header and both detectors are drawn as one compact block beside the row (doc/notes/layout.md), which took the detectors' inner-net wiring from 160.5 fF to 60.8 fF and vrep's from 25.4 fF to 9.4 fF, and the energy from 305.2 to 308.0 fJ a bit to 280.6 to 285.8 fJ at tt (277.3 to 287.3 fJ over 20 samples with the detectors' reset clears, doc/tables/row_mismatch.md). The read path and drivers are budgeted net by net in doc/notes/readdrv.md, section 3 (an estimate checked against meters on each cell group of a row rerun at tt): the falling bit line of each pair is the largest single item, about 58 fJ a bit, and the budget puts the best reachable total at about 260 to 267 fJ, short of the 255 aim.
 
 ## 2. Drawn core
 
@@ -91,7 +91,7 @@ tk_core (row 0 with its 16 cells, its header and both detectors) is 98.1 um x 9.
 
 signoff/pending lists every item not met or not built, each with its figure or reason. These are open:
 
-- The detectors' static trip is not fixed (R25). Each detector now clears its mirror gate in reset, so every power-up starts from one state: the powerup bench's first power-up, from the operating point, trips 3 to 11 mV above the two that follow a tripped one (trip_alike), where the drawn detectors tripped 74 to 106 mV lower after the first. trip_margin, trip_alike and row_margin are built and met. trip_offset is built and missed: tk_det_lo trips 178 to 182 mV above its slow-ramp trip at ss and sf and 139 mV at tt, because its trip is set by settling, not by its static threshold, which lies about 290 mV under VDDA at ss. Three redesigns with vrep on a gate only are recorded in doc/notes/detectors.md (sections 3, 4 and 8); the best lagged 95 mV at ss, and the estimate there puts a 15 mV trip at about 9 to 13 uA in the deciding node at the trip.
+- The detectors' static trip is not fixed (R25). Each detector now clears its mirror gate in reset, so every power-up starts from one state: the powerup bench's first power-up, from the operating point, trips 3 to 11 mV above the two that follow a tripped one (trip_alike), where the drawn detectors tripped 74 to 106 mV lower after the first. trip_margin, trip_alike and row_margin are built and met. trip_offset is built and missed: tk_det_lo trips 205 to 214 mV above its slow-ramp trip at ss and sf and 269 to 323 mV at tt, ff and fs, because its trip is set by settling, not by its static threshold, which lies 290 mV under VDDA at ss and about 570 mV under at ff. Three redesigns with vrep on a gate only are recorded in doc/notes/detectors.md (sections 3, 4 and 8); the best lagged 95 mV at ss, and the estimate there puts a 15 mV trip at about 9 to 13 uA in the deciding node at the trip.
 - Energy meets 300 fJ a bit at tt, but the 255 aim is not reached. The net-by-net budget of the read path and drivers (doc/notes/readdrv.md, section 3, an estimate) puts the best reachable figure at about 260 to 267 fJ, and only with a limited bit-line swing that the kit cells' timing does not allow.
 - tk_det_lo's static threshold (hyst bench with the folded devices, schematic: 1.357 V at ss, 1.395 V at sf, `signoff sim signoff/tyrkey.toml hyst`) lies under the highest replica decision voltages of the detector table (1.452 V at ss, 1.455 V at sf). Its trip lands in the window only through its response delay, so the margin is a race that the 90 samples have not lost (doc/notes/core.md, section 6; design review R19).
 - CI took 30.8 minutes on 8 cores against the 30-minute aim (section 4, ci_wall_time in signoff/pending).
