@@ -11,12 +11,12 @@ vss    vss   0  0
 vdda   vdda  0  {vdda}
 
 * The replica's own supply holds VDDA through the power-ups. It then falls to
-* 0 V and climbs back through phase II, at 0.5 mV/ns over the last 600 mV, so
-* tk_det_lo trips on a slow ramp in the same instance. Its slow-ramp trip lies
-* 290 mV under VDDA at ss and more than 450 mV under at ff; from 300 mV under,
-* the ramp started above it at tt, ff and fs, and it tripped on the fast rise.
-vrsup  vdda_rep 0  pwl(0 {vdda} 450n {vdda} 470n 0 500n 0 530n {vdda - 0.6} {530n + 0.6 * 2u} {vdda}
-+                      {550n + 0.6 * 2u} {vdda})
+* 0 V, rises to 1.25 V and climbs on through phase II at 0.5 mV/ns, so tk_det_lo
+* trips on a slow ramp in the same instance. Its slow-ramp trip lies at 1.33 to
+* 1.42 V at every corner (290 to 570 mV under VDDA); a ramp from 300 mV under
+* VDDA started above it at tt, ff and fs, where it tripped on the fast rise.
+vrsup  vdda_rep 0  pwl(0 {vdda} 450n {vdda} 470n 0 500n 0 530n 1.25 {530n + (vdda - 1.25) * 2u} {vdda}
++                      {550n + (vdda - 1.25) * 2u} {vdda})
 
 * slowtrip follows det_lo only on the slow ramp, and the run stops once it
 * has risen
@@ -85,7 +85,7 @@ save vdd vdda vdda_rep vrep det_lo det_st slowtrip supn1_rep xdrv.ph2 xdrv.wl_en
 + xrep.x12.data xrep.x12.datan xrep.x13.data xrep.x13.datan xrep.x14.data xrep.x14.datan
 + xrep.x15.data xrep.x15.datan
 stop when v(slowtrip) > 1.2
-tran 0.1n 1760n
+tran 0.1n 2030n
 
 let ph2 = v(xdrv.ph2)
 let wl_en = v(xdrv.wl_en)
