@@ -136,7 +136,7 @@ The powerup bench and row bench of branch det measured the drawn core's detector
 | ff | 1.567 to 1.569 | 1.644 to 1.651 | 1.626 | -58.9 to -56.8 | 0.04 at most | 561.3 to 608.3 | 399.0 to 402.8 |
 | fs | 1.568 | 1.638 to 1.643 | 1.630 to 1.631 | -63.1 to -62.9 | 0.03 at most | 598.7 to 638.0 | 397.8 to 398.4 |
 
-Power-ups 2 and 3 trip within 0.05 mV of each other: nothing clears nm once xcut has opened, so every power-up that follows a tripped one starts from the same charge on it. The first power-up starts from the operating point and trips 74 to 106 mV higher. The trip is set by lag, not by the static threshold: at ss and sf the slow-ramp trip lies 290 mV under VDDA, at or below the replica's decision voltage (1.27 to 1.39 V in these runs), and the later power-ups trip 8.4 to 9.1 ns after vrep crosses it. At ff and fs the later power-ups trip 57 to 63 mV below the slow-ramp trip, because g has not settled at the trip. The trip_offset row takes the size of the difference on either side, since the requirement is a trip within 15 mV of the static one; these runs printed the signed difference, before that change. They also started the slow ramp 300 mV under VDDA, above the slow-ramp trip at tt, ff and fs, where det_lo tripped on the fast rise to the ramp's start; the slow-ramp column is therefore valid at ss and sf only. The bench now starts the ramp 600 mV under VDDA (section 7.2). trip_margin is met in every run, by 2.8 mV at least (sf, sample 2). The 30-sample detector table on power-ups 2 and 3 (benches/detector_table.py on the same circuit, 2026-12-24, not committed, since the circuit changed) missed the 40 mV trip margin in 6 of 60 samples at ss and sf: 12.3, 38.9 and 33.8 mV at ss and 5.7, 36.5 and 31.9 mV at sf, where the replica decided at 1.38 to 1.43 V. The row bench at ss (CI's two samples) gave 35.3 mV in sample 1.
+Power-ups 2 and 3 trip within 0.05 mV of each other: nothing clears nm once xcut has opened, so every power-up that follows a tripped one starts from the same charge on it. The first power-up starts from the operating point and trips 74 to 106 mV higher. The trip is set by lag, not by the static threshold: at ss and sf the slow-ramp trip lies 290 mV under VDDA, at or below the replica's decision voltage (1.27 to 1.39 V in these runs), and the later power-ups trip 8.4 to 9.1 ns after vrep crosses it. At ff and fs the later power-ups trip 57 to 63 mV below the slow-ramp trip, because g has not settled at the trip. The trip_offset row takes the size of the difference on either side, since the requirement is a trip within 15 mV of the static one; these runs printed the signed difference, before that change. They also started the slow ramp 300 mV under VDDA, above the slow-ramp trip at tt, ff and fs, where det_lo tripped on the fast rise to the ramp's start; the slow-ramp column is therefore valid at ss and sf only. The bench now starts the ramp at 1.25 V (section 7.2). trip_margin is met in every run, by 2.8 mV at least (sf, sample 2). The 30-sample detector table on power-ups 2 and 3 (benches/detector_table.py on the same circuit, 2026-12-24, not committed, since the circuit changed) missed the 40 mV trip margin in 6 of 60 samples at ss and sf: 12.3, 38.9 and 33.8 mV at ss and 5.7, 36.5 and 31.9 mV at sf, where the replica decided at 1.38 to 1.43 V. The row bench at ss (CI's two samples) gave 35.3 mV in sample 1.
 
 The row bench at tt (`signoff sim signoff/tyrkey.toml row --corner tt --samples 2 -j 1`, build/row_tt, not committed) gives row 0's vddv at ph2 of 1.771 to 1.785 V beside vrep's 1.528 to 1.532 V, row 0 deciding at 1.216 to 1.311 V (row_margin 473.9 to 555.1 mV) and the replica at 1.181 to 1.305 V (trip_margin 223.2 to 351.6 mV), with 280.6 to 285.8 fJ a bit as in CI.
 
@@ -152,7 +152,7 @@ Each detector now has an nfet (xnclr, 0.42/0.15 um, gate on idle) that pulls nm 
 | ff | 1.727 to 1.731 | 246.7 to 249.9 | 15.9 to 16.0 | 9.3 to 9.4 | 607.3 to 758.9 | 190.1 to 194.7 | 6.6 to 6.7 | 0.1 | 314.9 to 319.5 |
 | fs | 1.735 to 1.737 | 239.8 to 242.5 | 17.6 to 17.7 | 9.0 to 10.5 | 539.1 to 778.4 | 191.0 to 194.2 | 6.1 to 6.8 | 0.2 | 318.7 to 322.7 |
 
-The later power-ups trip 103 to 112 mV higher at ss and sf and 136 mV higher at tt than without the clear, so the trip margin grows by about as much and the headroom falls to 77 to 79 mV at ss and sf, above the 60 mV limit. trip_offset grows with it, because the slow-ramp trip does not move: it lies 290 mV under VDDA at ss and sf (1.328 to 1.336 V), 427 mV under at tt (1.372 V) and about 570 mV under at ff and fs (1.412 to 1.416 V), and the trip is set by how far nm and g have settled when vrep passes. The trip_offset column is from the bench with its slow ramp starting 600 mV under VDDA (build/pq_C, same runs otherwise); at ff and fs the slow-ramp trip lies only 32 to 36 mV above the ramp's start, so it may still read high by the detector's settling there. The first power-up, which starts from the operating point, trips 3 to 11 mV above the later ones; the rest of that difference comes from nodes that the clear leaves alone, such as the reference diode's inner nodes behind the open xpsw (not probed). On the schematic core the same spread was 2 mV at most at ss (build/pd_ss in a scratch worktree).
+The later power-ups trip 103 to 112 mV higher at ss and sf and 136 mV higher at tt than without the clear, so the trip margin grows by about as much and the headroom falls to 77 to 79 mV at ss and sf, above the 60 mV limit. trip_offset grows with it, because the slow-ramp trip does not move: it lies 290 mV under VDDA at ss and sf (1.328 to 1.336 V), 427 mV under at tt (1.372 V) and about 570 mV under at ff and fs (1.412 to 1.416 V), and the trip is set by how far nm and g have settled when vrep passes. The trip_offset column is from the bench with its slow ramp starting 600 mV under VDDA (build/pq_C, same runs otherwise); at ff and fs the slow-ramp trip lay only 32 to 36 mV above that start, and read 8 to 10 mV high. The bench now starts the ramp at 1.25 V, 80 to 150 mV under the slow-ramp trip at every corner (a327e3b), and the CI run of that commit gives trip_offset 209.9 to 210.8 mV at ss, 203.4 to 204.5 mV at sf, 268.2 to 270.7 mV at tt, 322.2 to 327.4 mV at ff and 328.4 to 332.3 mV at fs; the detector table (doc/tables/detector_mismatch.md) was run with the ramp from 600 mV under VDDA. The first power-up, which starts from the operating point, trips 3 to 11 mV above the later ones; the rest of that difference comes from nodes that the clear leaves alone, such as the reference diode's inner nodes behind the open xpsw (not probed). On the schematic core the same spread was 2 mV at most at ss (build/pd_ss in a scratch worktree).
 
 The row bench with the clear (`signoff sim signoff/tyrkey.toml row --corner C --samples 2 -j 2`, build/n_row_C, not committed) gives at ss a row cycle of 200.0 ns (190 ns before), vrep at ph2 of 1.535 to 1.536 V, the replica deciding at 1.348 to 1.442 V, a trip margin of 93.9 to 188.2 mV (35.3 to 100.4 mV before) and a row_margin of 212.5 to 254.4 mV; at tt 277.3 to 287.3 fJ a bit (280.6 to 285.8 fJ before), a row cycle of 170 ns and a row_margin of 491.8 to 605.1 mV. The leak bench at ff gives 27.95 nA in all (26.1 nA before), since nm is at 0 V while every row is in reset.
 
