@@ -67,7 +67,7 @@ The model's figures come from the model bench at each corner and sample: the dec
 Records made outside CI, each with the run that made it:
 
 - doc/tables/detector_mismatch.md: the powerup bench with 30 samples at each of ss, sf and tt on the extracted core (`make detector-table` on the compact layout with the detectors' reset clears, 2026-12-24), every figure the worst of power-ups 2 and 3. Every sample meets the headroom (73.8 mV at least, at ss), the time from decision to ph2, the 40 mV trip margin (100.4 mV at least, at sf), the det_st order and trip_alike (11.3 mV at most); every sample misses trip_offset (R25).
-- doc/tables/crossings_powerup.md, crossings_reset.md and crossings_row.md: the powerup, reset and row benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core (`make crossings` on the compact layout). Every project and locked row is met there except energy, which the limit names at tt only: the row draws 338.8 to 346.2 fJ a bit at 1.98 V and 228.0 to 232.6 fJ at 1.62 V.
+- doc/tables/crossings_powerup.md, crossings_reset.md and crossings_row.md: the powerup, reset and row benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core (`make crossings` on the compact layout with the detectors' reset clears, 2026-12-24). Every project and locked row is met there except trip_offset (209.8 to 285.7 mV, signoff/pending) and energy, which the limit names at tt only: the row draws 335.4 to 346.8 fJ a bit at 1.98 V and 224.3 to 231.1 fJ at 1.62 V.
 - doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core (`make row-mismatch` on the compact layout with the detectors' reset clears, 2026-12-24). At tt the cycle is 170 ns and the energy 277.3 to 287.3 fJ a bit, all 20 within 300; at ss the cycle is 200.0 ns and the energy 216.4 to 222.9 fJ; in_order 1 and no unsplit replica cell in all 40.
 - doc/tables/sense_offset.md: the offset bench at the five corners.
 - doc/tables/agree_points.md: the agree bench at tt with 2 samples and a grid of forced points (`make agree-study`, extracted core): the decision point against the full-supply point, the static saddle and supplies of 0.70 to 1.20 V with common modes of 0.05 to 0.60 V.
