@@ -85,7 +85,7 @@ def section(corner):
             times.append(values["decision_to_ph2_ns"])
             margins.append(values["trip_margin_mv"])
             orders.append(values["st_margin_mv"])
-            alike.append(values.get("trip_alike_mv", float("nan")))
+            alike.append(values["trip_alike_mv"])
             met += verdict(values) == "met"
     lines.append("")
     if headrooms:
@@ -113,7 +113,7 @@ def main():
              f"extracted tk_core (capacitance only) with the replica and drivers as schematic, {SAMPLES} mismatch samples at each of {', '.join(CORNERS)}. "
              f"A sample is met when the headroom is at least {HEADROOM_MIN} mV, the decision precedes ph2 "
              f"by at most {DECISION_MAX} ns, tk_det_lo trips at least {TRIP_MARGIN_MIN} mV above the "
-             "decision voltage, every replica cell has split at ph2, tk_det_st trips above tk_det_lo "
+             "decision voltage, every replica cell has split at ph2, tk_det_st trips above tk_det_lo, "
              f"tk_det_lo trips within {TRIP_OFFSET_MAX} mV of its own trip on the slow ramp, and its trips in the "
              f"three power-ups lie within {TRIP_ALIKE_MAX} mV of each other (trip alike). "
              "Every other figure is the worst of the second and third power-ups of the run.", ""]

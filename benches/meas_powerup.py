@@ -63,6 +63,7 @@ def powerup(waves, start, stop):
     v_st = vdda if t_st is None else waveform.at(t, vrep, t_st)
 
     return {
+        "t_det_lo": t_lo,
         "headroom_mv": (vdda - v_ph2) * 1e3,
         "decision_to_ph2_ns": (t_ph2 - t_decision) * 1e9,
         "phase1_to_ph2_ns": (t_ph2 - start) * 1e9,
@@ -118,7 +119,7 @@ def measure(waves):
         t_static = waveform.cross(t, waves["vrep"], v_lo_ramp, "rise", after=start)
         if t_static > stop:
             raise waveform.MeasureError(f"vrep never reached the static trip in power-up {number}")
-        t_trip = trip(t, waves["det_lo"], vdda / 2, start, stop)
+        t_trip = runs[number - 1]["t_det_lo"]
         lags.append(((stop if t_trip is None else t_trip) - t_static) * 1e9)
         step = 0.25e-9
         rise = waveform.at(t, waves["vrep"], t_static + step) - waveform.at(t, waves["vrep"], t_static - step)

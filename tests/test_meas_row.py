@@ -45,25 +45,22 @@ def row(times=TIMES, currents=(-10e-6, -5e-6, -20e-6, -30e-6), decided=250, dl_s
     vectors["wl"] = pulses(t, 0, SUPPLY, [42 * NS, 200 * NS, at["wl"], at["end"]])
     vectors["vrep"] = pwl(t, [(0, 0), (at["start"], 0), (at["phase1"], 0), (at["ph2"], 1.7), (at["ph2"] + NS, SUPPLY)])
 
-    # replica cells split linearly from 5 ns into phase I; a cell's split
-    # crosses vrep/2 at 'decided' ns, or 8 ns later for split_cell
-    for cell in range(16):
-        finish = decided + (8 if cell == split_cell else 0)
-        half = np.interp(finish * NS, t, vectors["vrep"]) / 2
-        rising = pwl(t, [(0, 0), (at["phase1"] + 5 * NS, 0), (finish * NS, half), ((finish + 1) * NS, SUPPLY)])
-        vectors[f"rep_data{cell}"] = rising
-        vectors[f"rep_datan{cell}"] = 0 * t
+    def split_cells(prefix, supply, finishes):
+        """Cells that split linearly from 5 ns into phase I and cross supply/2 at their finish (ns)."""
+        for cell, finish in enumerate(finishes):
+            half = np.interp(finish * NS, t, vectors[supply]) / 2
+            vectors[f"{prefix}_data{cell}"] = pwl(t, [(0, 0), (at["phase1"] + 5 * NS, 0), (finish * NS, half),
+                                                       ((finish + 1) * NS, SUPPLY)])
+            vectors[f"{prefix}_datan{cell}"] = 0 * t
+
+    # replica cells cross vrep/2 at 'decided' ns, or 8 ns later for split_cell
+    split_cells("rep", "vrep", [decided + (8 if cell == split_cell else 0) for cell in range(16)])
 
     # row 0's supply reaches 1.79 V at ph2; its cells cross vddv0/2 at
     # 'row_decided' ns, or 20 ns later for row_late_cell
     vectors["vddv0"] = pwl(t, [(0, 0), (at["start"], 0), (at["phase1"], 0), (at["phase1"] + 10 * NS, 1.5),
                                 (at["ph2"], 1.79), (at["ph2"] + NS, SUPPLY)])
-    for cell in range(16):
-        finish = row_decided + (20 if cell == row_late_cell else 0)
-        half = np.interp(finish * NS, t, vectors["vddv0"]) / 2
-        rising = pwl(t, [(0, 0), (at["phase1"] + 5 * NS, 0), (finish * NS, half), ((finish + 1) * NS, SUPPLY)])
-        vectors[f"row_data{cell}"] = rising
-        vectors[f"row_datan{cell}"] = 0 * t
+    split_cells("row", "vddv0", [row_decided + (20 if cell == row_late_cell else 0) for cell in range(16)])
 
     for amplifier in range(4):
         vectors[f"dl{amplifier}"] = SUPPLY + 0 * t
