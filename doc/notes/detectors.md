@@ -195,3 +195,7 @@ The same netlist pulled the VDDA follower's output to ground in reset while the 
 Without a reset clear, tk_det_lo's mirror gate nm kept the charge it had at the trip, decayed through its own diode for as long as the reset lasted, and started the next power-up at about 0.68 V at ss instead of the 0.25 V of the operating point. The reference leg then held g lower, and the detector tripped 74 to 106 mV lower in every power-up after the first (section 7.1), with 6 of 60 samples under the 40 mV trip margin at ss and sf. A scratch copy of the powerup bench showed the trip rising by about 20 mV a decade of reset time (20, 200 and 2000 ns before the third power-up at ss: 1.455, 1.475 and 1.494 V at a 0.5 ns step bound, build/rgap, not committed). An nfet now clears nm in reset (section 7.2).
 
 A warm-up evaluation in tk_seq, discarded after an idle of 11 cycles or more, was built first (commit 1ca415c). It left the trip some 20 mV a decade dependent on the reset time and kept the 6 trip-margin misses, so it was taken out again when the clear made every power-up alike.
+
+### The slow ramp started above the trip
+
+The three-power-up bench from branch det started its slow ramp 300 mV under VDDA. The landed tk_det_lo's slow-ramp trip lies 290 mV under VDDA at ss but 430 to 580 mV under at tt, ff and fs, so there it tripped on the fast rise to the ramp's start, and its slow-ramp figure was not a slow-ramp trip (section 7.1). A start 600 mV under VDDA still left the trip only 32 to 36 mV above it at ff and fs, where it read 8 to 10 mV high. The ramp now starts at 1.25 V, 80 to 150 mV under the trip at every corner, and the run stops once det_lo has tripped on it.

@@ -179,6 +179,10 @@ The energy a bit fell by 22 fJ to 25 fJ, more than the 19 fJ that R27 estimated 
 
 ## 9. Failures met
 
+### Reset clear sharing the mirror's diffusion
+
+The first drawing of the reset clears put each one at the end of its mirror's diffusion strip. Magic's DRC then found a poly spacing error (poly.2) at each: the clear's gate contact, drawn above the diffusion, stood under 0.21 um from the mirror's 2 um gate. Each clear now has a strip of its own, 0.27 um from the mirror, joined to it by local interconnect, and the block is 1 um longer.
+
 ### Compact block
 
 The bias finger's contact on xpen's source stood 0.135 um from the nm contact on xpen's drain (met1.2), because a via pad is 0.32 um wide and the two columns of a minimum-length device are 0.44 um apart. The bias node now rises on local interconnect above the P row to its via.
