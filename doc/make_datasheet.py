@@ -732,8 +732,9 @@ class Datasheet:
 
     def energy(self):
         self.add("## 6. Energy and leakage", "")
-        self.paragraph("Energy is the charge drawn from VDDA and VDD times the supply over one evaluation, from the "
-                       "start of its reset to the start of the next, divided by the 16 bits of the row. The row "
+        self.paragraph("Energy is the charge drawn from VDDA, and from VDD by the drivers, times the supply over "
+                       "one evaluation, from the start of its reset to the start of the next, divided by the 16 bits "
+                       "of the row. The sequencer (tk_seq) is not included. The row "
                        "bench meters each block on its own supply, on the extracted core. The plan counts the "
                        "detectors with the replica, while the bench meters them with the array, so the first two "
                        "rows are best read together.")

@@ -72,7 +72,7 @@ Records made outside CI, each with the run that made it:
 - doc/tables/sense_offset.md: the offset bench at the five corners.
 - doc/tables/agree_points.md: the agree bench at tt with 2 samples and a grid of forced points (`make agree-study`, extracted core): the decision point against the full-supply point, the static saddle and supplies of 0.70 to 1.20 V with common modes of 0.05 to 0.60 V.
 
-The energy is budgeted and measured by block as follows (fJ a bit at tt). The budget is the plan's allocation, and the measured split is the row bench at tt in the CI run (2 samples, extracted core).
+Energy is the charge drawn from VDDA, and from VDD by the drivers, times the supply over one evaluation, from the start of its reset to the start of the next, divided by the 16 bits of the row. The sequencer (tk_seq) is not included. It is budgeted and measured by block as follows (fJ a bit at tt). The budget is the plan's allocation, and the measured split is the row bench at tt in the CI run (2 samples, extracted core).
 
 | Block (meter) | Budget | Measured |
 |---|---|---|

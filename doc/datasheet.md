@@ -195,7 +195,7 @@ Records made outside the sign-off run are kept under doc/tables, each naming its
 
 ## 6. Energy and leakage
 
-Energy is the charge drawn from VDDA and VDD times the supply over one evaluation, from the start of its reset to the start of the next, divided by the 16 bits of the row. The row bench meters each block on its own supply, on the extracted core. The plan counts the detectors with the replica, while the bench meters them with the array, so the first two rows are best read together.
+Energy is the charge drawn from VDDA, and from VDD by the drivers, times the supply over one evaluation, from the start of its reset to the start of the next, divided by the 16 bits of the row. The sequencer (tk_seq) is not included. The row bench meters each block on its own supply, on the extracted core. The plan counts the detectors with the replica, while the bench meters them with the array, so the first two rows are best read together.
 
 The following table sets the plan's budget at tt against the row bench's split over the samples at tt (fJ a bit). Run: CI run of commit a327e3b on a clean clone (.ci/run, 8 cores).
 
