@@ -1,109 +1,99 @@
 * ------------------------------------------------------------------------------
-* inrush.sp   Power-up peak current, two-phase against phase II alone
+* inrush.sp   Row power-up peak current, two-phase against phase II alone
 * ------------------------------------------------------------------------------
-
-.include cells/tk_readpath.spice
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* Each copy has its own meter on the array row and replica (vdda_a, vdda_b)
-* and on its read path.
+* vrow meters the row's header alone. The bit lines are held by their
+* precharge devices on a supply of their own.
 
-vdd    vdd     0  {vdd}
-vss    vss     0  0
-vma    vdda_a  0  {vdda}
-vmb    vdda_b  0  {vdda}
-vra    vread_a 0  {vdda}
-vrb    vread_b 0  {vdda}
+vdd   vdd   0  {vdd}
+vss   vss   0  0
+vrow  vdda  0  {vdda}
+vread vread 0  {vdda}
 
 * ------------------------------------------------------------------------------
-* Control inputs through std-cell buffers
+* Decode and phase II gate, as tk_drivers drives row 0
 * ------------------------------------------------------------------------------
-* Row 0 and the replica power up at 20 ns in both copies.
+* hi falls into the row's nand2 at 6 ns, so selb falls just after it.
+* ph2 rises at 30 ns in the two-phase run.
 
-vp1   p1_src   0  pwl(0 0 20n 0 20.1n {vdd} 200n {vdd} 200.1n 0)
-vpre  pre_src  0  pwl(0 0 19n 0 19.1n {vdd} 200n {vdd} 200.1n 0)
-vwle  wle_src  0  pwl(0 0 20n 0 20.1n {vdd} 200n {vdd} 200.1n 0)
+vhi   hi_src  0  pwl(0 0 5.8n 0 5.9n {vdd})
+vph2  ph2_src 0  pwl(0 0 29.8n 0 29.9n {vdd})
 
-xbp1  p1_src  vss vss vdd vdd p1     sky130_fd_sc_hd__buf_2
-xbpre pre_src vss vss vdd vdd pre_in sky130_fd_sc_hd__buf_2
-xbwle wle_src vss vss vdd vdd wle    sky130_fd_sc_hd__buf_2
-xbr0  vss     vss vss vdd vdd row0   sky130_fd_sc_hd__buf_2
-xbr1  vss     vss vss vdd vdd row1   sky130_fd_sc_hd__buf_2
-xbr2  vss     vss vss vdd vdd row2   sky130_fd_sc_hd__buf_2
-xbr3  vss     vss vss vdd vdd row3   sky130_fd_sc_hd__buf_2
-xbc0  vss     vss vss vdd vdd col0   sky130_fd_sc_hd__buf_2
-xbc1  vss     vss vss vdd vdd col1   sky130_fd_sc_hd__buf_2
-xbsae vss     vss vss vdd vdd sae_in sky130_fd_sc_hd__buf_2
-xbcen vss     vss vss vdd vdd col_en sky130_fd_sc_hd__buf_2
+xblo  vdd     vss vss vdd vdd lo    sky130_fd_sc_hd__buf_1
+xbhi  hi_src  vss vss vdd vdd hi    sky130_fd_sc_hd__buf_1
+xbph2 ph2_in  vss vss vdd vdd ph2   sky130_fd_sc_hd__buf_1
 
-* ------------------------------------------------------------------------------
-* Two-phase copy
-* ------------------------------------------------------------------------------
+xsel  lo hi   vss vss vdd vdd selb  sky130_fd_sc_hd__nand2_1
+xph2g ph2 hi  vss vss vdd vdd ph2g  sky130_fd_sc_hd__and2_1
+xwl   vss vss vss vss vdd vdd wl    sky130_fd_sc_hd__and2_1
 
-xdrv_a vdd vss row0 row1 row2 row3 p1 wle col0 col1 col_en sae_in pre_in det_lo_a det_st_a
-+ supn1_0_a supn1_1_a supn1_2_a supn1_3_a supn1_4_a supn1_5_a supn1_6_a supn1_7_a
-+ supn1_8_a supn1_9_a supn1_10_a supn1_11_a supn1_12_a supn1_13_a supn1_14_a supn1_15_a
-+ supn2_0_a supn2_1_a supn2_2_a supn2_3_a supn2_4_a supn2_5_a supn2_6_a supn2_7_a
-+ supn2_8_a supn2_9_a supn2_10_a supn2_11_a supn2_12_a supn2_13_a supn2_14_a supn2_15_a
-+ rst0_a rst1_a rst2_a rst3_a rst4_a rst5_a rst6_a rst7_a rst8_a rst9_a rst10_a rst11_a
-+ rst12_a rst13_a rst14_a rst15_a wl0_a wl1_a wl2_a wl3_a wl4_a wl5_a wl6_a wl7_a wl8_a
-+ wl9_a wl10_a wl11_a wl12_a wl13_a wl14_a wl15_a supn1_rep_a supn2_rep_a rst_rep_a
-+ pre_n_a sae_a sel_n0_a sel_n1_a sel_n2_a sel_n3_a rdy_a tk_drivers
-xcore_a vdda_a vss supn1_0_a supn2_0_a rst0_a wl0_a vddv_a vrep_a det_lo_a det_st_a
-+ bl0_a blb0_a bl1_a blb1_a bl2_a blb2_a bl3_a blb3_a bl4_a blb4_a bl5_a blb5_a bl6_a
-+ blb6_a bl7_a blb7_a bl8_a blb8_a bl9_a blb9_a bl10_a blb10_a bl11_a blb11_a bl12_a
-+ blb12_a bl13_a blb13_a bl14_a blb14_a bl15_a blb15_a tk_core
-xrep_a vdda_a vss supn1_rep_a supn2_rep_a rst_rep_a vrep_a tk_replica
-xrp_a vread_a vss pre_n_a sel_n0_a sel_n1_a sel_n2_a sel_n3_a sae_a bl0_a blb0_a bl1_a
-+ blb1_a bl2_a blb2_a bl3_a blb3_a bl4_a blb4_a bl5_a blb5_a bl6_a blb6_a bl7_a blb7_a
-+ bl8_a blb8_a bl9_a blb9_a bl10_a blb10_a bl11_a blb11_a bl12_a blb12_a bl13_a blb13_a
-+ bl14_a blb14_a bl15_a blb15_a q0_a q1_a q2_a q3_a tk_readpath
+clo   lo    vss 11.2f   $ estimated wire load, 56 um along the row drivers
+chi   hi    vss 11.2f   $ estimated wire load, 56 um along the row drivers
+cph2  ph2   vss 2.8f    $ estimated wire load, 14 um to the four group gates
+cph2g ph2g  vss 3.2f    $ estimated wire load, 16 um along four row drivers
 
 * ------------------------------------------------------------------------------
-* Phase II alone
+* Row under test
 * ------------------------------------------------------------------------------
-* Both phase I devices are held off (supn1 at vdd), and ph2 latches as soon
-* as p1 rises, so the same drivers switch the phase II devices of the row
-* and the replica from a discharged vddv.
+* The link resistors set the run. Two-phase: supn1 from the driver and ph2
+* from its source. Phase II alone: the row's supn1 held at vdd and ph2 high
+* from the start. The control block swaps them with alter, so both runs hold
+* the same mismatch instance.
 
-xbearly p1 vss vss vdd vdd early_b sky130_fd_sc_hd__buf_1
-xdrv_b vdd vss row0 row1 row2 row3 p1 wle col0 col1 col_en sae_in pre_in early_b det_st_b
-+ supn1_0_b supn1_1_b supn1_2_b supn1_3_b supn1_4_b supn1_5_b supn1_6_b supn1_7_b
-+ supn1_8_b supn1_9_b supn1_10_b supn1_11_b supn1_12_b supn1_13_b supn1_14_b supn1_15_b
-+ supn2_0_b supn2_1_b supn2_2_b supn2_3_b supn2_4_b supn2_5_b supn2_6_b supn2_7_b
-+ supn2_8_b supn2_9_b supn2_10_b supn2_11_b supn2_12_b supn2_13_b supn2_14_b supn2_15_b
-+ rst0_b rst1_b rst2_b rst3_b rst4_b rst5_b rst6_b rst7_b rst8_b rst9_b rst10_b rst11_b
-+ rst12_b rst13_b rst14_b rst15_b wl0_b wl1_b wl2_b wl3_b wl4_b wl5_b wl6_b wl7_b wl8_b
-+ wl9_b wl10_b wl11_b wl12_b wl13_b wl14_b wl15_b supn1_rep_b supn2_rep_b rst_rep_b
-+ pre_n_b sae_b sel_n0_b sel_n1_b sel_n2_b sel_n3_b rdy_b tk_drivers
-xcore_b vdda_b vss vdd supn2_0_b rst0_b wl0_b vddv_b vrep_b det_lo_b det_st_b bl0_b
-+ blb0_b bl1_b blb1_b bl2_b blb2_b bl3_b blb3_b bl4_b blb4_b bl5_b blb5_b bl6_b blb6_b
-+ bl7_b blb7_b bl8_b blb8_b bl9_b blb9_b bl10_b blb10_b bl11_b blb11_b bl12_b blb12_b
-+ bl13_b blb13_b bl14_b blb14_b bl15_b blb15_b tk_core
-xrep_b vdda_b vss vdd supn2_rep_b rst_rep_b vrep_b tk_replica
-xrp_b vread_b vss pre_n_b sel_n0_b sel_n1_b sel_n2_b sel_n3_b sae_b bl0_b blb0_b bl1_b
-+ blb1_b bl2_b blb2_b bl3_b blb3_b bl4_b blb4_b bl5_b blb5_b bl6_b blb6_b bl7_b blb7_b
-+ bl8_b blb8_b bl9_b blb9_b bl10_b blb10_b bl11_b blb11_b bl12_b blb12_b bl13_b blb13_b
-+ bl14_b blb14_b bl15_b blb15_b q0_b q1_b q2_b q3_b tk_readpath
+rs1    supn1_drv supn1    1
+rs1hi  supn1     vdd      1g
+rph2   ph2_src   ph2_in   1
+rph2hi ph2_in    vdd      1g
+
+xhd  vdd vss selb ph2g supn1_drv supn2 rst tk_hdrdrv
+xrow vdda vss supn1 supn2 rst wl vddv
++ bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
++ bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 tk_row
+
+* precharge on throughout
+xpre0  vread bl0  blb0  vss tk_precharge
+xpre1  vread bl1  blb1  vss tk_precharge
+xpre2  vread bl2  blb2  vss tk_precharge
+xpre3  vread bl3  blb3  vss tk_precharge
+xpre4  vread bl4  blb4  vss tk_precharge
+xpre5  vread bl5  blb5  vss tk_precharge
+xpre6  vread bl6  blb6  vss tk_precharge
+xpre7  vread bl7  blb7  vss tk_precharge
+xpre8  vread bl8  blb8  vss tk_precharge
+xpre9  vread bl9  blb9  vss tk_precharge
+xpre10 vread bl10 blb10 vss tk_precharge
+xpre11 vread bl11 blb11 vss tk_precharge
+xpre12 vread bl12 blb12 vss tk_precharge
+xpre13 vread bl13 blb13 vss tk_precharge
+xpre14 vread bl14 blb14 vss tk_precharge
+xpre15 vread bl15 blb15 vss tk_precharge
 
 * ------------------------------------------------------------------------------
 * Waveforms for benches/meas_inrush.py
 * ------------------------------------------------------------------------------
+* The edges of supn1 and supn2 last tens of picoseconds at most, so the step
+* is held at 2 ps over the whole run.
 
 .control
-save vdd p1 i(vma) i(vmb) xdrv_a.ph2 xdrv_b.ph2 supn2_0_a wl0_a wl0_b vddv_a vrep_a
-tran 0.1n 230n
-
-let ia = -i(vma)
-let ib = -i(vmb)
-let ph2_a = v(xdrv_a.ph2)
-let ph2_b = v(xdrv_b.ph2)
+save vdd selb ph2g supn1 supn1_drv supn2 vddv i(vrow)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata waves.txt vdd p1 ia ib ph2_a ph2_b supn2_0_a wl0_a wl0_b vddv_a vrep_a
+
+tran 2p 40n 0 2p
+let irow = -i(vrow)
+wrdata waves_two_phase.txt vdd selb ph2g supn1 supn2 vddv irow
+
+alter rs1 = 1g
+alter rs1hi = 1
+alter rph2 = 1g
+alter rph2hi = 1
+tran 2p 40n 0 2p
+let irow = -i(vrow)
+wrdata waves_phase2.txt vdd selb ph2g supn1 supn2 vddv irow
 .endc
 
 .end

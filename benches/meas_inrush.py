@@ -1,8 +1,15 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# meas_inrush.py   Power-up peak current, two-phase against phase II alone
+# meas_inrush.py   Row power-up peak current, two-phase against phase II alone
 # ------------------------------------------------------------------------------
+import numpy as np
+
 import waveform
+
+# Each gate edge runs from the gate leaving 90 % of vdd to EDGE_TAIL after it
+# passes 10 %, and must be resolved to MAX_STEP at least.
+EDGE_TAIL = 1e-9
+MAX_STEP = 5e-12
 
 
 def fall_time(t, value, supply, after):
@@ -10,43 +17,60 @@ def fall_time(t, value, supply, after):
     return waveform.cross(t, value, 0.1 * supply, "fall", after=start) - start
 
 
-def rise_time(t, value, supply, after):
-    start = waveform.cross(t, value, 0.1 * supply, "rise", after=after)
-    return waveform.cross(t, value, 0.9 * supply, "rise", after=start) - start
+def edge(t, gate, supply, after):
+    """Start and end of a gate's fall, with its tail."""
+    start = waveform.cross(t, gate, 0.9 * supply, "fall", after=after)
+    stop = waveform.cross(t, gate, 0.1 * supply, "fall", after=start) + EDGE_TAIL
+    if stop > t[-1]:
+        raise waveform.MeasureError("run ends inside a gate edge")
+    inside = (t >= start) & (t <= stop)
+    step = np.max(np.diff(t[inside])) if np.count_nonzero(inside) > 1 else np.inf
+    if step > MAX_STEP:
+        raise waveform.MeasureError(f"time step {step * 1e12:.1f} ps across a gate edge")
+    return start, stop
 
 
-def measure(waves):
-    t = waves.time
-    supply = waves["vdd"][0]
+def measure(runs):
+    two, alone = runs["two_phase"], runs["phase2"]
+    t = two.time
+    supply = two["vdd"][0]
     half = supply / 2
-    t_p1 = waveform.cross(t, waves["p1"], half, "rise")
 
-    # peaks from p1 rising to the end of the power-up (the wordline rising)
-    t_wl_a = waveform.cross(t, waves["wl0_a"], half, "rise", after=t_p1)
-    t_wl_b = waveform.cross(t, waves["wl0_b"], half, "rise", after=t_p1)
-    peak_a, t_peak_a = waveform.maximum(t, waves["ia"], t_p1, t_wl_a)
-    peak_b, _ = waveform.maximum(t, waves["ib"], t_p1, t_wl_b)
-    if peak_b <= 0:
+    # reference: phase II alone, from selb falling to the end
+    t_sel_b = waveform.cross(alone.time, alone["selb"], half, "fall")
+    reference, _ = waveform.maximum(alone.time, alone["irow"], t_sel_b, alone.time[-1])
+    if reference <= 0:
         raise waveform.MeasureError("no phase II current")
+    edge(alone.time, alone["supn2"], supply, t_sel_b)
 
-    # each phase of the two-phase run on its own
-    t_ph2 = waveform.cross(t, waves["ph2_a"], half, "rise", after=t_p1)
-    phase1, _ = waveform.maximum(t, waves["ia"], t_p1, t_ph2)
-    phase2, _ = waveform.maximum(t, waves["ia"], t_ph2, t_wl_a)
+    # two-phase run, whole and by gate edge
+    t_sel = waveform.cross(t, two["selb"], half, "fall")
+    t_ph2 = waveform.cross(t, two["ph2g"], half, "rise", after=t_sel)
+    peak, t_peak = waveform.maximum(t, two["irow"], t_sel, t[-1])
+    edge1 = edge(t, two["supn1"], supply, t_sel)
+    edge2 = edge(t, two["supn2"], supply, t_ph2)
+    if edge1[1] > edge2[0]:
+        raise waveform.MeasureError("phase II edge starts inside the phase I edge")
+    phase1_edge, _ = waveform.maximum(t, two["irow"], *edge1)
+    phase2_edge, _ = waveform.maximum(t, two["irow"], *edge2)
 
     return {
-        "peak_ratio": peak_a / peak_b,
-        "peak_two_phase_ua": peak_a * 1e6,
-        "peak_phase2_ua": peak_b * 1e6,
-        "peak_after_ph2_ns": (t_peak_a - t_ph2) * 1e9,
-        "phase1_peak_ua": phase1 * 1e6,
-        "phase2_step_ua": phase2 * 1e6,
-        "vddv_ph2": waveform.at(t, waves["vddv_a"], t_ph2),
-        "vrep_ph2": waveform.at(t, waves["vrep_a"], t_ph2),
-        "supn2_fall_ns": fall_time(t, waves["supn2_0_a"], supply, t_ph2) * 1e9,
-        "supn2_rise_ns": rise_time(t, waves["supn2_0_a"], supply, t_wl_a) * 1e9,
+        "peak_ratio": peak / reference,
+        "edge_ratio": max(phase1_edge, phase2_edge) / reference,
+        "peak_two_phase_ua": peak * 1e6,
+        "peak_phase2_ua": reference * 1e6,
+        "phase1_edge_ua": phase1_edge * 1e6,
+        "phase2_edge_ua": phase2_edge * 1e6,
+        "peak_after_ph2_ns": (t_peak - t_ph2) * 1e9,
+        "vddv_ph2": waveform.at(t, two["vddv"], t_ph2),
+        "supn1_fall_ns": fall_time(t, two["supn1"], supply, t_sel) * 1e9,
+        "supn2_fall_ns": fall_time(t, two["supn2"], supply, t_ph2) * 1e9,
     }
 
 
+def load(folder):
+    return {run: waveform.read(folder / f"waves_{run}.txt") for run in ("two_phase", "phase2")}
+
+
 if __name__ == "__main__":
-    waveform.main(measure)
+    waveform.main(measure, load)
