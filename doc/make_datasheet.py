@@ -29,9 +29,9 @@ WATCHDOG_CYCLES = 24
 # bench that holds the array, with the other blocks on the schematic.
 VIEWS = {
     "reset": "extracted core", "row": "extracted core", "powerup": "extracted core",
-    "inrush": "extracted core", "leak": "extracted core", "macro": "extracted core",
+    "leak": "extracted core", "macro": "extracted core",
     "macro_ends": "extracted core",
-    "wlgate": "schematic", "offset": "schematic", "hyst": "schematic",
+    "inrush": "schematic", "wlgate": "schematic", "offset": "schematic", "hyst": "schematic",
     "model": "model", "agree": "transistors and model",
     "seq": "logic", "flow": "flow",
 }
