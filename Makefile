@@ -74,6 +74,7 @@ crossings: build
 	$(PYTHON) sweeps/record.py crossings_powerup
 	$(PYTHON) sweeps/record.py crossings_reset
 	$(PYTHON) sweeps/record.py crossings_row
+	$(PYTHON) sweeps/record.py crossings_inrush
 
 offset-table: build
 	$(PYTHON) sweeps/record.py offset

@@ -1,7 +1,7 @@
 Tyrkey design review
 ====================
 
-The plan was reviewed before design work. The table keeps each finding, its severity, the fix taken and the run that covers it now. R9 and R10 come from a second reading of the plan, R11 to R18 from the review of the first circuit, R19 from the static thresholds of the drawn detectors, and R20 to R29 from the review of the drawn core.
+The plan was reviewed before design work. The table keeps each finding, its severity, the fix taken and the run that covers it now. R9 and R10 come from a second reading of the plan, R11 to R18 from the review of the first circuit, R19 from the static thresholds of the drawn detectors, R20 to R29 from the review of the drawn core, and R30 from a one-row in-rush bench.
 
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | ID  | Failing case                                                | Severity | Fix                                                           | Covered by                                                 |
@@ -12,7 +12,7 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 | R2  | Stale rdy starts the next reads with the wordline shut      | high     | four-phase handshake in tk_seq                                | seq bench with the analog stub; fault stale_rdy.patch      |
 |     |                                                             |          |                                                               | (7111 failures); row bench measures the second evaluation  |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
-| R3  | In-rush ratio out of reach with a fast phase II edge        | high     | supn2 falls through a 0.42/4 NMOS foot (about 2 ns)           | inrush bench (both peaks, supn2 fall), CI run              |
+| R3  | In-rush ratio out of reach with a fast phase II edge        | high     | supn1 and supn2 fall through 0.42/1 NMOS behind a cascode     | inrush bench (both peaks, supn2 fall), CI run              |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R4  | Static-saddle offset does not predict power-up              | high     | offset taken at the decision point of a power-up from reset   | agree bench at tt x 2 (CI run of bd0086c): 98.4 and 96.9 % |
 |     |                                                             |          | (row supply and common mode from a phase I transient of one   | against 95, met; DC offset alone 96.9 and 93.0 %, full-    |
@@ -134,4 +134,7 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 | R29 | row_unsplit cannot fail: row 0's vddv is 1.798 V at ph2 at  | medium   | row_margin built: row 0's vddv at ph2 minus row 0's own last  | row_margin row (row bench) at five corners x 2 in CI       |
 |     | tt while vrep is at 1.601 V                                 |          | decision voltage, second evaluation of the row bench, printed |                                                            |
 |     |                                                             |          | with vddv_row0_ph2 beside vddv_rep_ph2                        |                                                            |
++-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
+| R30 | In-rush 0.63 to 0.66 on one row (schematic, 2 ps step):     | high     | 0.42/1 um pull-downs behind a cascode (0.146 to 0.152)        | inrush and inrush_edges rows, tt x 2, CI                   |
+|     | fast supn1 edge, supn2 charge sharing with its foot         |          |                                                               |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+

@@ -70,4 +70,8 @@ SWEEPS = {
     "crossings_row": crossing_sweep("row", ["t_cycle_ns", "in_order", "decision_to_ph2_ns", "headroom_mv",
                                             "replica_unsplit", "split_dl_min_mv", "fj_per_bit"],
                                     "The row bench runs the second evaluation of a boot on row 0."),
+    "crossings_inrush": crossing_sweep("inrush", ["peak_ratio", "edge_ratio", "peak_two_phase_ua",
+                                                  "peak_phase2_ua", "phase2_edge_ua", "vddv_ph2"],
+                                       "The inrush bench powers up one row on its own header drive, two-phase "
+                                       "and on phase II alone."),
 }

@@ -109,7 +109,7 @@ The project needs `signoff`, the sign-off command of this machine, with ngspice 
 |---|---|
 | `make` | builds the sequencer image and the layout, runs the whole macro at typical, then prints the bitmap and figures of sample 1 |
 | `make test` | what CI runs: build, unit tests, the sequencer bench, `signoff run` on both configurations side by side, and the pending list |
-| `make crossings` | powerup, reset and row benches at the four crossings, into doc/tables/crossings_*.md |
+| `make crossings` | powerup, reset, row and inrush benches at the four crossings, into doc/tables/crossings_*.md |
 | `make row-mismatch` | row bench with 20 samples at tt and ss, into doc/tables/row_mismatch.md |
 | `make offset-table`, `make detector-table` | sense offset at the five corners, detector mismatch with 30 samples at ss, sf and tt |
 | `make idle-check` | row and reset benches with rows 1 to 15 idle and whole, same draws, into doc/tables/idle_rows.md |

@@ -8,11 +8,34 @@ The replica's vddv stops rising where the crowbar current of its sixteen cells e
 
 ## 2. Header and its drive
 
-Each header has a narrow phase I PMOS (0.42/1 um), a wide phase II PMOS (1.68/0.3 um) and a discharge NMOS (1/0.15 um). Phase II was doubled from 0.84 um. The supn2 foot in tk_hdrdrv stays at 0.42/4 um, so supn2 falls in about 1.3 ns at tt. Phase II alone now draws about 200 uA at tt, so the phase I peak at p1 rise (row and replica together) stays under 0.4 of it without a longer phase I device.
+Each header has a narrow phase I PMOS (0.42/1 um), a wide phase II PMOS (1.68/0.3 um) and a discharge NMOS (1/0.15 um). tk_hdrdrv pulls each header gate up through a minimum PMOS and down through a 0.42/1 um NMOS behind a minimum cascode whose gate is at VDD. supn1 falls in 0.20 ns and supn2 in 0.25 ns at tt (90 to 10 %), and neither overshoots VDD by more than 115 mV at any corner.
 
-A supn2 foot of 0.84/4 um, scaled with phase II, made supn2 fall in 0.66 ns. The older figure of about 1.5 ns for the 0.42/4 um foot came from a 1 ns time step. With 0.42/8 um the fall was 2.45 ns and the reference dropped to 150 uA, so the foot stays at 0.42/4 um.
+The inrush bench (benches/inrush.sp) powers up one tk_row on its own tk_hdrdrv, driven as tk_drivers drives row 0, on the schematic with a 2 ps step. It runs twice on the same mismatch instance: two-phase, with ph2 at 30 ns, and with the row's supn1 held at VDD and ph2 high from the start, which is the reference. The table below gives the figures of the repaired drive (`signoff sim signoff/tyrkey.toml inrush --corner C`, 2 samples at each corner). At ss and sf, ph2 comes before vddv has settled in this fixed-time bench, so phase II's step sets the peak there.
 
-A phase I device of 0.42/2 um was tried first to cut its peak. It slowed the replica at ss so much that phase I to ph2 took 118 ns (powerup, ss, 1 sample), so phase I was returned to 0.42/1 um and the in-rush ratio is met by phase II alone.
+| Corner | Ratio | Two-phase peak (uA) | Phase II alone (uA) | Phase I edge (uA) | Phase II edge (uA) |
+|---|---|---|---|---|---|
+| tt | 0.146 to 0.152 | 15.9 to 16.1 | 106.0 to 108.7 | 12.3 to 12.4 | 15.9 to 16.1 |
+| ss | 0.212 to 0.244 | 12.7 to 15.2 | 59.7 to 62.1 | 8.7 to 8.9 | 12.7 to 15.2 |
+| ff | 0.123 to 0.128 | 20.2 to 20.6 | 160.8 to 163.9 | 18.4 to 18.6 | 20.2 to 20.4 |
+| sf | 0.289 to 0.310 | 16.9 to 17.4 | 56.2 to 58.7 | 10.4 to 10.7 | 16.9 to 17.4 |
+| fs | 0.113 to 0.114 | 18.4 to 18.6 | 162.2 to 165.2 | 18.4 to 18.6 | 14.5 to 14.7 |
+
+A phase I device of 0.42/2 um was tried first to cut phase I's peak. It slowed the replica at ss so much that phase I to ph2 took 118 ns (powerup, ss, 1 sample), so phase I was returned to 0.42/1 um.
+
+### 2.1 In-rush at the gate edges
+
+The first drive pulled supn1 down with a kit inv_2 and supn2 with an inv_2 over a 0.42/4 um foot. With one row on the schematic and a 2 ps step, the two-phase peak was 55.9 to 56.9 uA against 86.7 to 88.9 uA for phase II alone, a ratio of 0.629 to 0.656 against at most 0.5 (tt, 2 samples). supn1 fell in 44 ps, so phase I's gate charge came from VDDA as a spike. supn2 shared its charge with the node between its inverter and the foot, which the foot's inverted channel holds near ground, so its first volt fell within about 0.1 ns and the phase II edge drew 35.1 to 38.6 uA with vddv already at VDDA. The former inrush bench missed this: its reference held row 0 and the replica, its core was extracted, whose wiring slows supn1, and its 0.1 ns step did not resolve the edge.
+
+Four pull-downs were tried in place of the kit inverters (inrush, tt, schematic, 2 samples). The overshoot and lowest current of the first and third come from sample 1 alone. The old drive's own meter read 104.6 to 104.7 fJ a bit in the row bench at tt on the same machine.
+
+| Pull-down | Ratio | Gate overshoot | Lowest VDDA current | Drivers in the row bench |
+|---|---|---|---|---|
+| 0.42/4 um NMOS with its gate at VDD, over a minimum switch | 0.139 to 0.140 | 0.78 V | -40 uA | not run |
+| 0.42/4 um NMOS gated by go | 0.139 to 0.143 | 0.55 V | -12 uA | not run |
+| 0.42/4 um NMOS gated by go, behind a minimum cascode | 0.134 to 0.139 | 0.07 V | -1.6 uA | 113.7 to 114.0 fJ a bit |
+| 0.42/1 um NMOS gated by go, behind a minimum cascode | 0.146 to 0.152 | 0.09 V | -4.9 uA | 104.3 to 104.7 fJ a bit |
+
+The long device's channel forms in a few tens of picoseconds once go rises or its source falls, and the model gives 40 % of that charge to the drain. Without a cascode, that lifted the header gate above VDD, the header device went into accumulation, and current flowed back into VDDA. The cascode turns off while the kick lifts x, so the kick stays off supn. A 0.42/4 um gate on each go cost about 9 fJ a bit, so the landed pull-down is 0.42/1 um, which keeps the drivers' energy where it was. The ratio is the same to 0.4 % with a 1 ps step.
 
 ## 3. Detectors
 
@@ -61,7 +84,7 @@ The hyst bench (benches/hyst.sp) ramps vrep from 0 V to VDDA and back at 0.5 mV/
 
 The row bench (`signoff sim signoff/tyrkey.toml row --corner tt,ss --samples 2`) gives a cycle of 200.0 ns at ss (230 ns before) and 170.0 ns at tt, in_order 1 and no unsplit replica cell in all four runs, and 301.1 to 303.3 fJ a bit at tt (302.4 to 305.1 before), of which the replica and detectors take 28.3 to 29.0 fJ. The energy falls because both detectors now trip sooner and draw their bias for less time.
 
-The in-rush ratio is 0.266 to 0.289 at tt (inrush, tt, 2 samples), with vrep at ph2 of 1.576 to 1.605 V. The two-phase peak (50 to 57 uA) falls in phase I, about 27 ns before ph2, phase II adds 34 to 44 uA, and phase II alone draws 189 to 197 uA. The leakage is 26.8 nA at ff (leak, ff). The wlgate bench does not contain the detectors, and the wordline rises 1.16 ns (ff) to 2.37 ns (ss) after ph2 at every corner.
+The leakage is 26.8 nA at ff (leak, ff). The wlgate bench does not contain the detectors, and the wordline rises 1.16 ns (ff) to 2.37 ns (ss) after ph2 at every corner.
 
 The former tk_det_lo on the schematic met the headroom, the time from decision to ph2, the det_st order and the replica's split in 30 of 30 samples at each of ss, sf and tt (powerup, 30 samples, schematic), but missed the 40 mV trip margin in 2 samples at ss and 6 at sf (12.5 to 39.9 mV), all with decision voltages of 1.41 to 1.46 V. Its dynamic trip spanned about 70 mV at ss, wider than the window of about 60 mV between the highest decision voltage plus 40 mV and VDDA minus 60 mV.
 
