@@ -27,7 +27,7 @@ Tyrkey is a 256-bit power-gated 8T SRAM PUF macro on SKY130 that supplies the de
 
 ## 1. Results
 
-The table below holds the figures of the CI run recorded in section 4 (`signoff run` on signoff/tyrkey.toml and signoff/tk_core.toml from a clean clone of commit a327e3b; tk_core ends SIGNOFF PASS, and tyrkey SIGNOFF OPEN because trip_offset, which is listed in signoff/pending, is missed). Rows with samples ran 2 fixed-seed mismatch samples at each corner named. Every bench that holds the array (reset, row, powerup, inrush, leak, macro, macro_ends) simulates tk_core extracted from its layout (capacitance only), with the replica, read path, drivers and rows 1 to 15 as schematic; that view is written "extracted core" below. The row and reset benches hold rows 1 to 15, which stay in reset there, in an idle form (each cell's access devices, the header and the wire loads), which matches the whole rows within 0.4 fJ a bit and 0.02 ns of reset time on the same draws (doc/tables/idle_rows.md). signoff words these rows "on the schematic" because their benches hold cells without a layout, and a note of the same run names those cells; the view column below says which part is extracted. wlgate holds the drivers alone.
+The table below holds the figures of the CI run recorded in section 4 (`signoff run` on signoff/tyrkey.toml and signoff/tk_core.toml from a clean clone of commit a327e3b; tk_core ends SIGNOFF PASS, and tyrkey SIGNOFF OPEN because trip_offset, which is listed in signoff/pending, is missed). Rows with samples ran 2 fixed-seed mismatch samples at each corner named. Every bench that holds the array (reset, row, powerup, leak, macro, macro_ends) simulates tk_core extracted from its layout (capacitance only), with the replica, read path, drivers and rows 1 to 15 as schematic; that view is written "extracted core" below. The row and reset benches hold rows 1 to 15, which stay in reset there, in an idle form (each cell's access devices, the header and the wire loads), which matches the whole rows within 0.4 fJ a bit and 0.02 ns of reset time on the same draws (doc/tables/idle_rows.md, with the header drive before R30). signoff words these rows "on the schematic" because their benches hold cells without a layout, and a note of the same run names those cells; the view column below says which part is extracted. wlgate holds the drivers alone, and inrush one row (tk_row) on its own tk_hdrdrv, on the schematic.
 
 | Row | Limit | Worst | Where | View | Status |
 |---|---|---|---|---|---|
@@ -66,11 +66,11 @@ The model's figures come from the model bench at each corner and sample: the dec
 
 Records made outside CI, each with the run that made it:
 
-- doc/tables/detector_mismatch.md: the powerup bench with 30 samples at each of ss, sf and tt on the extracted core (`make detector-table` on the compact layout with the detectors' reset clears, 2026-12-24), every figure the worst of power-ups 2 and 3. Every sample meets the headroom (73.8 mV at least, at ss), the time from decision to ph2, the 40 mV trip margin (100.4 mV at least, at sf), the det_st order and trip_alike (11.3 mV at most); every sample misses trip_offset (R25).
-- doc/tables/crossings_powerup.md, crossings_reset.md and crossings_row.md: the powerup, reset and row benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core (`make crossings` on the compact layout with the detectors' reset clears, 2026-12-24). Every project and locked row is met there except trip_offset (209.8 to 285.7 mV, signoff/pending) and energy, which the limit names at tt only: the row draws 335.4 to 346.8 fJ a bit at 1.98 V and 224.3 to 231.1 fJ at 1.62 V.
-- doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core (`make row-mismatch` on the compact layout with the detectors' reset clears, 2026-12-24). At tt the cycle is 170 ns and the energy 277.3 to 287.3 fJ a bit, all 20 within 300; at ss the cycle is 200.0 ns and the energy 216.4 to 222.9 fJ; in_order 1 and no unsplit replica cell in all 40.
+- doc/tables/detector_mismatch.md: the powerup bench with 30 samples at each of ss, sf and tt on the extracted core (`make detector-table` on the compact layout with the detectors' reset clears, 2026-12-24, with the header drive before R30), every figure the worst of power-ups 2 and 3. Every sample meets the headroom (73.8 mV at least, at ss), the time from decision to ph2, the 40 mV trip margin (100.4 mV at least, at sf), the det_st order and trip_alike (11.3 mV at most); every sample misses trip_offset (R25).
+- doc/tables/crossings_powerup.md, crossings_reset.md, crossings_row.md and crossings_inrush.md: the powerup, reset, row and inrush benches at ss 1.98 V -20 C, ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C, 2 samples each, extracted core where the bench holds it and the schematic in the inrush bench (`make crossings` of commit 6eb61ba, 2026-12-24). Every project and locked row is met there except trip_offset (212.2 to 286.1 mV, signoff/pending) and energy, which the limit names at tt only: the row draws 337.8 to 342.0 fJ a bit at 1.98 V and 226.4 to 230.0 fJ at 1.62 V. The in-rush ratio is 0.136 to 0.189.
+- doc/tables/row_mismatch.md: the row bench with 20 samples at tt and at ss, extracted core (`make row-mismatch` of commit 6eb61ba, 2026-12-24). At tt the cycle is 170.0 to 170.1 ns and the energy 276.6 to 285.3 fJ a bit, all 20 within 300; at ss the cycle is 199.8 to 200.0 ns and the energy 216.7 to 222.7 fJ; in_order 1 and no unsplit replica cell in all 40.
 - doc/tables/sense_offset.md: the offset bench at the five corners.
-- doc/tables/agree_points.md: the agree bench at tt with 2 samples and a grid of forced points (`make agree-study`, extracted core): the decision point against the full-supply point, the static saddle and supplies of 0.70 to 1.20 V with common modes of 0.05 to 0.60 V.
+- doc/tables/agree_points.md: the agree bench at tt with 2 samples and a grid of forced points (`make agree-study`, extracted core, with the header drive before R30): the decision point against the full-supply point, the static saddle and supplies of 0.70 to 1.20 V with common modes of 0.05 to 0.60 V.
 
 Energy is the charge drawn from VDDA, and from VDD by the drivers, times the supply over one evaluation, from the start of its reset to the start of the next, divided by the 16 bits of the row. The sequencer (tk_seq) is not included. It is budgeted and measured by block as follows (fJ a bit at tt). The budget is the plan's allocation, and the measured split is the row bench at tt in the CI run (2 samples, extracted core).
 
