@@ -37,11 +37,13 @@ def measure(runs):
     half = supply / 2
 
     # reference: phase II alone, from selb falling to the end
-    t_sel_b = waveform.cross(alone.time, alone["selb"], half, "fall")
-    reference, _ = waveform.maximum(alone.time, alone["irow"], t_sel_b, alone.time[-1])
+    t_alone = waveform.cross(alone.time, alone["selb"], half, "fall")
+    reference, _ = waveform.maximum(alone.time, alone["irow"], t_alone, alone.time[-1])
     if reference <= 0:
         raise waveform.MeasureError("no phase II current")
-    edge(alone.time, alone["supn2"], supply, t_sel_b)
+
+    # the reference's own gate edge must be resolved too
+    edge(alone.time, alone["supn2"], supply, t_alone)
 
     # two-phase run, whole and by gate edge
     t_sel = waveform.cross(t, two["selb"], half, "fall")

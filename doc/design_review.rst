@@ -42,7 +42,7 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     | decision and VDDA: it tripped 13 mV under VDDA at ss and    |          | through a PMOS diode and a wider copy, latch and cut their    | 60 mV) and decision_to_ph2 (at most 40 ns), every corner,  |
 |     | crept for about 80 ns                                       |          | bias once tripped, and re-arm through a two-PMOS pull-up as   | 2 samples, extracted core, met;                            |
 |     |                                                             |          | vrep falls; tk_det_lo has no sense-to-g feedback and a 1.26/7 | doc/tables/detector_mismatch.md (30 samples at ss, sf and  |
-|     |                                                             |          | um reference diode; det_st trips nearer VDDA                  | tt, all met, least trip margin 45 mV at ss);               |
+|     |                                                             |          | um reference diode; det_st trips nearer VDDA                  | tt, all met, least trip margin 76 mV at ss);               |
 |     |                                                             |          |                                                               | doc/tables/crossings_powerup.md (all met). det_lo's static |
 |     |                                                             |          |                                                               | threshold (hyst bench) lies under the highest decision     |
 |     |                                                             |          |                                                               | voltage at ss and sf, see R19                              |
@@ -90,7 +90,7 @@ The plan was reviewed before design work. The table keeps each finding, its seve
 |     |                                                             |          | worst of power-ups 2 and 3                                    |                                                            |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+
 | R21 | Energy on the drawn core 305.2 to 308.0 fJ a bit at tt      | high     | header and both detectors redrawn as one hand-placed block of | energy_per_bit, row bench at tt x 2 in CI; row bench at tt |
-|     | against 300: the header and detectors drawn in one line     |          | 59 x 9.2 um, long devices as series fingers, matched devices  | x 20, 277.3 to 287.3 fJ with the detectors' reset clears   |
+|     | against 300: the header and detectors drawn in one line     |          | 59 x 9.2 um, long devices as series fingers, matched devices  | x 20, 276.6 to 285.3 fJ with the header drive of R30       |
 |     | with track routing, 159 fF of wiring on the detectors'      |          | side by side (doc/notes/layout.md); phase I length not        | (doc/tables/row_mismatch.md); detectors' wiring 160.5 fF   |
 |     | inner nets                                                  |          | changed                                                       | before and 60.8 fF after (doc/notes/layout.md)             |
 +-----+-------------------------------------------------------------+----------+---------------------------------------------------------------+------------------------------------------------------------+

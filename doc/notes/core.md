@@ -37,6 +37,8 @@ Four pull-downs were tried in place of the kit inverters (inrush, tt, schematic,
 
 The long device's channel forms in a few tens of picoseconds once go rises or its source falls, and the model gives 40 % of that charge to the drain. Without a cascode, that lifted the header gate above VDD, the header device went into accumulation, and current flowed back into VDDA. The cascode turns off while the kick lifts x, so the kick stays off supn. A 0.42/4 um gate on each go cost about 9 fJ a bit, so the landed pull-down is 0.42/1 um, which keeps the drivers' energy where it was. The ratio is the same to 0.4 % with a 1 ps step.
 
+The repair moved the detectors' margins on the same draws. In the detector table (doc/tables/detector_mismatch.md, 30 samples at each of ss, sf and tt) the least trip margin fell from 112.8 to 75.7 mV at ss and from 100.4 to 86.4 mV at sf, and the highest decision voltage at ss rose from 1.452 to 1.471 V. Every sample still meets the 40 mV margin. The cause of the shift was not looked into. The row bench's energy at tt over 20 samples is 276.6 to 285.3 fJ a bit, against 277.3 to 287.3 before (doc/tables/row_mismatch.md).
+
 ## 3. Detectors
 
 Both detectors compare the replica supply with VDDA. A reference PMOS diode (xpa) runs from VDDA at a bias current set by a long PMOS and an NMOS mirror. A wider copy (xpb) shares its gate and runs from the replica supply into a smaller mirror leg (xnb). The sense node rises once vrep comes within about nVt ln(k m) of VDDA, where k is the W/L ratio of xpb to xpa and m the current ratio of the reference leg to xnb. The trip therefore follows VDDA rather than the cells' thresholds. Once the sense node passes the first inverter, xcut removes every bias current and xpk pulls the sense node to VDDA and holds it, so the detector draws nothing between its trip and the next reset. While the replica is in reset, idle is high: it opens xpsw, holds g at ground, disables the bias and clears the sense node, and no current flows.

@@ -156,7 +156,7 @@ The later power-ups trip 103 to 112 mV higher at ss and sf and 136 mV higher at 
 
 The row bench with the clear (`signoff sim signoff/tyrkey.toml row --corner C --samples 2 -j 2`, build/n_row_C, not committed) gives at ss a row cycle of 200.0 ns (190 ns before), vrep at ph2 of 1.535 to 1.536 V, the replica deciding at 1.348 to 1.442 V, a trip margin of 93.9 to 188.2 mV (35.3 to 100.4 mV before) and a row_margin of 212.5 to 254.4 mV; at tt 277.3 to 287.3 fJ a bit (280.6 to 285.8 fJ before), a row cycle of 170 ns and a row_margin of 491.8 to 605.1 mV. The leak bench at ff gives 27.95 nA in all (26.1 nA before), since nm is at 0 V while every row is in reset.
 
-The 30-sample detector table on power-ups 2 and 3 with the clears (doc/tables/detector_mismatch.md, `make detector-table`, 2026-12-24) meets every limit but trip_offset in all 90 samples: headroom 73.8 mV at least (ss), trip margin 100.4 mV at least (sf, against 5.7 mV without the clear), det_st margin 43.4 mV at least and trip_alike 11.3 mV at most.
+The 30-sample detector table on power-ups 2 and 3 with the clears and the header drive before R30 (`make detector-table`, 2026-12-24, since regenerated in doc/tables/detector_mismatch.md) met every limit but trip_offset in all 90 samples: headroom 73.8 mV at least (ss), trip margin 100.4 mV at least (sf, against 5.7 mV without the clear), det_st margin 43.4 mV at least and trip_alike 11.3 mV at most.
 
 tests/faults/lo_clear_missing.patch leaves tk_det_lo's clear out of the schematic and the layout. The powerup bench at ss then gives a trip_alike of 77.0 to 77.3 mV in both samples (a clean clone with the patch applied, build/f_ss, not committed). The other corners were not run with the fault; by the figures of section 7.1 the first power-up trips 70 to 106 mV above the later ones there too.
 
