@@ -16,7 +16,7 @@ vread vread 0  {vdda}
 * ------------------------------------------------------------------------------
 * Decode and phase II gate, as tk_drivers drives row 0
 * ------------------------------------------------------------------------------
-* hi falls into the row's nand2 at 6 ns, so selb falls just after it.
+* hi rises into the row's nand2 at 5.9 ns, so selb falls at about 6 ns.
 * ph2 rises at 30 ns in the two-phase run.
 
 vhi   hi_src  0  pwl(0 0 5.8n 0 5.9n {vdd})
@@ -74,8 +74,8 @@ xpre15 vread bl15 blb15 vss tk_precharge
 * ------------------------------------------------------------------------------
 * Waveforms for benches/meas_inrush.py
 * ------------------------------------------------------------------------------
-* The edges of supn1 and supn2 last tens of picoseconds at most, so the step
-* is held at 2 ps over the whole run.
+* A gate edge can last as little as tens of picoseconds, so the step is held
+* at 2 ps over the whole run.
 
 .control
 save vdd selb ph2g supn1 supn1_drv supn2 vddv i(vrow)
