@@ -12,22 +12,18 @@ EDGE_TAIL = 1e-9
 MAX_STEP = 5e-12
 
 
-def fall_time(t, value, supply, after):
-    start = waveform.cross(t, value, 0.9 * supply, "fall", after=after)
-    return waveform.cross(t, value, 0.1 * supply, "fall", after=start) - start
-
-
 def edge(t, gate, supply, after):
-    """Start and end of a gate's fall, with its tail."""
+    """Start and end of a gate's fall, with its tail, and its 90 to 10 % fall time."""
     start = waveform.cross(t, gate, 0.9 * supply, "fall", after=after)
-    stop = waveform.cross(t, gate, 0.1 * supply, "fall", after=start) + EDGE_TAIL
+    fall = waveform.cross(t, gate, 0.1 * supply, "fall", after=start) - start
+    stop = start + fall + EDGE_TAIL
     if stop > t[-1]:
         raise waveform.MeasureError("run ends inside a gate edge")
     inside = (t >= start) & (t <= stop)
     step = np.max(np.diff(t[inside])) if np.count_nonzero(inside) > 1 else np.inf
     if step > MAX_STEP:
         raise waveform.MeasureError(f"time step {step * 1e12:.1f} ps across a gate edge")
-    return start, stop
+    return start, stop, fall
 
 
 def measure(runs):
@@ -49,12 +45,12 @@ def measure(runs):
     t_sel = waveform.cross(t, two["selb"], half, "fall")
     t_ph2 = waveform.cross(t, two["ph2g"], half, "rise", after=t_sel)
     peak, t_peak = waveform.maximum(t, two["irow"], t_sel, t[-1])
-    edge1 = edge(t, two["supn1"], supply, t_sel)
-    edge2 = edge(t, two["supn2"], supply, t_ph2)
-    if edge1[1] > edge2[0]:
+    start1, stop1, fall1 = edge(t, two["supn1"], supply, t_sel)
+    start2, stop2, fall2 = edge(t, two["supn2"], supply, t_ph2)
+    if stop1 > start2:
         raise waveform.MeasureError("phase II edge starts inside the phase I edge")
-    phase1_edge, _ = waveform.maximum(t, two["irow"], *edge1)
-    phase2_edge, _ = waveform.maximum(t, two["irow"], *edge2)
+    phase1_edge, _ = waveform.maximum(t, two["irow"], start1, stop1)
+    phase2_edge, _ = waveform.maximum(t, two["irow"], start2, stop2)
 
     return {
         "peak_ratio": peak / reference,
@@ -65,8 +61,8 @@ def measure(runs):
         "phase2_edge_ua": phase2_edge * 1e6,
         "peak_after_ph2_ns": (t_peak - t_ph2) * 1e9,
         "vddv_ph2": waveform.at(t, two["vddv"], t_ph2),
-        "supn1_fall_ns": fall_time(t, two["supn1"], supply, t_sel) * 1e9,
-        "supn2_fall_ns": fall_time(t, two["supn2"], supply, t_ph2) * 1e9,
+        "supn1_fall_ns": fall1 * 1e9,
+        "supn2_fall_ns": fall2 * 1e9,
     }
 
 

@@ -14,20 +14,12 @@ VDD = 1.8
 T = grid(40 * NS, step=1e-12)
 
 
-def fall(at, width):
-    return pwl(T, [(0, VDD), (at * NS, VDD), ((at + width) * NS, 0)])
-
-
-def current(*points):
-    return pwl(T, [(0, 0)] + [(at * NS, value * UA) for at, value in points])
-
-
-def two_phase(edge_one=40, dc_one=20, edge_two=30, supn1_width=0.1, time=T):
+def two_phase(edge_one=40, dc_one=20, edge_two=30, time=T):
     return waves(
         time, vdd=VDD,
         selb=pwl(time, [(0, VDD), (6 * NS, VDD), (6.05 * NS, 0)]),
         ph2g=pwl(time, [(0, 0), (30 * NS, 0), (30.05 * NS, VDD)]),
-        supn1=pwl(time, [(0, VDD), (6.2 * NS, VDD), ((6.2 + supn1_width) * NS, 0)]),
+        supn1=pwl(time, [(0, VDD), (6.2 * NS, VDD), (6.3 * NS, 0)]),
         supn2=pwl(time, [(0, VDD), (30.2 * NS, VDD), (31.2 * NS, 0)]),
         vddv=pwl(time, [(0, 0), (6.2 * NS, 0), (20 * NS, 1.7), (30 * NS, 1.79), (40 * NS, 1.8)]),
         irow=pwl(time, [(0, 0), (6.2 * NS, 0), (6.25 * NS, edge_one * UA), (6.5 * NS, 10 * UA),
